@@ -1,0 +1,233 @@
+# ------------------------------------------------------------------------------
+# devices.py    schematic reader and Magic device generation
+# ------------------------------------------------------------------------------
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+KINDS = {
+    "sg13_lv_nmos": "n",
+    "sg13_lv_pmos": "p",
+    "sg13_hv_nmos": "n",
+    "sg13_hv_pmos": "p",
+}
+
+# Layout.py wires every terminal on Metal1, so the generators draw no Via1 or
+# Metal2, and gate contacts are placed by the cell between its bands.
+GENERATOR_OPTIONS = "viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 guard 0 doports 0"
+
+SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+
+
+class SchematicError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name:    str
+    kind:    str
+    drain:   str
+    gate:    str
+    source:  str
+    bulk:    str
+    width:   float
+    length:  float
+    fingers: int
+
+    @property
+    def polarity(self):
+        return KINDS[self.kind]
+
+    @property
+    def thick(self):
+        return self.kind.startswith("sg13_hv")
+
+    @property
+    def finger_width(self):
+        return round(self.width / self.fingers, 3)
+
+    @property
+    def key(self):
+        def text(value):
+            return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+        return f"{self.kind}_w{text(self.finger_width)}_l{text(self.length)}_nf{self.fingers}"
+
+
+@dataclass(frozen=True)
+class Schematic:
+    cell:    str
+    ports:   tuple
+    devices: tuple
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise SchematicError(f"{self.cell}: no device {name}")
+
+
+# ------------------------------------------------------------------------------
+# schematic reader
+# ------------------------------------------------------------------------------
+def microns(text, where):
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([unpm]?)", text.strip().lower())
+    if not match:
+        raise SchematicError(f"{where}: cannot read the size {text!r}")
+    number, unit = match.groups()
+    if "e" in number.lower():
+        return round(float(number) * 1e6, 4)
+    return round(float(number) * SCALE[unit], 4)
+
+
+def logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SchematicError(f"line {number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def parse_device(words, where):
+    if len(words) < 6:
+        raise SchematicError(f"{where}: a device needs four nets and a type: {' '.join(words)}")
+    name, drain, gate, source, bulk, kind = words[:6]
+    if kind not in KINDS:
+        raise SchematicError(f"{where}: unknown device type {kind} (known: {', '.join(KINDS)})")
+    values = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise SchematicError(f"{where}: cannot read the parameter {word!r}")
+        key, value = word.split("=", 1)
+        values[key.lower()] = value
+    for needed in ("w", "l"):
+        if needed not in values:
+            raise SchematicError(f"{where}: {name} has no {needed}")
+    fingers = values.get("ng", "1")
+    if not fingers.isdigit() or int(fingers) < 1:
+        raise SchematicError(f"{where}: {name} has a bad finger count ng={fingers}")
+    if values.get("m", "1") != "1":
+        raise SchematicError(f"{where}: {name} uses m, draw fingers with ng instead")
+    return Device(name, kind, drain, gate, source, bulk,
+                  microns(values["w"], where), microns(values["l"], where), int(fingers))
+
+
+def read_schematic(path, cell=None):
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"{path}: no such schematic")
+    cell = cell or path.stem
+    found, ports, devices = False, (), []
+    inside = False
+    for number, line in logical_lines(path.read_text()):
+        words = line.split()
+        where = f"{path}:{number}"
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            if inside:
+                found, ports = True, tuple(words[2:])
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if head[0] == "x":
+            devices.append(parse_device(words, where))
+        else:
+            raise SchematicError(f"{where}: cannot read {line.strip()!r}")
+    if not found:
+        raise SchematicError(f"{path}: no subcircuit {cell}")
+    if not devices and not ports:
+        raise SchematicError(f"{path}: {cell} has no ports")
+    names = [device.name for device in devices]
+    if len(set(names)) != len(names):
+        raise SchematicError(f"{path}: a device name is used twice")
+    return Schematic(cell, ports, tuple(devices))
+
+
+# ------------------------------------------------------------------------------
+# Magic script
+# ------------------------------------------------------------------------------
+def distinct(devices):
+    seen = {}
+    for device in devices:
+        seen.setdefault(device.key, device)
+    return list(seen.values())
+
+
+def magic_script(devices, folder):
+    folder = Path(folder)
+    lines = ["crashbackups stop", "drc off", "gds flatten true"]
+    for device in distinct(devices):
+        size = f"w {device.finger_width} l {device.length} nf {device.fingers} m 1"
+        lines += [
+            "",
+            f"load {device.key} -silent",
+            "box 0 0 0 0",
+            f"set parameters [dict merge [sg13g2::{device.kind}_defaults] {{{size} {GENERATOR_OPTIONS}}}]",
+            f"sg13g2::{device.kind}_draw $parameters",
+            f"gds write {folder / (device.key + '.gds')}",
+        ]
+    lines += ["", 'puts "DEVICES WRITTEN"', "quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def magicrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SchematicError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    if not path.is_file():
+        raise SchematicError(f"{path}: the kit's Magic start-up file is missing")
+    return path
+
+
+def generate(devices, folder):
+    if shutil.which("magic") is None:
+        raise SchematicError("magic is not on PATH")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    wanted = distinct(devices)
+    script = folder / "devices.tcl"
+    script.write_text(magic_script(wanted, folder))
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+                         cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / "magic.log").write_text(run.stdout + run.stderr)
+    missing = [device.key for device in wanted if not (folder / f"{device.key}.gds").is_file()]
+    if "DEVICES WRITTEN" not in run.stdout or missing:
+        raise SchematicError(f"magic did not write {', '.join(missing) or 'its devices'}; see {folder / 'magic.log'}")
+    return {device.key: folder / f"{device.key}.gds" for device in wanted}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw a cell's devices with Magic's SG13G2 generators")
+    parser.add_argument("schematic")
+    parser.add_argument("--out", default="build/devices")
+    args = parser.parse_args(argv)
+    try:
+        schematic = read_schematic(args.schematic)
+        folder = Path(args.out) / schematic.cell
+        for key, path in generate(schematic.devices, folder).items():
+            print(f"{key}: {path}")
+    except SchematicError as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

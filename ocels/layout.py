@@ -1,0 +1,283 @@
+# ------------------------------------------------------------------------------
+# layout.py    klayout.db helpers for cells on the Ocels18T row
+# ------------------------------------------------------------------------------
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from ocels import devices as devicelib
+from ocels import template as t
+
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "pSD":         (14, 0),
+    "DigiBnd":     (16, 0),
+    "NWell":       (31, 0),
+    "ThickGateOx": (44, 0),
+    "Metal1":      (8, 0),
+    "Metal1.pin":  (8, 2),
+    "Metal1.text": (8, 25),
+    "Via1":        (19, 0),
+    "Metal2":      (10, 0),
+    "Metal2.pin":  (10, 2),
+    "Metal2.text": (10, 25),
+    "prBoundary":  (189, 4),
+}
+
+# Layers that layout.py owns and takes out of the generators' devices
+OWNED = ("NWell", "ThickGateOx")
+
+VIA1_SIZE     = 0.19
+VIA1_ENCLOSE  = 0.05
+CONTACT_HALF  = t.CONTACT_SIZE / 2
+POLY_ENCLOSE  = 0.07
+METAL1_ENDCAP = 0.05
+
+
+@dataclass
+class Placed:
+    """A device as placed: its diffusion columns and gates, left to right"""
+    device:  devicelib.Device
+    activ:   db.DBox
+    columns: list = field(default_factory=list)
+    gates:   list = field(default_factory=list)
+
+
+class CellLayout:
+    def __init__(self, name, sites, schematic=None, device_folder=None):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.sites = sites
+        self.width = t.cell_width(sites)
+        self.schematic = schematic
+        self.device_folder = Path(device_folder) if device_folder else None
+        self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+
+    # --------------------------------------------------------------------------
+    # shapes
+    # --------------------------------------------------------------------------
+    def box(self, layer, left, bottom, right, top):
+        shape = db.DBox(t.snap(min(left, right)), t.snap(min(bottom, top)),
+                        t.snap(max(left, right)), t.snap(max(bottom, top)))
+        self.cell.shapes(self.layer[layer]).insert(shape)
+        return shape
+
+    def contact(self, x, y):
+        return self.box("Cont", x - CONTACT_HALF, y - CONTACT_HALF, x + CONTACT_HALF, y + CONTACT_HALF)
+
+    def via1(self, x, y):
+        half = VIA1_SIZE / 2
+        self.box("Via1", x - half, y - half, x + half, y + half)
+        reach = half + VIA1_ENCLOSE
+        self.box("Metal1", x - reach, y - half, x + reach, y + half)
+        self.box("Metal2", x - reach, y - half, x + reach, y + half)
+
+    def poly_contact(self, x, y, gate_left, gate_right):
+        """a contact on a poly pad joined to the gate column between gate_left and gate_right"""
+        reach = CONTACT_HALF + POLY_ENCLOSE
+        self.box("GatPoly", min(x - reach, gate_left), y - reach, max(x + reach, gate_right), y + reach)
+        self.contact(x, y)
+        self.box("Metal1", x - CONTACT_HALF - METAL1_ENDCAP, y - CONTACT_HALF,
+                 x + CONTACT_HALF + METAL1_ENDCAP, y + CONTACT_HALF)
+
+    def label(self, name, layer, box):
+        self.box(f"{layer}.pin", box.left, box.bottom, box.right, box.top)
+        text = db.DText(name, db.DTrans(t.snap(box.center().x), t.snap(box.center().y)))
+        self.cell.shapes(self.layer[f"{layer}.text"]).insert(text)
+
+    def pin(self, name, left, bottom, right, top, layer="Metal1"):
+        shape = self.box(layer, left, bottom, right, top)
+        self.label(name, layer, shape)
+        return shape
+
+    # --------------------------------------------------------------------------
+    # row template
+    # --------------------------------------------------------------------------
+    def tie_strip(self, y, implant):
+        self.box("Activ", 0, y - t.TIE_ACTIV_HALF, self.width, y + t.TIE_ACTIV_HALF)
+        if implant:
+            self.box("pSD", -t.TIE_IMPLANT_OVERHANG, y - t.TIE_IMPLANT_HALF,
+                     self.width + t.TIE_IMPLANT_OVERHANG, y + t.TIE_IMPLANT_HALF)
+        for site in range(self.sites):
+            self.contact((site + 0.5) * t.SITE_WIDTH, y)
+
+    def rails(self):
+        half = t.RAIL_HALF_WIDTH
+        vss = self.box("Metal1", 0, -half, self.width, half)
+        vdd = self.box("Metal1", 0, t.ROW_HEIGHT - half, self.width, t.ROW_HEIGHT + half)
+        self.label("VSS", "Metal1", vss)
+        self.label("VDD", "Metal1", vdd)
+
+    def wells(self):
+        n33, n12 = t.BAND["N33"], t.BAND["N12"]
+        side = t.NWELL_SIDE_OVERHANG
+        self.box("NWell", -side, n33.bottom, self.width + side, n33.top)
+        self.box("NWell", -side, n12.bottom, self.width + side, t.N12_NWELL_TOP)
+
+    def vddh_track(self):
+        half = t.VDDH_TRACK_HALF_WIDTH
+        track = self.box("Metal2", 0, t.VDDH_TRACK_CENTRE - half, self.width, t.VDDH_TRACK_CENTRE + half)
+        self.label("VDDH", "Metal2", track)
+
+    def boundary(self):
+        self.box("prBoundary", 0, 0, self.width, t.ROW_HEIGHT)
+        self.box("DigiBnd", 0, 0, self.width, t.ROW_HEIGHT)
+
+    def template(self):
+        self.tie_strip(0, implant=True)
+        self.tie_strip(t.ROW_HEIGHT, implant=False)
+        self.rails()
+        self.wells()
+        self.vddh_track()
+        self.boundary()
+
+    def thin_n33_tie(self, x):
+        """a thin-oxide NWell tie in band N33, strapped to the VDDH track"""
+        y = t.VDDH_TRACK_CENTRE
+        half = CONTACT_HALF + 0.05
+        self.box("Activ", x - half, y - half, x + half, y + half)
+        self.contact(x, y)
+        self.box("Metal1", x - half, y - half, x + half, y + half)
+        self.via1(x, y)
+
+    def thick_oxide(self, bottom, top, left=None, right=None):
+        left = t.TGO_INSET if left is None else left
+        right = self.width - t.TGO_INSET if right is None else right
+        if left < t.TGO_INSET or right > self.width - t.TGO_INSET:
+            raise ValueError(f"{self.name}: ThickGateOx must stay {t.TGO_INSET} um inside the cell sides")
+        if bottom < t.TGO_INSET or top > t.ROW_HEIGHT - t.TGO_INSET:
+            raise ValueError(f"{self.name}: ThickGateOx must stay {t.TGO_INSET} um inside the rails")
+        self.box("ThickGateOx", left, bottom, right, top)
+
+    # --------------------------------------------------------------------------
+    # devices
+    # --------------------------------------------------------------------------
+    def place(self, name, x, y, drop=()):
+        """device name of the schematic with its Activ centred on (x, y)"""
+        device = self.schematic.device(name)
+        path = self.device_folder / f"{device.key}.gds"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: device not generated; run ocels.devices first")
+        source = db.Layout()
+        source.read(str(path))
+        top = source.top_cell()
+        top.flatten(True)
+        activ_index = source.find_layer(*LAYERS["Activ"])
+        activ = db.Region(top.begin_shapes_rec(activ_index)).bbox().to_dtype(source.dbu)
+        shift = db.DTrans(t.snap(x - activ.center().x), t.snap(y - activ.center().y))
+        placed = Placed(device, activ.transformed(shift))
+        owned = {LAYERS[key] for key in OWNED + tuple(drop)}
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            number = (info.layer, info.datatype)
+            if number in owned or number[1] in (2, 25):
+                continue
+            region = db.Region(top.shapes(index)).transformed(db.Trans(shift.to_itype(source.dbu)))
+            target = self.layout.layer(*number)
+            self.cell.shapes(target).insert(region)
+            if number == LAYERS["Metal1"]:
+                placed.columns = sorted((polygon.bbox().to_dtype(source.dbu) for polygon in region.each()),
+                                        key=lambda box: box.left)
+            if number == LAYERS["GatPoly"]:
+                placed.gates = sorted((polygon.bbox().to_dtype(source.dbu) for polygon in region.each()),
+                                      key=lambda box: box.left)
+        return placed
+
+    # --------------------------------------------------------------------------
+    # output
+    # --------------------------------------------------------------------------
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+        return path
+
+
+def arguments(cell):
+    """the build folder layout for cells/CELL/layout.py"""
+    root = Path(__file__).resolve().parent.parent
+    build = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build"
+    schematic = devicelib.read_schematic(root / "cells" / cell / f"{cell}.spice")
+    return schematic, build / "devices" / cell, build / "gds" / f"{cell}.gds"
+
+
+# ------------------------------------------------------------------------------
+# thick-oxide inverter stage
+# ------------------------------------------------------------------------------
+GATE_BAR_HALF = 0.15
+
+
+@dataclass
+class Stage:
+    nmos:  Placed
+    pmos:  Placed
+    bar:   db.DBox
+    drain: db.DBox
+
+
+def hv_inverter(cell, nmos, pmos, centre, nmos_top=None, pmos_bottom=t.N33_PMOS_BOTTOM, butted_tie=False):
+    """an hv nMOS in band P1 under an hv pMOS in band N33 on one centre line
+
+    Even diffusion columns are sources and odd ones drains. With butted_tie the
+    leftmost pMOS source carries the N33 tie in N+ Activ beside its pSD."""
+    n_device, p_device = cell.schematic.device(nmos), cell.schematic.device(pmos)
+    if nmos_top is None:
+        nmos_top = t.P1_NMOS_BOTTOM + n_device.finger_width
+    if pmos_bottom - nmos_top < t.HV_GATE_STACK_GAP - 1e-6:
+        raise ValueError(f"{cell.name}: {nmos} and {pmos} stand closer than pSD.i1 and pSD.j1 allow")
+    if nmos_top - n_device.finger_width < t.P1_NMOS_BOTTOM - 1e-6 or nmos_top > t.P1_NMOS_TOP + 1e-6:
+        raise ValueError(f"{cell.name}: {nmos} leaves band P1")
+    if pmos_bottom + p_device.finger_width > t.N33_PMOS_TOP + 1e-6:
+        raise ValueError(f"{cell.name}: {pmos} leaves band N33")
+    n = cell.place(nmos, centre, nmos_top - n_device.finger_width / 2)
+    p = cell.place(pmos, centre, pmos_bottom + p_device.finger_width / 2, drop=("pSD",))
+
+    # gate bar between the bands
+    bar = cell.box("GatPoly", min(g.left for g in n.gates + p.gates), t.GATE_CONTACT_Y - GATE_BAR_HALF,
+                   max(g.right for g in n.gates + p.gates), t.GATE_CONTACT_Y + GATE_BAR_HALF)
+    for gate in n.gates:
+        cell.box("GatPoly", gate.left, gate.top - 0.01, gate.right, bar.bottom + 0.01)
+    for gate in p.gates:
+        if gate.bottom > bar.top:
+            cell.box("GatPoly", gate.left, bar.top - 0.01, gate.right, gate.bottom + 0.01)
+
+    # pMOS implant, with the butted N33 tie outside it
+    implant_left = p.activ.left - 0.18
+    if butted_tie:
+        implant_left = p.gates[0].left - 0.40
+        tie_left = implant_left - 0.30
+        cell.box("Activ", tie_left, p.activ.bottom, p.activ.left, p.activ.top)
+        x = implant_left - 0.09 - CONTACT_HALF
+        source = p.columns[0]
+        for contact_y in contact_rows(p.activ):
+            cell.contact(x, contact_y)
+        cell.box("Metal1", x - CONTACT_HALF - METAL1_ENDCAP, source.bottom, source.right, source.top)
+    cell.box("pSD", implant_left, p.activ.bottom - 0.40, p.activ.right + 0.18, p.activ.top + 0.40)
+
+    # sources to the supplies
+    for column in n.columns[0::2]:
+        cell.box("Metal1", column.left, 0, column.right, column.top)
+    for column in p.columns[0::2]:
+        top = t.VDDH_TRACK_CENTRE + VIA1_SIZE / 2 + VIA1_ENCLOSE
+        cell.box("Metal1", column.left, column.bottom, column.right, max(column.top, top))
+        cell.via1(column.center().x, t.VDDH_TRACK_CENTRE)
+
+    # drains joined
+    drain = None
+    for low, high in zip(n.columns[1::2], p.columns[1::2]):
+        drain = cell.box("Metal1", min(low.left, high.left), low.bottom, max(low.right, high.right), high.top)
+    return Stage(n, p, bar, drain)
+
+
+def contact_rows(activ):
+    """centres of a column of contacts on a diffusion of this height"""
+    pitch = t.CONTACT_SIZE + 0.18
+    count = max(1, int((activ.height() - 2 * 0.07 - t.CONTACT_SIZE) // pitch) + 1)
+    first = activ.center().y - (count - 1) * pitch / 2
+    return [t.snap(first + index * pitch) for index in range(count)]
