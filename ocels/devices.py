@@ -21,7 +21,9 @@ KINDS = {
 # Metal2, and gate contacts are placed by the cell between its bands.
 GENERATOR_OPTIONS = "viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 guard 0 doports 0"
 
-SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+SCALE = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+
+PARAMETERS = ("w", "l", "ng", "m")
 
 
 class SchematicError(Exception):
@@ -80,12 +82,20 @@ def microns(text, where):
     if not match:
         raise SchematicError(f"{where}: cannot read the size {text!r}")
     number, unit = match.groups()
-    if "e" in number.lower():
-        return round(float(number) * 1e6, 4)
-    return round(float(number) * SCALE[unit], 4)
+
+    # A bare number with an exponent is in metres, a bare plain number in um
+    if unit:
+        size = round(float(number) * SCALE[unit], 4)
+    elif "e" in number:
+        size = round(float(number) * 1e6, 4)
+    else:
+        size = round(float(number), 4)
+    if size <= 0:
+        raise SchematicError(f"{where}: the size {text!r} is not above zero")
+    return size
 
 
-def logical_lines(text):
+def logical_lines(text, source="schematic"):
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split(";")[0].rstrip()
@@ -93,7 +103,7 @@ def logical_lines(text):
             continue
         if line.startswith("+"):
             if not lines:
-                raise SchematicError(f"line {number}: continuation with nothing before it")
+                raise SchematicError(f"{source}:{number}: continuation with nothing before it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
         else:
             lines.append((number, line))
@@ -101,8 +111,9 @@ def logical_lines(text):
 
 
 def parse_device(words, where):
-    if len(words) < 6:
-        raise SchematicError(f"{where}: a device needs four nets and a type: {' '.join(words)}")
+    count = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if count != 6:
+        raise SchematicError(f"{where}: a device needs a name, four nets and a type: {' '.join(words)}")
     name, drain, gate, source, bulk, kind = words[:6]
     if kind not in KINDS:
         raise SchematicError(f"{where}: unknown device type {kind} (known: {', '.join(KINDS)})")
@@ -111,7 +122,12 @@ def parse_device(words, where):
         if "=" not in word:
             raise SchematicError(f"{where}: cannot read the parameter {word!r}")
         key, value = word.split("=", 1)
-        values[key.lower()] = value
+        key = key.lower()
+        if key not in PARAMETERS:
+            raise SchematicError(f"{where}: {name} has the unknown parameter {key!r} (known: {', '.join(PARAMETERS)})")
+        if key in values:
+            raise SchematicError(f"{where}: {name} gives {key} twice")
+        values[key] = value
     for needed in ("w", "l"):
         if needed not in values:
             raise SchematicError(f"{where}: {name} has no {needed}")
@@ -129,15 +145,23 @@ def read_schematic(path, cell=None):
     if not path.is_file():
         raise SchematicError(f"{path}: no such schematic")
     cell = cell or path.stem
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise SchematicError(f"{path}: cannot read the schematic ({problem})") from None
     found, ports, devices = False, (), []
     inside = False
-    for number, line in logical_lines(path.read_text()):
+    for number, line in logical_lines(text, path):
         words = line.split()
         where = f"{path}:{number}"
         head = words[0].lower()
         if head == ".subckt":
+            if inside:
+                raise SchematicError(f"{where}: {cell} has no .ends before the next .subckt")
             inside = len(words) > 1 and words[1] == cell
             if inside:
+                if found:
+                    raise SchematicError(f"{where}: {cell} is defined twice")
                 found, ports = True, tuple(words[2:])
             continue
         if head == ".ends":
@@ -151,12 +175,28 @@ def read_schematic(path, cell=None):
             raise SchematicError(f"{where}: cannot read {line.strip()!r}")
     if not found:
         raise SchematicError(f"{path}: no subcircuit {cell}")
-    if not devices and not ports:
+    if inside:
+        raise SchematicError(f"{path}: {cell} has no .ends")
+    if not ports:
         raise SchematicError(f"{path}: {cell} has no ports")
-    names = [device.name for device in devices]
-    if len(set(names)) != len(names):
-        raise SchematicError(f"{path}: a device name is used twice")
+    twice = repeated(ports)
+    if twice:
+        raise SchematicError(f"{path}: {cell} lists the port {twice[0]} twice")
+
+    # SPICE names are case-blind, so XN0 and xn0 are one device
+    twice = repeated(device.name.lower() for device in devices)
+    if twice:
+        raise SchematicError(f"{path}: the device name {twice[0]} is used twice")
     return Schematic(cell, ports, tuple(devices))
+
+
+def repeated(names):
+    seen, twice = set(), []
+    for name in names:
+        if name in seen:
+            twice.append(name)
+        seen.add(name)
+    return twice
 
 
 # ------------------------------------------------------------------------------
@@ -202,10 +242,19 @@ def generate(devices, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     wanted = distinct(devices)
+    rcfile = magicrc()
+
+    # Remove earlier device files first, so that a failed draw cannot pass on a stale one.
+    for device in wanted:
+        (folder / f"{device.key}.gds").unlink(missing_ok=True)
+
     script = folder / "devices.tcl"
     script.write_text(magic_script(wanted, folder))
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                         cwd=folder, capture_output=True, text=True, timeout=300)
+    try:
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                             cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise SchematicError(f"magic did not finish {script} within 300 s") from None
     (folder / "magic.log").write_text(run.stdout + run.stderr)
     missing = [device.key for device in wanted if not (folder / f"{device.key}.gds").is_file()]
     if "DEVICES WRITTEN" not in run.stdout or missing:

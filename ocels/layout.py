@@ -140,11 +140,20 @@ class CellLayout:
     def thin_n33_tie(self, x):
         """a thin-oxide NWell tie in band N33, strapped to the VDDH track"""
         y = t.VDDH_TRACK_CENTRE
-        half = CONTACT_HALF + 0.05
-        self.box("Activ", x - half, y - half, x + half, y + half)
+        half_width, half_height = CONTACT_HALF + 0.05, 0.25
+        self.box("Activ", x - half_width, y - half_height, x + half_width, y + half_height)
         self.contact(x, y)
-        self.box("Metal1", x - half, y - half, x + half, y + half)
+        self.box("Metal1", x - half_width, y - half_height, x + half_width, y + half_height)
         self.via1(x, y)
+
+    def p2_tie(self, x):
+        """a substrate tie in band P2, strapped down to the VSS rail"""
+        y = (t.BAND["P2"].bottom + t.BAND["P2"].top) / 2
+        half_width, half_height = CONTACT_HALF + 0.05, 0.25
+        self.box("Activ", x - half_width, y - half_height, x + half_width, y + half_height)
+        self.box("pSD", x - 0.26, y - 0.30, x + 0.26, y + 0.30)
+        self.contact(x, y)
+        self.box("Metal1", x - half_width, 0, x + half_width, y + half_height)
 
     def thick_oxide(self, bottom, top, left=None, right=None):
         left = t.TGO_INSET if left is None else left
@@ -221,7 +230,8 @@ class Stage:
     drain: db.DBox
 
 
-def hv_inverter(cell, nmos, pmos, centre, nmos_top=None, pmos_bottom=t.N33_PMOS_BOTTOM, butted_tie=False):
+def hv_inverter(cell, nmos, pmos, centre, nmos_top=None, pmos_bottom=t.N33_PMOS_BOTTOM, butted_tie=False,
+                join_drains=True):
     """an hv nMOS in band P1 under an hv pMOS in band N33 on one centre line
 
     Even diffusion columns are sources and odd ones drains. With butted_tie the
@@ -270,8 +280,9 @@ def hv_inverter(cell, nmos, pmos, centre, nmos_top=None, pmos_bottom=t.N33_PMOS_
 
     # drains joined
     drain = None
-    for low, high in zip(n.columns[1::2], p.columns[1::2]):
-        drain = cell.box("Metal1", min(low.left, high.left), low.bottom, max(low.right, high.right), high.top)
+    if join_drains:
+        for low, high in zip(n.columns[1::2], p.columns[1::2]):
+            drain = cell.box("Metal1", min(low.left, high.left), low.bottom, max(low.right, high.right), high.top)
     return Stage(n, p, bar, drain)
 
 

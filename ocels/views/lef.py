@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -51,11 +52,21 @@ def write(gds, schematic, outputs, lef):
     gds, lef = Path(gds).resolve(), Path(lef).resolve()
     if not gds.is_file():
         raise LefError(f"{gds}: no layout")
+    strangers = [name for name in outputs if name not in schematic.ports]
+    if strangers:
+        raise LefError(f"{schematic.cell}: the outputs {', '.join(strangers)} are not schematic ports")
+    if shutil.which("magic") is None:
+        raise LefError("magic is not on PATH")
+    rcfile = devicelib.magicrc()
     lef.parent.mkdir(parents=True, exist_ok=True)
+    lef.unlink(missing_ok=True)
     script = lef.with_suffix(".tcl")
     script.write_text(magic_script(gds, schematic.cell, list(directions(schematic, outputs)), lef))
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(devicelib.magicrc()), str(script)],
-                         cwd=lef.parent, capture_output=True, text=True, timeout=300)
+    try:
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                             cwd=lef.parent, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise LefError(f"magic did not finish {script} within 300 s") from None
     if "LEF WRITTEN" not in run.stdout or not lef.is_file():
         raise LefError(f"magic wrote no LEF for {schematic.cell}: {run.stdout[-600:]}{run.stderr[-600:]}")
     lef.write_text(tidy(lef.read_text()))
@@ -63,10 +74,34 @@ def write(gds, schematic, outputs, lef):
     return lef
 
 
+def outputs_of(verilog):
+    """output ports declared in the cell's Verilog model"""
+    verilog = Path(verilog)
+    if not verilog.is_file():
+        raise LefError(f"{verilog}: no Verilog model")
+    try:
+        text = verilog.read_text()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise LefError(f"{verilog}: cannot read the Verilog model ({problem})") from None
+    text = re.sub(r"/\*.*?\*/|//[^\n]*|\"[^\"\n]*\"", " ", text, flags=re.S)
+
+    # One declaration may list several ports, as in "output Q, QN;" or a module header.
+    found, listing = [], False
+    for token in re.findall(r"[A-Za-z_$][\w$]*|\[|[;,()=]", text):
+        if token == "output":
+            listing = True
+        elif token in ("input", "inout", ";", ")", "="):
+            listing = False
+        elif listing and token == "[":
+            raise LefError(f"{verilog}: a bus output cannot be a cell pin")
+        elif listing and token not in ("reg", "wire", ",") and re.fullmatch(r"[A-Za-z_]\w*", token):
+            found.append(token)
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write a cell's LEF abstract with Magic")
     parser.add_argument("cell")
-    parser.add_argument("--outputs", default="", help="output pins, comma separated")
     parser.add_argument("--gds", default=None)
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
@@ -75,7 +110,8 @@ def main(argv=None):
         schematic = devicelib.read_schematic(root / "cells" / args.cell / f"{args.cell}.spice")
         gds = args.gds or root / "build" / "gds" / f"{args.cell}.gds"
         out = args.out or root / "build" / "lef" / f"{args.cell}.lef"
-        write(gds, schematic, [pin for pin in args.outputs.split(",") if pin], out)
+        outputs = outputs_of(root / "cells" / args.cell / f"{args.cell}.v")
+        write(gds, schematic, outputs, out)
     except (LefError, devicelib.SchematicError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1

@@ -1,0 +1,17 @@
+// ------------------------------------------------------------------------------
+// BUF_X2.v    always-on buffer on VDDH
+// ------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+`celldefine
+module BUF_X2 (A, Y, VDD, VDDH, VSS);
+  input  A;
+  output Y;
+  inout  VDD;
+  inout  VDDH;
+  inout  VSS;
+
+  wire powered = (VDDH === 1'b1) && (VSS === 1'b0);
+
+  assign Y = powered ? A : 1'bx;
+endmodule
+`endcelldefine

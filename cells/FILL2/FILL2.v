@@ -1,0 +1,11 @@
+// ------------------------------------------------------------------------------
+// FILL2.v    filler, no logic
+// ------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+`celldefine
+module FILL2 (VDD, VDDH, VSS);
+  inout VDD;
+  inout VDDH;
+  inout VSS;
+endmodule
+`endcelldefine

@@ -1,0 +1,16 @@
+// ------------------------------------------------------------------------------
+// TIELO_X1.v    tie to VSS
+// ------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+`celldefine
+module TIELO_X1 (Y, VDD, VDDH, VSS);
+  output Y;
+  inout  VDD;
+  inout  VDDH;
+  inout  VSS;
+
+  wire powered = (VDDH === 1'b1) && (VSS === 1'b0);
+
+  assign Y = powered ? 1'b0 : 1'bx;
+endmodule
+`endcelldefine
