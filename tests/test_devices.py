@@ -13,6 +13,11 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 INV   = ROOT / "cells" / "INV_X1" / "INV_X1.spice"
 
+ACTIV   = (1, 0)
+GATPOLY = (5, 0)
+METAL2  = (10, 0)
+VIA1    = (19, 0)
+
 GOOD = "XN0 Y A VSS VSS sg13_lv_nmos"
 
 
@@ -133,12 +138,12 @@ def test_device_line_fails(tmp_path, line, message):
 
 def test_unknown_device_case():
     with pytest.raises(SchematicError, match="unknown device type sg13_xv_nmos"):
-        read_schematic(CASES / "unknown_device.spice")
+        read_schematic(CASES / "unknown_device.spice", "UNKNOWN_DEVICE")
 
 
 def test_device_name_used_twice(tmp_path):
     with pytest.raises(SchematicError, match="device name xn0 is used twice"):
-        read_schematic(CASES / "repeated_device.spice")
+        read_schematic(CASES / "repeated_device.spice", "REPEATED_DEVICE")
     body = f"{GOOD} w=1u l=1u\nXN1 Y A VSS VSS sg13_lv_nmos w=1u l=1u"
     assert len(read_schematic(cell_file(tmp_path, body)).devices) == 2
 
@@ -217,20 +222,18 @@ def test_kit_missing(monkeypatch, tmp_path):
 # ------------------------------------------------------------------------------
 # Magic run
 # ------------------------------------------------------------------------------
+def drawn(layout, layer):
+    index = layout.find_layer(*layer)
+    return index is not None and not layout.top_cell().dbbox_per_layer(index).empty()
+
+
 def test_generate_inverter(tmp_path):
-    layers = {"Activ": (1, 0), "GatPoly": (5, 0), "Via1": (19, 0), "Metal2": (10, 0)}
     written = devicelib.generate(read_schematic(INV).devices, tmp_path)
     assert sorted(written) == ["sg13_hv_nmos_w0p6_l0p45_nf1", "sg13_hv_pmos_w1_l0p4_nf1"]
     for key, path in written.items():
         assert path.is_file()
         layout = db.Layout()
         layout.read(str(path))
-        top = layout.top_cell()
-        assert top.name == key
-
-        def drawn(name):
-            index = layout.find_layer(*layers[name])
-            return index is not None and not top.dbbox_per_layer(index).empty()
-
-        assert drawn("Activ") and drawn("GatPoly")
-        assert not drawn("Via1") and not drawn("Metal2")
+        assert layout.top_cell().name == key
+        assert drawn(layout, ACTIV) and drawn(layout, GATPOLY)
+        assert not drawn(layout, VIA1) and not drawn(layout, METAL2)

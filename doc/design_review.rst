@@ -1,0 +1,336 @@
+..
+   ------------------------------------------------------------------------------
+   design_review.rst    design review findings and their coverage
+   ------------------------------------------------------------------------------
+
+==========================
+Ocels Design Review Record
+==========================
+
+1 Scope
+=======
+
+This document is the project's own table of the findings of the plan's design
+review (Ocels Design Review, section 2) and of the six cases of the second
+review. Each row gives the failing case, the fix that was taken and the test or
+run that covers it. Where that test does not exist yet, the row names the
+pending row that stands in the sign-off configuration until it does.
+
+The cells being drawn today are the template cells INV_X1, BUF_X2, TIEHI_X1,
+TIELO_X1, TAP_X1, FILL1 and FILL2. Their logic runs on VDDH with thick-oxide
+devices, and TAP_X1, FILL1 and FILL2 hold no devices. The flip-flops,
+LSUP_XC_X1, LSUP_LO_X1, ISOLO_X1, the exposure check and the retention benches
+are not built, so every row that depends on them names a pending row.
+
+2 Plan Review Findings
+======================
+
+The findings below keep the numbering and severity of the plan's design review.
+The fix of each is already part of the Ocels Library Architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix taken
+     - Covered by
+   * - 1
+     - high
+     - Setup and hold tables of 5 x 5 points with about 14 bisection steps
+       need about 8,600 decks for the three clocked cells at two corners. That
+       is 26 minutes on 8 cores and 105 minutes on 2.
+     - Constraint tables of 3 x 3 points, 8 bisection steps that start from
+       the neighbouring point, a fixed maximum time step, and a worker count
+       taken from ``nproc``.
+     - The characterisation time of each clocked cell, recorded in doc/, and
+       signoff's arcs check on its constraint tables. Pending rows
+       ``ocels:arcs`` and ``plan:views:liberty`` stand for the characteriser,
+       and ``plan:cell:LSUP_LO_X1``, ``plan:cell:LCRFF_X1`` and
+       ``plan:cell:RSBRFF_X1`` for the clocked cells.
+   * - 2
+     - high
+     - A fault build that remade every view would characterise LCRFF_X1 again
+       for each fault. A layout-only fault would stop signoff's extraction, so
+       no catch would be scored. A bench that read build/extracted/ would
+       simulate the clean cell.
+     - A fault build remakes only the patched cell's GDS. Benches take the
+       netlist that signoff supplies. An own check prints its finding as a
+       figure and exits non-zero only when it cannot run.
+     - signoff's faults check on every entry. All five faults patch LCRFF_X1
+       and enter the configuration with it, pending rows ``plan:fault:*``.
+   * - 3
+     - medium
+     - The lv slave-device patch left the device under the cell's single
+       ThickGateOx rectangle. Magic extracted it as a thick-oxide pMOS and the
+       exposure check printed 0.
+     - ThickGateOx is drawn for each group of hv devices that the schematic
+       names, and the patch changes the schematic, so the device is drawn
+       thin.
+     - The fault "lv slave device", which must fail the LCRFF_X1 exposure row.
+       Pending rows ``plan:fault:lv_slave_device`` and
+       ``ocels:spec:lcrff_*``.
+   * - 4
+     - medium
+     - ThickGateOx drawn to the cell edge leaves 0.48 um between regions
+       across FILL1 and 0.43 um beside an inset cell, against TGO.e of 0.86 um.
+       Beside a thin-oxide master it comes within 0.105 um of lv Activ, against
+       TGO.b of 0.27 um.
+     - Every ThickGateOx region keeps at least 0.43 um inside all four cell
+       edges, and a cell may hold several regions.
+     - Each template cell draws its ThickGateOx inside the 0.43 um inset, and
+       signoff's abutment check runs on every template cell. The case of FILL1
+       between two thick-oxide cells comes with the routed block's DRC, pending
+       rows ``ocels:routed`` and ``plan:cell:ocels_block``.
+   * - 5
+     - medium
+     - Magic's thick-oxide pMOS carries an NWell 0.62 um around its diffusion.
+       A 1.0 um finger centred in N33 then reaches 1.58 um from N12, against
+       NW.b1 of 1.80 um, and 0.09 um from a P1 nMOS.
+     - The cell layout draws the NWells of N33 (2.10 to 3.90 um) and N12 (5.70
+       to 7.95 um) as full-width rectangles and removes the generator's NWell
+       and ThickGateOx.
+     - signoff's drc on BUF_X2, which holds the widest pMOS finger of band N33
+       at 1.18 um. No template cell has a thick-oxide pMOS in N12, so the widest
+       N12 finger comes with the first cell that has one, pending row
+       ``plan:cell:LCRFF_X1``.
+   * - 6
+     - medium
+     - FILL1 without ties broke the rule of ties in every cell, although the
+       kit's own 0.48 um filler carries tie strips under its rails that join by
+       abutment.
+     - Every cell, FILL1 included, draws full-width tie strips under VSS and
+       VDD and its own N33 tie to VDDH.
+     - Every template cell has both strips, and the FILL and TAP cells have a
+       thin-oxide N33 tie strapped to the VDDH track. signoff's drc and
+       abutment checks run on FILL1. LU.c and LU.d over whole rows come with
+       the routed block's DRC, pending rows ``ocels:routed`` and
+       ``plan:cell:ocels_block``.
+   * - 7
+     - medium
+     - Contention was checked only at the two corners. A cross-coupled pair
+       with thick-oxide pMOS of 0.3/1.0 um switches with a 0.40 um nMOS at both
+       corners, needs 0.60 um at ss, 25 °C and 3.6 V, and fails even at 0.60 um
+       at −40 °C.
+     - The switch rows of LSUP_XC_X1 and ISOLO_X1 and the write rows of the
+       flip-flops and LSUP_LO_X1 sweep VDDH over 3.0, 3.3 and 3.6 V and the
+       temperature over −40, 25 and 125 °C at each corner.
+     - The specification rows lsup_xc_switch, isolo_switch and the write rows,
+       which carry the sweep. Pending rows ``ocels:spec:lsup_xc_*``,
+       ``ocels:spec:isolo_*``, ``ocels:spec:lsup_lo_*``,
+       ``ocels:spec:lcrff_*`` and ``ocels:spec:rsbrff_*``.
+   * - 8
+     - medium
+     - A hold of 1 us cannot show retention. A 5 fF slave node held only by
+       charge droops 9 mV in 1 us at ss and 125 °C, so a latch with a broken
+       keeper passes.
+     - The retention bench holds for 1 ms with VDD at 0 V.
+     - The retention rows of both flip-flops, and a test case with a broken
+       keeper that the bench must fail. Pending rows ``ocels:spec:lcrff_*`` and
+       ``ocels:spec:rsbrff_*``.
+   * - 9
+     - medium
+     - The half-width fault passes when the sized ratio has margin. Halving the
+       upper pass device keeps 0.685 of the stack current and halving the lower
+       one keeps 0.59 at ss and 25 °C, so a worst-case ratio above about 15
+       hides the fault. The worst point is ss at 25 °C.
+     - The pass devices get the least width that holds 10 at the worst point
+       of the sweep. The patch halves the lower device, the ratio it leaves is
+       recorded, and the fault is listed as a miss if that ratio is 10 or more.
+     - The fault "pass device at half width", which must fail
+       lcrff_write_ratio, and the sizing record of LCRFF_X1. Pending rows
+       ``plan:fault:pass_half_width`` and ``plan:cell:LCRFF_X1``. The single-device run of section 4 also puts the
+       lowest ratio at ss and 25 °C.
+   * - 10
+     - low
+     - A clamp limit of 0.1 x VDDH cannot be written as a fixed bound, because
+       VDDH changes with the corner and the sweep.
+     - The clamp bench prints Y over VDDH as iso_clamp.y_ratio, with a maximum
+       of 0.1.
+     - The specification row isolo_clamp. Pending row ``ocels:spec:isolo_*``.
+   * - 11
+     - low
+     - The rival was stated in two orders, and the requirements' order would
+       put a VDDH-level D on the thin-oxide gates of the kit's flip-flop.
+     - The rival is drawn with the kit's flip-flop on VDD followed by
+       LSUP_XC_X1, and the plan states why.
+     - The note under the comparison table. Pending row
+       ``plan:study:comparison``.
+   * - 12
+     - medium
+     - A full-width thin-oxide tie strip in band N33 cannot sit beside a
+       thick-oxide pMOS. With the pMOS Activ from 2.70 to 3.30 um, ThickGateOx
+       reaches 3.64 um and the tie, 0.27 um above it and 0.24 um inside the
+       NWell, needs the band to reach 4.45 um against its top at 3.90 um.
+     - Each cell has its own N33 tie. It sits inside the cell's ThickGateOx
+       region where thick-oxide pMOS share the band, and it is thin-oxide in
+       fill and tap cells.
+     - INV_X1 butts its N33 tie to its pMOS source inside the ThickGateOx
+       region, and the FILL and TAP cells strap a thin-oxide tie to the VDDH
+       track. signoff's drc runs on every template cell. LU.a over whole rows
+       comes with the routed block's DRC, pending rows ``ocels:routed`` and
+       ``plan:cell:ocels_block``.
+
+3 Second Review Cases
+=====================
+
+The second review raised six cases against the plan. Each row below gives the
+case, its status and the rule that the part must follow when it is built. The
+status is one of fixed, already handled, not built yet, still open or wrong.
+Cases 1 to 5 hold for the plan as written, and none of the parts they concern
+exists yet, so each stands as a project row in the pending list. Case 6 was
+run at device level and does not hold, as section 4 shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 44 14
+
+   * - No.
+     - Case
+     - Status
+     - Rule for the part
+     - Pending row
+   * - 1
+     - The no-DC-path row is a ratio, so a flip-flop that always draws 5 uA
+       gives 1.0 and passes. The absolute 10 nA rows cover only LSUP_XC_X1,
+       LSUP_LO_X1 and ISOLO_X1, and the current during the hold is a stretch
+       row only.
+     - not built yet
+     - The retention bench of each flip-flop prints the VDD and the VDDH
+       current separately, for both stored values, before power-down, during
+       the hold and after restore. The project's configuration binds each of
+       them to the static rows' limit of 10 nA at 25 °C. The dc_ratio rows
+       stay as they are.
+     - ``plan:review:case1``
+   * - 2
+     - The exposure check starts only the supply nets at a level, so input
+       pins have none. A thin-oxide gate on ISO, which is driven at VDDH, is
+       then not counted.
+     - not built yet
+     - Each input pin starts at the maximum of its related supply, so ISO and
+       the template cells' inputs start at VDDH and core inputs at VDD. The
+       relation comes from the cell's sources, because a fault build remakes
+       no Liberty. A net that reaches a gate and has no level makes the check
+       exit non-zero. The check's tests add a netlist with a thin-oxide gate on
+       ISO, which must print 1, and one with a gate net that has no level,
+       which must fail.
+     - ``plan:review:case2``
+   * - 3
+     - With VDD at 0 V, A and its complement in LSUP_XC_X1 are both at 0 V and
+       both pull-downs are off. The internal node that was low then floats on
+       the gate of a cross-coupled pMOS, and no row sets VDD to 0 V for this
+       cell.
+     - not built yet
+     - LSUP_XC_X1 holds Y at a defined level for VDD from 0 to 1.32 V with A
+       low and with A open, for example through a clamp controlled by ISO at
+       VDDH level. A project row extends the static conditions of LSUP_XC_X1 to
+       that VDD range. It checks that Y stays within 0.1 x VDDH of its defined
+       level and that the supply current stays within 10 nA.
+     - ``plan:review:case3``
+   * - 4
+     - RSBRFF_X1 has no control that tells restore from save. As VDD rises,
+       the thin-oxide core latch can settle to a wrong value before the
+       thick-oxide access devices conduct, whose threshold lies at 0.64 to
+       0.74 V, and then work against the retention latch.
+     - not built yet
+     - The retention latch stays isolated from the core latch until VDD is
+       within its range, and a control at VDDH level then forces the restore
+       in one direction. The schematic's header states where that control
+       comes from, since the flip-flops have no retention pin. The retention
+       bench starts the core latch at the opposite of the stored value as VDD
+       rises.
+     - ``plan:review:case4``
+   * - 5
+     - The retention bench can pass a cell that lost its state, because D
+       still carries the stored value when VDD returns.
+     - not built yet
+     - After the write and with CLK low, D takes the opposite value before VDD
+       falls and keeps it through restore, for both stored values. The bench's
+       tests include a cell that takes D on restore, which the bench must
+       fail.
+     - ``plan:review:case5``
+   * - 6
+     - The write and switch sweeps leave out slow nMOS with fast pMOS. The case
+       pairs the least thick-oxide nMOS current of the plan, 23 uA, with the
+       greatest pMOS current, 54 uA, and gives 19 x 23/54 = 8.1.
+     - wrong
+     - In this kit section mos_sf is slow nMOS with fast pMOS. The run of
+       section 4 gives sf a higher quotient of nMOS over pMOS current than
+       ss at each of −40, 25 and 125 °C, and the least quotient at ss and
+       25 °C. The 23 uA comes from
+       ss at 125 °C and the 54 uA from sf at 25 °C, which no single section and
+       temperature gives together. The write and switch rows therefore need no
+       sf corner for the DC ratio. The sizing study of LCRFF_X1 runs its
+       write-ability bench once at sf and VDD = 1.08 V over the write sweep
+       and records the result beside ss.
+     - ``plan:review:case6``
+
+4 Pass and Keeper Currents
+==========================
+
+The deck benches/hv_pair_currents.sp biases one sg13_hv_nmos of W = 1 um and
+L = 0.45 um at Vgs = 1.08 V and Vds = 1.65 V, which is the pass device with its
+gate at the lowest core level and its drain at half of 3.3 V. It biases one
+sg13_hv_pmos of W = 1 um and L = 2 um at Vgs = −3.6 V and Vds = −1.8 V, which is
+the slave pull-up at the highest VDDH with the slave node at half of it. It
+prints the two drain currents in uA as hv_nmos_id_ua and hv_pmos_id_ua.
+
+The deck names section mos_tt of the kit's cornerMOShv.lib and 25 °C. The run
+below, from the project's root on 2026-12-20, copies it for each section and
+temperature with the kit's .spiceinit beside it, which loads the PSP OSDI
+model. Each ngspice run uses one thread.
+
+.. code-block:: sh
+
+   set -eo pipefail
+   export PDK=ihp-sg13g2
+   mkdir -p /tmp/hvpair_run
+   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit /tmp/hvpair_run/
+   for s in tt ss sf fs; do
+     for t in -40 25 125; do
+       deck=/tmp/hvpair_run/deck_${s}_${t}.sp
+       sed -e "s/ mos_tt\$/ mos_$s/" -e "s/^\.temp 25\$/.temp $t/" benches/hv_pair_currents.sp > $deck
+       grep -q " mos_$s\$" $deck && grep -q "^\.temp $t\$" $deck
+       (cd /tmp/hvpair_run && ngspice -b deck_${s}_${t}.sp) | grep -e "^hv_" -e "TEMP =" | sed "s/^/$s /"
+     done
+   done
+
+The table gives the two currents, their quotient and two ratios for a pass
+device 19 times the pMOS width. Ratio A is 19 x (I_n / 2) / I_p, which halves
+the nMOS current for the stacked pass pair and takes one pMOS as the pull-up.
+Ratio B is 19 x I_n / I_p, which halves the pull-up as well, as the plan's
+stacked slave pull-up does.
+
+======= ====== ========= ========= ========= ======= =======
+Section T (°C) I_n (uA)  I_p (uA)  I_n / I_p Ratio A Ratio B
+======= ====== ========= ========= ========= ======= =======
+tt      −40    46.05     61.80     0.745     7.08    14.16
+tt      25     37.58     51.66     0.727     6.91    13.82
+tt      125    30.67     40.28     0.761     7.23    14.47
+ss      −40    32.28     56.13     0.575     5.46    10.93
+ss      25     26.79     47.05     0.569     5.41    10.82
+ss      125    22.68     36.87     0.615     5.85    11.69
+sf      −40    38.79     64.40     0.602     5.72    11.44
+sf      25     31.90     53.81     0.593     5.63    11.26
+sf      125    26.48     41.89     0.632     6.01    12.01
+fs      −40    53.96     59.04     0.914     8.68    17.37
+fs      25     43.82     49.41     0.887     8.43    16.85
+fs      125    35.28     38.61     0.914     8.68    17.36
+======= ====== ========= ========= ========= ======= =======
+
+At 25 and 125 °C the nMOS current spans 22.68 to 43.82 uA and the pMOS current
+36.87 to 53.81 uA, which are the plan's ranges of 23 to 44 uA and 37 to 54 uA.
+The nMOS current falls with temperature at this gate voltage, so −40 °C raises
+both currents and is not the worst point for the quotient.
+
+Section sf is not worse than ss. Its quotient lies above that of ss at every
+temperature, and the least quotient of the run is 0.569 at ss and 25 °C. Ratio
+B is then 10.82 at that point, above 10, while ratio A lies below 10 at every
+point, tt included. The plan's factor of 19 therefore rests on ratio B, which
+counts a stack on both sides. The figure of 8.1 in case 6 takes the nMOS
+current from ss at 125 °C and the pMOS current from sf at 25 °C. No section
+and temperature of the kit gives that pair, so case 6 does not hold. The run
+covers single devices only, and the ratio of the extracted cells stays with the
+write-ability rows.

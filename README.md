@@ -1,0 +1,60 @@
+# Ocels
+
+Ocels is a standard-cell library for the IHP SG13G2 process that keeps 1.2 V
+core data on the always-on 3.3 V supply VDDH while the core regulator is off.
+Its cells sit on one row template of 7.56 um on the site Ocels18T. Every row
+cell carries the core supply VDD and ground VSS as Metal1 rails and VDDH as a
+Metal2 track, so any cell abuts any other.
+
+## 1 Cells
+
+The library holds the following cells today. Each cell has its own folder
+under cells/ with its schematic, its layout generator, its Verilog model and
+its LEF abstract.
+
+| Cell     | Function                                        | Supplies       |
+|----------|-------------------------------------------------|----------------|
+| INV_X1   | Y = !A on the always-on domain                  | VDDH, VSS      |
+| BUF_X2   | Y = A on the always-on domain, double drive     | VDDH, VSS      |
+| TIEHI_X1 | Y = 1 at VDDH level                             | VDDH, VSS      |
+| TIELO_X1 | Y = 0                                           | VDDH, VSS      |
+| TAP_X1   | substrate and NWell ties, no logic              | VDD, VDDH, VSS |
+| FILL1    | filler with ties, rails and the VDDH track      | VDD, VDDH, VSS |
+| FILL2    | filler with ties, rails and the VDDH track      | VDD, VDDH, VSS |
+
+The always-on cells use thick-oxide devices only, so their inputs must come
+from VDDH circuits. The row template and its rules are described in
+doc/signoff.md.
+
+## 2 Tools
+
+The build needs the following tools on PATH, together with the IHP SG13G2
+kit under `$PDK_ROOT/ihp-sg13g2`.
+
+| Tool           | Used for                                              |
+|----------------|-------------------------------------------------------|
+| Magic          | device generation, LEF abstracts, extraction          |
+| KLayout        | cell layout through klayout.db, the kit's DRC deck    |
+| ngspice        | simulation of the extracted cells                     |
+| Netgen         | LVS                                                   |
+| OpenROAD       | place and route of the test block                     |
+| Yosys          | reading the Liberty files                             |
+| OpenSTA        | reading the Liberty files                             |
+| Icarus Verilog | simulation of the Verilog models                      |
+| signoff        | the project's sign-off                                |
+
+The Python packages are listed in requirements.txt.
+
+`signoff run signoff/ocels.toml` is the project's sign-off. Its last line
+gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is listed with its reason in signoff/pending.
+
+## 3 Commands
+
+`make all` builds every cell and view under build/. `make check` runs the
+tests and then `signoff run signoff/ocels.toml`. A single cell is rebuilt with
+`make CELL`, for example `make INV_X1`.
+
+The committed LEF files are compared with the rebuilt ones by the sign-off.
+After a change to a layout, `make commit-views` copies the rebuilt LEF files
+into cells/.
