@@ -286,14 +286,14 @@ model. Each ngspice run uses one thread.
 
    set -eo pipefail
    export PDK=ihp-sg13g2
-   mkdir -p /tmp/hvpair_run
-   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit /tmp/hvpair_run/
+   mkdir -p build/hvpair
+   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/hvpair/
    for s in tt ss sf fs; do
      for t in -40 25 125; do
-       deck=/tmp/hvpair_run/deck_${s}_${t}.sp
+       deck=build/hvpair/deck_${s}_${t}.sp
        sed -e "s/ mos_tt\$/ mos_$s/" -e "s/^\.temp 25\$/.temp $t/" benches/hv_pair_currents.sp > $deck
        grep -q " mos_$s\$" $deck && grep -q "^\.temp $t\$" $deck
-       (cd /tmp/hvpair_run && ngspice -b deck_${s}_${t}.sp) | grep -e "^hv_" -e "TEMP =" | sed "s/^/$s /"
+       (cd build/hvpair && ngspice -b deck_${s}_${t}.sp) | grep -e "^hv_" -e "TEMP =" | sed "s/^/$s /"
      done
    done
 

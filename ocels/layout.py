@@ -292,3 +292,29 @@ def contact_rows(activ):
     count = max(1, int((activ.height() - 2 * 0.07 - t.CONTACT_SIZE) // pitch) + 1)
     first = activ.center().y - (count - 1) * pitch / 2
     return [t.snap(first + index * pitch) for index in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# thick-oxide tie cells
+# ------------------------------------------------------------------------------
+def hv_tie(name, high, gate=1.605, sites=6):
+    """TIEHI or TIELO: a diode-connected device holds the shared gate, the other drives Y"""
+    schematic, devices, output = arguments(name)
+    cell = CellLayout(name, sites, schematic, devices)
+    cell.template()
+    stage = hv_inverter(cell, "XN0", "XP0", gate, butted_tie=True, join_drains=False)
+    cell.thick_oxide(t.TGO_INSET, stage.pmos.activ.top + t.TGO_GATE_ENCLOSE)
+
+    # diode drain to the gate bar
+    diode, driver = (stage.nmos, stage.pmos) if high else (stage.pmos, stage.nmos)
+    drain = diode.columns[1]
+    contact = drain.center().x
+    cell.poly_contact(contact, t.GATE_CONTACT_Y, stage.bar.left, stage.bar.right)
+    bottom = drain.bottom if high else t.GATE_CONTACT_Y - CONTACT_HALF
+    top = t.GATE_CONTACT_Y + CONTACT_HALF if high else drain.top
+    cell.box("Metal1", drain.left, bottom, drain.right, top)
+    cell.box("Metal1", contact - CONTACT_HALF - METAL1_ENDCAP, t.GATE_CONTACT_Y - CONTACT_HALF,
+             contact + CONTACT_HALF + METAL1_ENDCAP, t.GATE_CONTACT_Y + CONTACT_HALF)
+
+    cell.label("Y", "Metal1", driver.columns[1])
+    return cell.write(output)

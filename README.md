@@ -23,8 +23,8 @@ its LEF abstract.
 | FILL2    | filler with ties, rails and the VDDH track      | VDD, VDDH, VSS |
 
 The always-on cells use thick-oxide devices only, so their inputs must come
-from VDDH circuits. The row template and its rules are described in
-doc/signoff.md.
+from VDDH circuits. The row template and the rules behind it are described
+in doc/template.md, and the state of the sign-off in doc/signoff.md.
 
 ## 2 Tools
 
