@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# ocels_site.lef    the Ocels18T row site
+# ------------------------------------------------------------------------------
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

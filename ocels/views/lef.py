@@ -43,9 +43,13 @@ def magic_script(gds, cell, ports, lef):
     return "\n".join(lines)
 
 
-def tidy(text):
-    """the LEF without Magic's header lines that carry no geometry"""
-    return re.sub(r"^\s*#.*\n", "", text, flags=re.M)
+RULE = "# " + "-" * 78
+
+
+def tidy(text, cell):
+    """the LEF under a banner of its own, without Magic's comment lines"""
+    banner = f"{RULE}\n# {cell}.lef    abstract written by ocels.views.lef with Magic\n{RULE}\n"
+    return banner + re.sub(r"^\s*#.*\n", "", text, flags=re.M)
 
 
 def write(gds, schematic, outputs, lef):
@@ -69,7 +73,7 @@ def write(gds, schematic, outputs, lef):
         raise LefError(f"magic did not finish {script} within 300 s") from None
     if "LEF WRITTEN" not in run.stdout or not lef.is_file():
         raise LefError(f"magic wrote no LEF for {schematic.cell}: {run.stdout[-600:]}{run.stderr[-600:]}")
-    lef.write_text(tidy(lef.read_text()))
+    lef.write_text(tidy(lef.read_text(), schematic.cell))
     script.unlink()
     return lef
 
