@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 BUILD   := build
 CELLS   := INV_X1 BUF_X2 TIEHI_X1 TIELO_X1 TAP_X1 FILL1 FILL2
-SOURCES := $(wildcard ocels/*.py ocels/views/*.py)
+SOURCES := $(wildcard ocels/*.py)
 
 export PYTHONPATH := $(CURDIR)
 
@@ -43,7 +43,7 @@ views: lef
 
 lef: $(CELLS:%=$(BUILD)/lef/%.lef)
 
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/$$*/$$*.v
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/$$*/$$*.v ocels/views/lef.py
 	$(PYTHON) -m ocels.views.lef $* --gds $< --out $@
 
 # The committed views are refreshed only on request, so that signoff's rebuilt

@@ -236,13 +236,22 @@ def magicrc():
     return path
 
 
-def generate(devices, folder):
+def run_magic(script, folder, timeout=300):
+    """Magic in batch on a Tcl script with the kit's start-up file"""
     if shutil.which("magic") is None:
         raise SchematicError("magic is not on PATH")
+    rcfile = magicrc()
+    try:
+        return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                              cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SchematicError(f"magic did not finish {script} within {timeout} s") from None
+
+
+def generate(devices, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     wanted = distinct(devices)
-    rcfile = magicrc()
 
     # Remove earlier device files first, so that a failed draw cannot pass on a stale one.
     for device in wanted:
@@ -250,11 +259,7 @@ def generate(devices, folder):
 
     script = folder / "devices.tcl"
     script.write_text(magic_script(wanted, folder))
-    try:
-        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                             cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise SchematicError(f"magic did not finish {script} within 300 s") from None
+    run = run_magic(script, folder)
     (folder / "magic.log").write_text(run.stdout + run.stderr)
     missing = [device.key for device in wanted if not (folder / f"{device.key}.gds").is_file()]
     if "DEVICES WRITTEN" not in run.stdout or missing:

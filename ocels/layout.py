@@ -137,23 +137,24 @@ class CellLayout:
         self.vddh_track()
         self.boundary()
 
-    def thin_n33_tie(self, x):
-        """a thin-oxide NWell tie in band N33, strapped to the VDDH track"""
-        y = t.VDDH_TRACK_CENTRE
-        half_width, half_height = CONTACT_HALF + 0.05, 0.25
+    def tie(self, x, y):
+        """one contact on a tie of 0.26 by 0.50 um, which meets Act.d, under its Metal1 pad"""
+        half_width, half_height = CONTACT_HALF + t.ACTIV_CONTACT_ENCLOSE, 0.25
         self.box("Activ", x - half_width, y - half_height, x + half_width, y + half_height)
         self.contact(x, y)
-        self.box("Metal1", x - half_width, y - half_height, x + half_width, y + half_height)
-        self.via1(x, y)
+        return self.box("Metal1", x - half_width, y - half_height, x + half_width, y + half_height)
+
+    def thin_n33_tie(self, x):
+        """a thin-oxide NWell tie in band N33, strapped to the VDDH track"""
+        self.tie(x, t.VDDH_TRACK_CENTRE)
+        self.via1(x, t.VDDH_TRACK_CENTRE)
 
     def p2_tie(self, x):
         """a substrate tie in band P2, strapped down to the VSS rail"""
         y = (t.BAND["P2"].bottom + t.BAND["P2"].top) / 2
-        half_width, half_height = CONTACT_HALF + 0.05, 0.25
-        self.box("Activ", x - half_width, y - half_height, x + half_width, y + half_height)
+        pad = self.tie(x, y)
         self.box("pSD", x - 0.26, y - 0.30, x + 0.26, y + 0.30)
-        self.contact(x, y)
-        self.box("Metal1", x - half_width, 0, x + half_width, y + half_height)
+        self.box("Metal1", pad.left, 0, pad.right, pad.top)
 
     def thick_oxide(self, bottom, top, left=None, right=None):
         left = t.TGO_INSET if left is None else left
@@ -258,17 +259,18 @@ def hv_inverter(cell, nmos, pmos, centre, nmos_top=None, pmos_bottom=t.N33_PMOS_
             cell.box("GatPoly", gate.left, bar.top - 0.01, gate.right, gate.bottom + 0.01)
 
     # pMOS implant, with the butted N33 tie outside it
-    implant_left = p.activ.left - 0.18
+    implant_left = p.activ.left - t.PSD_ACTIV_ENCLOSE
     if butted_tie:
-        implant_left = p.gates[0].left - 0.40
-        tie_left = implant_left - 0.30
+        implant_left = p.gates[0].left - t.PSD_HV_GATE_REACH
+        tie_left = implant_left - t.BUTTED_TIE_LENGTH
         cell.box("Activ", tie_left, p.activ.bottom, p.activ.left, p.activ.top)
-        x = implant_left - 0.09 - CONTACT_HALF
+        x = implant_left - t.CONTACT_TO_PSD - CONTACT_HALF
         source = p.columns[0]
         for contact_y in contact_rows(p.activ):
             cell.contact(x, contact_y)
         cell.box("Metal1", x - CONTACT_HALF - METAL1_ENDCAP, source.bottom, source.right, source.top)
-    cell.box("pSD", implant_left, p.activ.bottom - 0.40, p.activ.right + 0.18, p.activ.top + 0.40)
+    cell.box("pSD", implant_left, p.activ.bottom - t.PSD_HV_GATE_REACH, p.activ.right + t.PSD_ACTIV_ENCLOSE,
+             p.activ.top + t.PSD_HV_GATE_REACH)
 
     # sources to the supplies
     for column in n.columns[0::2]:
@@ -288,7 +290,7 @@ def hv_inverter(cell, nmos, pmos, centre, nmos_top=None, pmos_bottom=t.N33_PMOS_
 
 def contact_rows(activ):
     """centres of a column of contacts on a diffusion of this height"""
-    pitch = t.CONTACT_SIZE + 0.18
+    pitch = t.CONTACT_SIZE + t.CONTACT_SPACE
     count = max(1, int((activ.height() - 2 * 0.07 - t.CONTACT_SIZE) // pitch) + 1)
     first = activ.center().y - (count - 1) * pitch / 2
     return [t.snap(first + index * pitch) for index in range(count)]
@@ -313,8 +315,6 @@ def hv_tie(name, high, gate=1.605, sites=6):
     bottom = drain.bottom if high else t.GATE_CONTACT_Y - CONTACT_HALF
     top = t.GATE_CONTACT_Y + CONTACT_HALF if high else drain.top
     cell.box("Metal1", drain.left, bottom, drain.right, top)
-    cell.box("Metal1", contact - CONTACT_HALF - METAL1_ENDCAP, t.GATE_CONTACT_Y - CONTACT_HALF,
-             contact + CONTACT_HALF + METAL1_ENDCAP, t.GATE_CONTACT_Y + CONTACT_HALF)
 
     cell.label("Y", "Metal1", driver.columns[1])
     return cell.write(output)

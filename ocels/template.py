@@ -41,6 +41,7 @@ TIE_ACTIV_HALF      = 0.15
 TIE_IMPLANT_HALF    = 0.18
 TIE_IMPLANT_OVERHANG = 0.07
 CONTACT_SIZE        = 0.16
+CONTACT_SPACE       = 0.18
 
 # ------------------------------------------------------------------------------
 # wells
@@ -77,9 +78,17 @@ P1_NMOS_TOP        = BAND["N33"].bottom - NWELL_HV_ENCLOSE
 N33_PMOS_BOTTOM    = BAND["N33"].bottom + NWELL_HV_ENCLOSE
 N33_PMOS_TOP       = BAND["N33"].top - NWELL_HV_ENCLOSE
 
+# ------------------------------------------------------------------------------
+# implants and butted ties
+# ------------------------------------------------------------------------------
 # pSD.i1 and pSD.j1 keep 0.40 um of pSD around an hv pMOS gate and away from an
 # hv nMOS gate, so gates stacked in one column stand 0.80 um apart.
-HV_GATE_STACK_GAP  = 0.80
+PSD_ACTIV_ENCLOSE  = 0.18
+PSD_HV_GATE_REACH  = 0.40
+HV_GATE_STACK_GAP  = 2 * PSD_HV_GATE_REACH
+BUTTED_TIE_LENGTH  = 0.30
+CONTACT_TO_PSD     = 0.09
+ACTIV_CONTACT_ENCLOSE = 0.05
 
 GATE_CONTACT_Y     = 5 * METAL1_PITCH
 

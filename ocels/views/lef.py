@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -59,18 +57,14 @@ def write(gds, schematic, outputs, lef):
     strangers = [name for name in outputs if name not in schematic.ports]
     if strangers:
         raise LefError(f"{schematic.cell}: the outputs {', '.join(strangers)} are not schematic ports")
-    if shutil.which("magic") is None:
-        raise LefError("magic is not on PATH")
-    rcfile = devicelib.magicrc()
     lef.parent.mkdir(parents=True, exist_ok=True)
     lef.unlink(missing_ok=True)
     script = lef.with_suffix(".tcl")
     script.write_text(magic_script(gds, schematic.cell, list(directions(schematic, outputs)), lef))
     try:
-        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                             cwd=lef.parent, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise LefError(f"magic did not finish {script} within 300 s") from None
+        run = devicelib.run_magic(script, lef.parent)
+    except devicelib.SchematicError as problem:
+        raise LefError(str(problem)) from None
     if "LEF WRITTEN" not in run.stdout or not lef.is_file():
         raise LefError(f"magic wrote no LEF for {schematic.cell}: {run.stdout[-600:]}{run.stderr[-600:]}")
     lef.write_text(tidy(lef.read_text(), schematic.cell))
