@@ -47,6 +47,10 @@ class Placed:
     gates:   list = field(default_factory=list)
 
 
+class LayoutError(ValueError):
+    pass
+
+
 class CellLayout:
     def __init__(self, name, sites, schematic=None, device_folder=None):
         self.layout = db.Layout()
@@ -58,6 +62,7 @@ class CellLayout:
         self.schematic = schematic
         self.device_folder = Path(device_folder) if device_folder else None
         self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.placed = []
 
     # --------------------------------------------------------------------------
     # shapes
@@ -129,11 +134,16 @@ class CellLayout:
         self.box("prBoundary", 0, 0, self.width, t.ROW_HEIGHT)
         self.box("DigiBnd", 0, 0, self.width, t.ROW_HEIGHT)
 
+    def thick_band(self):
+        side = t.TGO_BAND_OVERHANG
+        self.box("ThickGateOx", -side, t.TGO_BAND_BOTTOM, self.width + side, t.TGO_BAND_TOP)
+
     def template(self):
         self.tie_strip(0, implant=True)
         self.tie_strip(t.ROW_HEIGHT, implant=False)
         self.rails()
         self.wells()
+        self.thick_band()
         self.vddh_track()
         self.boundary()
 
@@ -144,26 +154,31 @@ class CellLayout:
         self.contact(x, y)
         return self.box("Metal1", x - half_width, y - half_height, x + half_width, y + half_height)
 
-    def thin_n33_tie(self, x):
-        """a thin-oxide NWell tie in band N33, strapped to the VDDH track"""
+    def n33_tie(self, x):
+        """an NWell tie in band N33 under the band, strapped to the VDDH track"""
         self.tie(x, t.VDDH_TRACK_CENTRE)
         self.via1(x, t.VDDH_TRACK_CENTRE)
 
-    def p2_tie(self, x):
-        """a substrate tie in band P2, strapped down to the VSS rail"""
+    def p2_tie(self, x, strap):
+        """a substrate tie in band P2, strapped down to the VSS rail at x = strap"""
         y = (t.BAND["P2"].bottom + t.BAND["P2"].top) / 2
         pad = self.tie(x, y)
         self.box("pSD", x - 0.26, y - 0.30, x + 0.26, y + 0.30)
-        self.box("Metal1", pad.left, 0, pad.right, pad.top)
+        half = pad.width() / 2
+        self.box("Metal1", strap - half, 0, strap + half, pad.top)
 
-    def thick_oxide(self, bottom, top, left=None, right=None):
-        left = t.TGO_INSET if left is None else left
-        right = self.width - t.TGO_INSET if right is None else right
-        if left < t.TGO_INSET or right > self.width - t.TGO_INSET:
-            raise ValueError(f"{self.name}: ThickGateOx must stay {t.TGO_INSET} um inside the cell sides")
-        if bottom < t.TGO_INSET or top > t.ROW_HEIGHT - t.TGO_INSET:
-            raise ValueError(f"{self.name}: ThickGateOx must stay {t.TGO_INSET} um inside the rails")
-        self.box("ThickGateOx", left, bottom, right, top)
+    def vdd_thick_oxide(self, left, right, bottom=t.N12_TGO_BOTTOM, top=t.N12_TGO_TOP):
+        """a ThickGateOx region in band N12 for thick pMOS on VDD"""
+        if left < t.N12_TGO_INSET - 1e-6 or right > self.width - t.N12_TGO_INSET + 1e-6:
+            raise LayoutError(f"{self.name}: a ThickGateOx region in N12 must stay {t.N12_TGO_INSET} um "
+                              f"inside the cell sides (TGO.e)")
+        if bottom < t.N12_TGO_BOTTOM - 1e-6:
+            raise LayoutError(f"{self.name}: a ThickGateOx region in N12 must stay {t.TGO_SPACE} um above the band "
+                              f"(TGO.e)")
+        if top > t.N12_TGO_TOP + 1e-6:
+            raise LayoutError(f"{self.name}: a ThickGateOx region in N12 must end by {t.N12_TGO_TOP} um, "
+                              f"{t.TGO_ACTIV_ENCLOSE} um below the VDD tie strip (TGO.b)")
+        return self.box("ThickGateOx", left, bottom, right, top)
 
     # --------------------------------------------------------------------------
     # devices
@@ -182,6 +197,9 @@ class CellLayout:
         activ = db.Region(top.begin_shapes_rec(activ_index)).bbox().to_dtype(source.dbu)
         shift = db.DTrans(t.snap(x - activ.center().x), t.snap(y - activ.center().y))
         placed = Placed(device, activ.transformed(shift))
+        if not device.thick and placed.activ.bottom < t.BAND["N33"].top - 1e-6:
+            raise LayoutError(f"{self.name}: {name} is a thin-oxide device and cannot sit in band P1 or N33")
+        self.placed.append(placed)
         owned = {LAYERS[key] for key in OWNED + tuple(drop)}
         for index in source.layer_indexes():
             info = source.get_info(index)
@@ -202,7 +220,31 @@ class CellLayout:
     # --------------------------------------------------------------------------
     # output
     # --------------------------------------------------------------------------
+    def check_thick_oxide(self):
+        """refuse Activ that crosses a ThickGateOx edge, and devices on the wrong oxide
+
+        The kit's deck does not flag an Activ that crosses the edge, and Magic
+        would type the device by the part under ThickGateOx."""
+        dbu = self.layout.dbu
+        oxide = db.Region(self.cell.shapes(self.layer["ThickGateOx"])).merged()
+        activ = db.Region(self.cell.shapes(self.layer["Activ"])).merged()
+        for polygon in activ.each():
+            piece = db.Region(polygon)
+            if (piece & oxide).is_empty() or (piece - oxide).is_empty():
+                continue
+            box = polygon.bbox().to_dtype(dbu)
+            owners = [placed.device.name for placed in self.placed if placed.activ.overlaps(box)]
+            what = ", ".join(owners) if owners else f"the Activ at ({box.center().x:.3f}, {box.center().y:.3f})"
+            raise LayoutError(f"{self.name}: {what} crosses a ThickGateOx edge")
+        for placed in self.placed:
+            diffusion = db.Region(placed.activ.to_itype(dbu))
+            if placed.device.thick and not (diffusion - oxide).is_empty():
+                raise LayoutError(f"{self.name}: {placed.device.name} is a thick-oxide device outside ThickGateOx")
+            if not placed.device.thick and not (diffusion & oxide).is_empty():
+                raise LayoutError(f"{self.name}: {placed.device.name} is a thin-oxide device under ThickGateOx")
+
     def write(self, path):
+        self.check_thick_oxide()
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
@@ -241,11 +283,11 @@ def hv_inverter(cell, nmos, pmos, centre, nmos_top=None, pmos_bottom=t.N33_PMOS_
     if nmos_top is None:
         nmos_top = t.P1_NMOS_BOTTOM + n_device.finger_width
     if pmos_bottom - nmos_top < t.HV_GATE_STACK_GAP - 1e-6:
-        raise ValueError(f"{cell.name}: {nmos} and {pmos} stand closer than pSD.i1 and pSD.j1 allow")
+        raise LayoutError(f"{cell.name}: {nmos} and {pmos} stand closer than pSD.i1 and pSD.j1 allow")
     if nmos_top - n_device.finger_width < t.P1_NMOS_BOTTOM - 1e-6 or nmos_top > t.P1_NMOS_TOP + 1e-6:
-        raise ValueError(f"{cell.name}: {nmos} leaves band P1")
+        raise LayoutError(f"{cell.name}: {nmos} leaves band P1")
     if pmos_bottom + p_device.finger_width > t.N33_PMOS_TOP + 1e-6:
-        raise ValueError(f"{cell.name}: {pmos} leaves band N33")
+        raise LayoutError(f"{cell.name}: {pmos} leaves band N33")
     n = cell.place(nmos, centre, nmos_top - n_device.finger_width / 2)
     p = cell.place(pmos, centre, pmos_bottom + p_device.finger_width / 2, drop=("pSD",))
 
@@ -299,13 +341,12 @@ def contact_rows(activ):
 # ------------------------------------------------------------------------------
 # thick-oxide tie cells
 # ------------------------------------------------------------------------------
-def hv_tie(name, high, gate=1.605, sites=6):
+def hv_tie(name, high, gate=1.02, sites=4):
     """TIEHI or TIELO: a diode-connected device holds the shared gate, the other drives Y"""
     schematic, devices, output = arguments(name)
     cell = CellLayout(name, sites, schematic, devices)
     cell.template()
     stage = hv_inverter(cell, "XN0", "XP0", gate, butted_tie=True, join_drains=False)
-    cell.thick_oxide(t.TGO_INSET, stage.pmos.activ.top + t.TGO_GATE_ENCLOSE)
 
     # diode drain to the gate bar
     diode, driver = (stage.nmos, stage.pmos) if high else (stage.pmos, stage.nmos)

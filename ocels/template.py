@@ -36,9 +36,11 @@ BAND = {band.name: band for band in BANDS}
 # ------------------------------------------------------------------------------
 # rails and tie strips
 # ------------------------------------------------------------------------------
+# The substrate strip's pSD is 0.42 um tall, so that FILL1 alone holds the
+# 0.25 um2 of pSD.k and does not lean on its neighbours.
 RAIL_HALF_WIDTH     = 0.22
 TIE_ACTIV_HALF      = 0.15
-TIE_IMPLANT_HALF    = 0.18
+TIE_IMPLANT_HALF    = 0.21
 TIE_IMPLANT_OVERHANG = 0.07
 CONTACT_SIZE        = 0.16
 CONTACT_SPACE       = 0.18
@@ -58,25 +60,51 @@ VDDH_TRACK_CENTRE     = 3.36
 VDDH_TRACK_HALF_WIDTH = 0.22
 
 # ------------------------------------------------------------------------------
-# thick gate oxide
+# thick gate oxide band
 # ------------------------------------------------------------------------------
-# Half of TGO.e, so that two cells in any order and flip leave 0.86 um between
-# their regions, a FILL1 between them included.
-TGO_INSET          = 0.43
+# Every cell draws one ThickGateOx band over P1 and N33 that runs past its
+# sides, so that abutting cells merge it into one region per row. Its bottom
+# keeps TGO.e to the band of the mirrored row across the VSS rail, and its top
+# is the highest N33 pMOS gate plus TGO.c.
+TGO_BAND_BOTTOM    = 0.43
+TGO_BAND_TOP       = 3.93
+TGO_BAND_OVERHANG  = 0.19
 TGO_ACTIV_ENCLOSE  = 0.27
 TGO_GATE_ENCLOSE   = 0.34
-HV_ACTIV_INSET     = TGO_INSET + TGO_ACTIV_ENCLOSE
-HV_CHANNEL_INSET   = TGO_INSET + TGO_GATE_ENCLOSE
+TGO_SPACE          = 0.86
 
 # ------------------------------------------------------------------------------
 # widest hv fingers
 # ------------------------------------------------------------------------------
 # NW.c1 and NW.d1 take their digital value of 0.31 um inside DigiBnd.
 NWELL_HV_ENCLOSE   = 0.31
-P1_NMOS_BOTTOM     = HV_CHANNEL_INSET
+P1_NMOS_BOTTOM     = TGO_BAND_BOTTOM + TGO_GATE_ENCLOSE
 P1_NMOS_TOP        = BAND["N33"].bottom - NWELL_HV_ENCLOSE
 N33_PMOS_BOTTOM    = BAND["N33"].bottom + NWELL_HV_ENCLOSE
-N33_PMOS_TOP       = BAND["N33"].top - NWELL_HV_ENCLOSE
+N33_PMOS_TOP       = min(BAND["N33"].top - NWELL_HV_ENCLOSE, TGO_BAND_TOP - TGO_GATE_ENCLOSE)
+
+# ------------------------------------------------------------------------------
+# thin-oxide windows
+# ------------------------------------------------------------------------------
+# A thin nMOS channel in P2 keeps TGO.d to the band and NW.d to the N12 NWell.
+# Under a full-height N33 pMOS its gate also keeps pSD.j from that pMOS's pSD.
+# A thin pMOS in N12 keeps NW.c and leaves pSD.i plus pSD.d1 to the VDD tie.
+P2_NMOS_BOTTOM         = TGO_BAND_TOP + TGO_GATE_ENCLOSE
+P2_NMOS_BOTTOM_UNDER_P = 4.29
+P2_NMOS_TOP            = BAND["N12"].bottom - 0.31
+N12_PMOS_BOTTOM        = BAND["N12"].bottom + 0.31
+N12_PMOS_TOP           = 7.08
+
+# ------------------------------------------------------------------------------
+# thick pMOS on VDD
+# ------------------------------------------------------------------------------
+# A thick pMOS on VDD sits in N12 under its own ThickGateOx region, which keeps
+# TGO.e to the band and to the next cell, and TGO.b to the thin VDD tie strip.
+N12_TGO_INSET      = TGO_SPACE / 2
+N12_TGO_BOTTOM     = TGO_BAND_TOP + TGO_SPACE
+N12_TGO_TOP        = 7.13
+N12_HV_PMOS_BOTTOM = BAND["N12"].bottom + NWELL_HV_ENCLOSE
+N12_HV_PMOS_TOP    = N12_TGO_TOP - TGO_GATE_ENCLOSE
 
 # ------------------------------------------------------------------------------
 # implants and butted ties

@@ -7,24 +7,40 @@ import pytest
 
 from ocels import devices as devicelib
 from ocels import template as t
-from ocels.layout import CellLayout, hv_inverter
+import klayout.db as db
+
+from ocels.layout import LAYERS, CellLayout, LayoutError, hv_inverter
 
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.fixture(scope="module")
-def pair(tmp_path_factory):
-    schematic = devicelib.read_schematic(CASES / "stacked_pair.spice", "STACKED_PAIR")
+def generated(tmp_path_factory, case, cell):
+    schematic = devicelib.read_schematic(CASES / case, cell)
     folder = tmp_path_factory.mktemp("devices")
     devicelib.generate(schematic.devices, folder)
     return schematic, folder
 
 
-def fresh(pair):
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    return generated(tmp_path_factory, "stacked_pair.spice", "STACKED_PAIR")
+
+
+@pytest.fixture(scope="module")
+def mixed(tmp_path_factory):
+    return generated(tmp_path_factory, "mixed_oxide.spice", "MIXED_OXIDE")
+
+
+def fresh(pair, sites=6):
     schematic, folder = pair
-    cell = CellLayout("STACKED_PAIR", 6, schematic, folder)
+    cell = CellLayout(schematic.cell, sites, schematic, folder)
     cell.template()
     return cell
+
+
+def oxide_boxes(cell):
+    region = db.Region(cell.cell.shapes(cell.layout.layer(*LAYERS["ThickGateOx"]))).merged()
+    return [polygon.bbox().to_dtype(cell.layout.dbu) for polygon in region.each()]
 
 
 # ------------------------------------------------------------------------------
@@ -36,7 +52,7 @@ def test_stack_gap_at_limit(pair):
 
 
 def test_stack_gap_just_short(pair):
-    with pytest.raises(ValueError, match="pSD.i1"):
+    with pytest.raises(LayoutError, match="pSD.i1"):
         hv_inverter(fresh(pair), "XN_STACK", "XP_WIDE", 1.605, nmos_top=1.615)
 
 
@@ -50,7 +66,7 @@ def test_widest_pmos_fills_band_n33(pair):
 
 
 def test_pmos_just_past_band_n33(pair):
-    with pytest.raises(ValueError, match="leaves band N33"):
+    with pytest.raises(LayoutError, match="leaves band N33"):
         hv_inverter(fresh(pair), "XN_STACK", "XP_OVER", 1.605)
 
 
@@ -61,12 +77,12 @@ def test_widest_nmos_alone_fills_band_p1(pair):
 
 
 def test_nmos_just_past_band_p1(pair):
-    with pytest.raises(ValueError, match="leaves band P1"):
+    with pytest.raises(LayoutError, match="leaves band P1"):
         hv_inverter(fresh(pair), "XN_OVER", "XP_SHORT", 1.605, nmos_top=1.795, pmos_bottom=2.595)
 
 
 def test_nmos_just_below_thick_oxide_inset(pair):
-    with pytest.raises(ValueError, match="leaves band P1"):
+    with pytest.raises(LayoutError, match="leaves band P1"):
         hv_inverter(fresh(pair), "XN_WIDE", "XP_SHORT", 1.605, nmos_top=1.785, pmos_bottom=2.59)
 
 
@@ -83,19 +99,102 @@ def test_device_not_generated(pair, tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# thick-oxide inset
+# thick-oxide band
 # ------------------------------------------------------------------------------
-def test_thick_oxide_at_inset(pair):
+def test_band_in_every_cell():
+    cell = CellLayout("FILL", 1)
+    cell.template()
+    assert oxide_boxes(cell) == [db.DBox(-0.19, 0.43, 0.67, 3.93)]
+
+
+def test_band_edges_keep_the_rules():
+    assert 2 * t.TGO_BAND_BOTTOM == pytest.approx(t.TGO_SPACE)
+    assert t.TGO_BAND_TOP == pytest.approx(t.N33_PMOS_TOP + t.TGO_GATE_ENCLOSE)
+    assert t.P1_NMOS_BOTTOM == pytest.approx(0.77)
+    assert t.P2_NMOS_BOTTOM == pytest.approx(4.27)
+
+
+def test_band_takes_a_stage(pair, tmp_path):
     cell = fresh(pair)
-    cell.thick_oxide(t.TGO_INSET, t.ROW_HEIGHT - t.TGO_INSET)
+    hv_inverter(cell, "XN_STACK", "XP_WIDE", 1.605)
+    assert cell.write(tmp_path / "STACKED_PAIR.gds").is_file()
 
 
-@pytest.mark.parametrize("edges", [
-    {"bottom": t.TGO_INSET - 0.005, "top": 3.93},
-    {"bottom": t.TGO_INSET, "top": t.ROW_HEIGHT - t.TGO_INSET + 0.005},
-    {"bottom": t.TGO_INSET, "top": 3.93, "left": t.TGO_INSET - 0.005},
-    {"bottom": t.TGO_INSET, "top": 3.93, "right": 2.88 - t.TGO_INSET + 0.005},
+# ------------------------------------------------------------------------------
+# thick pMOS region on VDD
+# ------------------------------------------------------------------------------
+def test_vdd_region_at_limits(mixed):
+    cell = fresh(mixed)
+    cell.vdd_thick_oxide(t.N12_TGO_INSET, cell.width - t.N12_TGO_INSET)
+    assert db.DBox(0.43, 4.79, 2.45, 7.13) in oxide_boxes(cell)
+
+
+@pytest.mark.parametrize("edges, rule", [
+    ({"left": 0.425, "right": 2.45}, "cell sides"),
+    ({"left": 0.43, "right": 2.455}, "cell sides"),
+    ({"left": 0.43, "right": 2.45, "bottom": 4.785}, "above the band"),
+    ({"left": 0.43, "right": 2.45, "top": 7.135}, "VDD tie strip"),
 ])
-def test_thick_oxide_just_past_inset(pair, edges):
-    with pytest.raises(ValueError, match="ThickGateOx must stay"):
-        fresh(pair).thick_oxide(**edges)
+def test_vdd_region_just_past_limits(mixed, edges, rule):
+    with pytest.raises(LayoutError, match=rule):
+        fresh(mixed).vdd_thick_oxide(**edges)
+
+
+def test_thick_pmos_on_vdd_in_its_region(mixed, tmp_path):
+    cell = fresh(mixed)
+    cell.vdd_thick_oxide(0.43, 2.45)
+    cell.place("XP_THICK", 1.44, t.N12_HV_PMOS_BOTTOM + 0.39)
+    cell.write(tmp_path / "MIXED_OXIDE.gds")
+
+
+# ------------------------------------------------------------------------------
+# oxide refusals
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("device, y", [("XN_THIN", 1.20), ("XN_THIN", 3.00), ("XP_THIN", 3.60)])
+def test_thin_device_in_band_p1_or_n33(mixed, device, y):
+    with pytest.raises(LayoutError, match=f"{device} is a thin-oxide device and cannot sit in band P1 or N33"):
+        fresh(mixed).place(device, 1.44, y)
+
+
+def test_thin_nmos_in_its_window(mixed, tmp_path):
+    cell = fresh(mixed)
+    cell.place("XN_THIN", 1.44, t.P2_NMOS_BOTTOM + 0.25)
+    cell.write(tmp_path / "MIXED_OXIDE.gds")
+
+
+def test_activ_across_band_edge(pair, tmp_path):
+    cell = fresh(pair)
+    cell.place("XP_SHORT", 1.44, t.TGO_BAND_TOP)
+    with pytest.raises(LayoutError, match="XP_SHORT crosses a ThickGateOx edge"):
+        cell.write(tmp_path / "STACKED_PAIR.gds")
+
+
+def test_activ_across_vdd_region_edge(mixed, tmp_path):
+    cell = fresh(mixed)
+    cell.vdd_thick_oxide(0.43, 2.45, top=6.50)
+    cell.place("XP_THICK", 1.44, 6.50)
+    with pytest.raises(LayoutError, match="XP_THICK crosses a ThickGateOx edge"):
+        cell.write(tmp_path / "MIXED_OXIDE.gds")
+
+
+def test_tie_across_band_edge(tmp_path):
+    cell = CellLayout("FILL", 1)
+    cell.template()
+    cell.tie(0.24, t.TGO_BAND_TOP)
+    with pytest.raises(LayoutError, match=r"the Activ at \(0.240, 3.930\) crosses"):
+        cell.write(tmp_path / "FILL.gds")
+
+
+def test_thick_pmos_on_vdd_without_region(mixed, tmp_path):
+    cell = fresh(mixed)
+    cell.place("XP_THICK", 1.44, t.N12_HV_PMOS_BOTTOM + 0.39)
+    with pytest.raises(LayoutError, match="XP_THICK is a thick-oxide device outside ThickGateOx"):
+        cell.write(tmp_path / "MIXED_OXIDE.gds")
+
+
+def test_thin_pmos_under_vdd_region(mixed, tmp_path):
+    cell = fresh(mixed)
+    cell.vdd_thick_oxide(0.43, 2.45)
+    cell.place("XP_THIN", 1.44, 6.50)
+    with pytest.raises(LayoutError, match="XP_THIN is a thin-oxide device under ThickGateOx"):
+        cell.write(tmp_path / "MIXED_OXIDE.gds")

@@ -4,15 +4,14 @@
 from ocels import template as t
 from ocels.layout import CONTACT_HALF, METAL1_ENDCAP, CellLayout, arguments, hv_inverter
 
-FIRST_GATE    = 1.60
-SECOND_CENTRE = 3.36
+FIRST_GATE    = 1.02
+SECOND_CENTRE = 2.775
 
 schematic, devices, output = arguments("BUF_X2")
-cell = CellLayout("BUF_X2", 11, schematic, devices)
+cell = CellLayout("BUF_X2", 9, schematic, devices)
 cell.template()
 first = hv_inverter(cell, "XN0", "XP0", FIRST_GATE, butted_tie=True)
 second = hv_inverter(cell, "XN1", "XP1", SECOND_CENTRE, nmos_top=t.N33_PMOS_BOTTOM - t.HV_GATE_STACK_GAP)
-cell.thick_oxide(t.TGO_INSET, second.pmos.activ.top + t.TGO_GATE_ENCLOSE)
 
 # input on the first gate bar
 contact = FIRST_GATE - 0.10

@@ -7,5 +7,5 @@ from ocels.layout import CellLayout, arguments
 schematic, devices, output = arguments("FILL1")
 cell = CellLayout("FILL1", 1, schematic, devices)
 cell.template()
-cell.thin_n33_tie(t.SITE_WIDTH / 2)
+cell.n33_tie(t.SITE_WIDTH / 2)
 cell.write(output)

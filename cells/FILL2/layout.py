@@ -7,5 +7,5 @@ from ocels.layout import CellLayout, arguments
 schematic, devices, output = arguments("FILL2")
 cell = CellLayout("FILL2", 2, schematic, devices)
 cell.template()
-cell.thin_n33_tie(t.SITE_WIDTH)
+cell.n33_tie(t.SITE_WIDTH)
 cell.write(output)

@@ -4,13 +4,12 @@
 from ocels import template as t
 from ocels.layout import CellLayout, arguments, hv_inverter
 
-GATE = 1.605
+GATE = 1.02
 
 schematic, devices, output = arguments("INV_X1")
-cell = CellLayout("INV_X1", 6, schematic, devices)
+cell = CellLayout("INV_X1", 4, schematic, devices)
 cell.template()
 stage = hv_inverter(cell, "XN0", "XP0", GATE, butted_tie=True)
-cell.thick_oxide(t.TGO_INSET, stage.pmos.activ.top + t.TGO_GATE_ENCLOSE)
 
 # input on the gate bar
 contact = GATE - 0.10

@@ -4,9 +4,13 @@
 from ocels import template as t
 from ocels.layout import CellLayout, arguments
 
+N33_TIE = 0.24
+P2_TIE  = 0.48
+STRAP   = 0.70
+
 schematic, devices, output = arguments("TAP_X1")
-cell = CellLayout("TAP_X1", 3, schematic, devices)
+cell = CellLayout("TAP_X1", 2, schematic, devices)
 cell.template()
-cell.p2_tie(1.5 * t.SITE_WIDTH)
-cell.thin_n33_tie(0.5 * t.SITE_WIDTH)
+cell.n33_tie(N33_TIE)
+cell.p2_tie(P2_TIE, STRAP)
 cell.write(output)
