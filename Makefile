@@ -8,17 +8,20 @@ SOURCES := $(wildcard ocels/*.py)
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells views lef test check signoff commit-views clean $(CELLS)
+.PHONY: all cells views lef test ties check signoff commit-views clean $(CELLS)
 
 # ------------------------------------------------------------------------------
 # top targets
 # ------------------------------------------------------------------------------
 all: cells views
 
-check: test signoff
+check: test ties signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+ties: cells
+	$(PYTHON) -m ocels.checks.ties $(CELLS:%=$(BUILD)/gds/%.gds)
 
 signoff:
 	signoff run signoff/ocels.toml

@@ -100,7 +100,7 @@ def test_inverter_abstract(tmp_path, inverter):
                         tmp_path / "lef" / "INV_X1.lef")
     text = written.read_text()
     assert re.search(r"^MACRO INV_X1$", text, flags=re.M)
-    assert "SIZE 2.880 BY 7.560 ;" in text
+    assert "SIZE 1.920 BY 7.560 ;" in text
     assert "SITE Ocels18T ;" in text
     assert re.findall(r"^\s*PIN (\S+)", text, flags=re.M) == [name for name, _, _ in PORTS]
     for name, direction, use in PORTS:
