@@ -17,10 +17,12 @@ run that covers it. Where that test does not exist yet, the row names the
 pending row that stands in the sign-off configuration until it does.
 
 The cells being drawn today are the template cells INV_X1, BUF_X2, TIEHI_X1,
-TIELO_X1, TAP_X1, FILL1 and FILL2. Their logic runs on VDDH with thick-oxide
-devices, and TAP_X1, FILL1 and FILL2 hold no devices. The flip-flops,
-LSUP_XC_X1, LSUP_LO_X1, ISOLO_X1, the exposure check and the retention benches
-are not built, so every row that depends on them names a pending row.
+TIELO_X1, TAP_X1, FILL1 and FILL2, all on the thick gate oxide band of the row
+template. Their logic runs on VDDH with thick-oxide devices, and TAP_X1, FILL1
+and FILL2 hold no devices. The flip-flops, LSUP_XC_X1, LSUP_LO_X1, ISOLO_X1, the
+exposure check and the retention benches are not built, so every row that
+depends on them names a pending row. Section 5 records the random fault draw on
+the template cells and what it changed.
 
 2 Plan Review Findings
 ======================
@@ -66,11 +68,12 @@ The fix of each is already part of the Ocels Library Architecture.
      - The lv slave-device patch left the device under the cell's single
        ThickGateOx rectangle. Magic extracted it as a thick-oxide pMOS and the
        exposure check printed 0.
-     - ThickGateOx is drawn for each group of hv devices that the schematic
-       names, and the patch changes the schematic, so the device is drawn
-       thin.
-     - The fault "lv slave device", which must fail the LCRFF_X1 exposure row.
-       Pending rows ``plan:fault:lv_slave_device`` and
+     - The patch changes the schematic. Since the thick gate oxide band, a
+       thin device in band N33 cannot be drawn at all, because the cell
+       layout refuses it, so the exposure rule also runs on the schematic
+       and the fault has no layout build.
+     - The fault "lv slave device", which must fail the exposure rule run on
+       the schematic. Pending rows ``plan:fault:lv_slave_device`` and
        ``ocels:spec:lcrff_*``.
    * - 4
      - medium
@@ -78,12 +81,14 @@ The fix of each is already part of the Ocels Library Architecture.
        across FILL1 and 0.43 um beside an inset cell, against TGO.e of 0.86 um.
        Beside a thin-oxide master it comes within 0.105 um of lv Activ, against
        TGO.b of 0.27 um.
-     - Every ThickGateOx region keeps at least 0.43 um inside all four cell
-       edges, and a cell may hold several regions.
-     - Each template cell draws its ThickGateOx inside the 0.43 um inset, and
-       signoff's abutment check runs on every template cell. The case of FILL1
-       between two thick-oxide cells comes with the routed block's DRC, pending
-       rows ``ocels:routed`` and ``plan:cell:ocels_block``.
+     - The first fix kept every region 0.43 um inside the cell edges. It was
+       replaced by one band from 0.43 to 3.93 um that every cell draws 0.19 um
+       past its sides, so that abutting cells merge it. Only a thick pMOS on
+       VDD keeps a region of its own, inset by 0.43 um.
+     - Every template cell draws the band, and signoff's drc and abutment
+       checks run on all of them, FILL1 included. The case of fillers between
+       thick-oxide cells in placed rows comes with the routed block's DRC,
+       pending rows ``ocels:routed`` and ``plan:cell:ocels_block``.
    * - 5
      - medium
      - Magic's thick-oxide pMOS carries an NWell 0.62 um around its diffusion.
@@ -103,10 +108,11 @@ The fix of each is already part of the Ocels Library Architecture.
        abutment.
      - Every cell, FILL1 included, draws full-width tie strips under VSS and
        VDD and its own N33 tie to VDDH.
-     - Every template cell has both strips, and the FILL and TAP cells have a
-       thin-oxide N33 tie strapped to the VDDH track. signoff's drc and
-       abutment checks run on FILL1. LU.c and LU.d over whole rows come with
-       the routed block's DRC, pending rows ``ocels:routed`` and
+     - Every template cell has both strips, and the FILL and TAP cells have an
+       N33 tie under the band strapped to the VDDH track. signoff's drc and
+       abutment checks run on FILL1, and the project's tie check runs on every
+       cell in ``make check``. LU.c and LU.d over whole rows come with the
+       routed block's DRC, pending rows ``ocels:routed`` and
        ``plan:cell:ocels_block``.
    * - 7
      - medium
@@ -164,14 +170,13 @@ The fix of each is already part of the Ocels Library Architecture.
        thick-oxide pMOS. With the pMOS Activ from 2.70 to 3.30 um, ThickGateOx
        reaches 3.64 um and the tie, 0.27 um above it and 0.24 um inside the
        NWell, needs the band to reach 4.45 um against its top at 3.90 um.
-     - Each cell has its own N33 tie. It sits inside the cell's ThickGateOx
-       region where thick-oxide pMOS share the band, and it is thin-oxide in
-       fill and tap cells.
-     - INV_X1 butts its N33 tie to its pMOS source inside the ThickGateOx
-       region, and the FILL and TAP cells strap a thin-oxide tie to the VDDH
-       track. signoff's drc runs on every template cell. LU.a over whole rows
-       comes with the routed block's DRC, pending rows ``ocels:routed`` and
-       ``plan:cell:ocels_block``.
+     - Each cell has its own N33 tie. Under the band it is a thick-oxide tie,
+       butted to the first pMOS source where the cell has one.
+     - INV_X1 butts its N33 tie to its pMOS source, and the FILL and TAP cells
+       strap a tie of their own to the VDDH track, all under the band.
+       signoff's drc and the project's tie check run on every template cell.
+       LU.a over whole rows comes with the routed block's DRC, pending rows
+       ``ocels:routed`` and ``plan:cell:ocels_block``.
 
 3 Second Review Cases
 =====================
@@ -180,8 +185,10 @@ The second review raised six cases against the plan. Each row below gives the
 case, its status and the rule that the part must follow when it is built. The
 status is one of fixed, already handled, not built yet, still open or wrong.
 Cases 1 to 5 hold for the plan as written, and none of the parts they concern
-exists yet, so each stands as a project row in the pending list. Case 6 was
-run at device level and does not hold, as section 4 shows.
+exists yet, so each stands as a project row in the pending list. Case 6 does
+not hold for the long slave pull-up it was argued from, but it holds for a
+short pull-up, as section 4 shows, and the specification now has a skew
+corner for it.
 
 .. list-table::
    :header-rows: 1
@@ -255,16 +262,16 @@ run at device level and does not hold, as section 4 shows.
      - The write and switch sweeps leave out slow nMOS with fast pMOS. The case
        pairs the least thick-oxide nMOS current of the plan, 23 uA, with the
        greatest pMOS current, 54 uA, and gives 19 x 23/54 = 8.1.
-     - wrong
-     - In this kit section mos_sf is slow nMOS with fast pMOS. The run of
-       section 4 gives sf a higher quotient of nMOS over pMOS current than
-       ss at each of −40, 25 and 125 °C, and the least quotient at ss and
-       25 °C. The 23 uA comes from
-       ss at 125 °C and the 54 uA from sf at 25 °C, which no single section and
-       temperature gives together. The write and switch rows therefore need no
-       sf corner for the DC ratio. The sizing study of LCRFF_X1 runs its
-       write-ability bench once at sf and VDD = 1.08 V over the write sweep
-       and records the result beside ss.
+     - fixed
+     - In this kit section mos_sf is slow nMOS with fast pMOS. For the slave
+       pull-up of L = 2 um the first run of section 4 gives sf a higher
+       quotient of nMOS over pMOS current than ss at each temperature, so the
+       case's figure of 8.1, which pairs currents from two sections, does not
+       hold there. For a pull-up of L = 0.4 um the second run gives sf the
+       lower quotient, 0.113 at 125 °C against 0.135 for ss, so a shifter or
+       latch with short pull-ups is worst at sf. The specification's skew
+       corner (sf, VDD 1.08 V, −40 °C, VDDH 3.6 V) runs every write and switch
+       row, over the same sweep of VDDH and temperature as the other corners.
      - ``plan:review:case6``
 
 4 Pass and Keeper Currents
@@ -334,3 +341,74 @@ current from ss at 125 °C and the pMOS current from sf at 25 °C. No section
 and temperature of the kit gives that pair, so case 6 does not hold. The run
 covers single devices only, and the ratio of the extracted cells stays with the
 write-ability rows.
+
+A second run takes the same deck with the pMOS length set to 0.4 um, the
+shortest thick-oxide pull-up, for a level shifter or latch whose pull-ups are
+short. It was made from the project's root on 2026-12-20 with the loop above,
+the deck name changed to ``short_${s}_${t}.sp`` and one more sed expression,
+``-e "s/ l=2u / l=0.4u /"``, checked with ``grep -q " l=0.4u "``. The nMOS
+currents are those of the first table.
+
+======= ====== ========= ========= =========
+Section T (°C) I_n (uA)  I_p (uA)  I_n / I_p
+======= ====== ========= ========= =========
+tt      −40    46.05     282.24    0.163
+tt      25     37.58     252.46    0.149
+tt      125    30.67     212.88    0.144
+ss      −40    32.28     219.03    0.147
+ss      25     26.79     197.17    0.136
+ss      125    22.68     168.49    0.135
+sf      −40    38.79     313.75    0.124
+sf      25     31.90     280.20    0.114
+sf      125    26.48     234.97    0.113
+fs      −40    53.96     251.34    0.215
+fs      25     43.82     225.58    0.194
+fs      125    35.28     191.48    0.184
+======= ====== ========= ========= =========
+
+With a short pull-up the fast pMOS of sf outweighs its slow nMOS, and sf gives
+the least quotient at every temperature, 0.113 at 125 °C against 0.135 at ss.
+The worst corner of a contention therefore depends on the pull-up length,
+which is why every write and switch row holds at the skew corner as well.
+
+5 Random Fault Draw
+===================
+
+The second round of the plan's design review (Ocels Design Review, section 4,
+finding 19) drew ten faults at random on the template cells as they were drawn
+before the thick gate oxide band, with the seed 20261220. The ten draws gave
+nine distinct faults, and signoff's checks caught seven of them. The record of
+that draw that the project holds gives the seed, these counts and the two
+faults that survived. It does not list the seven caught faults by kind or the
+check that caught each, so this section cannot give them, and no draw has been
+run again here.
+
+The table below gives the two survivors and what the project did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Fault
+     - Why it survived
+     - What was done
+   * - TAP_X1 with its only N33 tie contact deleted
+     - drc, lvs, pex, lef, logic and abutment pass. signoff does not judge a
+       tap's ties to its wells inside its own cell, and the kit's LU.a counts
+       a tie diffusion without a contact as a tie.
+     - The project's tie check (ocels/checks/ties.py) follows each NWell and
+       the substrate through tie Activ, Cont, Metal1, Via1 and Metal2 to the
+       supply labels, and fails ``make check`` on a floating or mis-tied
+       region. Its test draws a tap with the N33 contact removed and expects
+       the N33 NWell to be reported floating.
+   * - BUF_X2 with the contacts of its butted N33 tie deleted
+     - The butted N+ is silicided to the contacted pMOS source, so the tie
+       still reaches VDDH and the extracted netlist is unchanged.
+     - Nothing in the design, since the cell is still tied. The tie check
+       treats a butted tie as tied through the diffusion beside it, and its
+       test draws such a tie without contacts and expects no finding.
+
+The tie check judges each tie on its own contacts and leaves the wells out of
+its connectivity, so a second tie of a region that loses its contact is found
+even while another tie still holds the region. Its test removes the contact of
+TAP_X1's substrate tie in band P2, which the VSS strip would otherwise hide.

@@ -57,7 +57,8 @@ def test_tap_clean(tmp_path):
 def test_tap_without_n33_contact(tmp_path):
     cell = tap()
     erase(cell, "Cont", N33_TIE_X, t.VDDH_TRACK_CENTRE)
-    assert findings(cell, tmp_path) == [Finding("TAP", "N33 NWell", "floating", "its ties reach no supply")]
+    assert findings(cell, tmp_path) == [
+        Finding("TAP", "N33 NWell", "floating", "the tie at (0.24, 3.36) reaches no supply")]
 
 
 def test_n12_strapped_to_vddh(tmp_path):
@@ -66,7 +67,39 @@ def test_n12_strapped_to_vddh(tmp_path):
         erase(cell, layer, cell.width / 2, t.ROW_HEIGHT)
     cell.via1(N33_TIE_X, t.ROW_HEIGHT)
     cell.box("Metal2", N33_TIE_X - VIA1_REACH, t.VDDH_TRACK_CENTRE, N33_TIE_X + VIA1_REACH, t.ROW_HEIGHT)
-    assert findings(cell, tmp_path) == [Finding("TAP", "N12 NWell", "mis-tied", "reaches VDDH, not VDD")]
+    assert findings(cell, tmp_path) == [
+        Finding("TAP", "N12 NWell", "mis-tied", "the tie at (0.48, 7.56) reaches VDDH, not VDD")]
+
+
+def test_tap_without_p2_contact(tmp_path):
+    cell = tap()
+    erase(cell, "Cont", P2_TIE_X, 4.80)
+    assert findings(cell, tmp_path) == [
+        Finding("TAP", "substrate", "floating", "the tie at (0.48, 4.80) reaches no supply")]
+
+
+@pytest.mark.parametrize("first, second", [("VDD", "VDDH"), ("VDDH", "VDD")])
+def test_two_ties_of_one_well_on_two_supplies(tmp_path, first, second):
+    """the N12 strip and rail taken out, and two ties of the N12 NWell on separate supplies"""
+    cell = CellLayout("SPLIT", 4)
+    cell.template()
+    for layer in ("Metal1.pin", "Metal1.text"):
+        erase(cell, layer, cell.width / 2, t.ROW_HEIGHT)
+    erase(cell, "Metal1", cell.width / 2, t.ROW_HEIGHT)
+    erase(cell, "Activ", cell.width / 2, t.ROW_HEIGHT)
+    for x in (0.24, 0.72, 1.20, 1.68):
+        erase(cell, "Cont", x, t.ROW_HEIGHT)
+    cell.n33_tie(0.48)
+    for supply, x in ((first, 0.48), (second, 1.44)):
+        cell.tie(x, 6.50)
+        if supply == "VDD":
+            cell.pin("VDD", x - 0.13, 6.25, x + 0.13, 6.75)
+        else:
+            cell.via1(x, 6.50)
+            cell.box("Metal2", x - VIA1_REACH, t.VDDH_TRACK_CENTRE, x + VIA1_REACH, 6.50)
+    wrong = 0.48 if first == "VDDH" else 1.44
+    assert findings(cell, tmp_path) == [
+        Finding("SPLIT", "N12 NWell", "mis-tied", f"the tie at ({wrong:.2f}, 6.50) reaches VDDH, not VDD")]
 
 
 # ------------------------------------------------------------------------------
@@ -104,11 +137,11 @@ def test_butted_tie_needs_its_n_part(tmp_path):
 # ------------------------------------------------------------------------------
 # two regions
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("floating, region", [
-    (0, "N33 NWell at x -0.24 to 1.20"),
-    (1, "N33 NWell at x 1.68 to 3.12"),
+@pytest.mark.parametrize("floating, region, place", [
+    (0, "N33 NWell at x -0.24 to 1.20", "(0.48, 3.36)"),
+    (1, "N33 NWell at x 1.68 to 3.12", "(2.40, 3.36)"),
 ])
-def test_one_of_two_floating(tmp_path, floating, region):
+def test_one_of_two_floating(tmp_path, floating, region, place):
     cell = CellLayout("HALVES", 6)
     cell.template()
     erase(cell, "NWell", 1.44, 3.00)
@@ -117,7 +150,7 @@ def test_one_of_two_floating(tmp_path, floating, region):
         cell.box("NWell", left, t.BAND["N33"].bottom, right, t.BAND["N33"].top)
         cell.n33_tie(tie)
     erase(cell, "Cont", halves[floating][2], t.VDDH_TRACK_CENTRE)
-    assert findings(cell, tmp_path) == [Finding("HALVES", region, "floating", "its ties reach no supply")]
+    assert findings(cell, tmp_path) == [Finding("HALVES", region, "floating", f"the tie at {place} reaches no supply")]
 
 
 # ------------------------------------------------------------------------------
@@ -184,6 +217,6 @@ def test_command_line(tmp_path, capsys):
     assert ties.main([str(loose), str(tmp_path / "NONE.gds")]) == 2
 
     out, err = capsys.readouterr()
-    floating = "LOOSE: N33 NWell floating: its ties reach no supply"
+    floating = "LOOSE: N33 NWell floating: the tie at (0.24, 3.36) reaches no supply"
     assert out.splitlines() == ["TAP: ok", "TAP: ok", floating, floating]
     assert err.strip() == f"error: {tmp_path / 'NONE.gds'}: no such GDS file"

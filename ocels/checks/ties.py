@@ -52,11 +52,9 @@ class Finding:
 
 
 @dataclass
-class Net:
-    wells:     list
-    ties:      db.Region
-    substrate: bool
-    labels:    set
+class Tie:
+    box:    db.Box
+    labels: set
 
 
 # ------------------------------------------------------------------------------
@@ -119,7 +117,7 @@ def check_labels(layout, top):
 # connectivity
 # ------------------------------------------------------------------------------
 def extract(layout, top):
-    """the nets of the cell, each with its NWells, its N+ ties, its substrate ties and its labels"""
+    """the NWells of the cell, and each N+ and P+ tie with the labels that its net reaches"""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def drawn(*names):
@@ -145,54 +143,56 @@ def extract(layout, top):
                          ("ntie", ntie), ("ptie", ptie)):
         l2n.register(region, name)
 
-    # conductors and their joins
-    for conductor in (nwell, ntie, ptie, diffusion, poly, cont, metal1, via1, metal2):
+    # The wells are left out of the connectivity, so that each tie is judged
+    # on its own contacts and not through another tie of the same well.
+    for conductor in (ntie, ptie, diffusion, poly, cont, metal1, via1, metal2):
         l2n.connect(conductor)
-    for lower, upper in ((nwell, ntie), (ntie, diffusion), (ptie, diffusion), (diffusion, cont), (poly, cont),
+    for lower, upper in ((ntie, diffusion), (ptie, diffusion), (diffusion, cont), (poly, cont),
                          (cont, metal1), (metal1, via1), (via1, metal2), (metal1, labels1), (metal2, labels2)):
         l2n.connect(lower, upper)
-    l2n.connect_global(ptie, "substrate")
     try:
         l2n.extract_netlist()
     except RuntimeError as problem:
         raise TieError(f"{top.name}: connectivity extraction failed ({problem})") from None
 
+    wells = list(db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["NWell"]))).merged().each())
+    present = set()
+    for name in ("Metal1.text", "Metal2.text"):
+        present |= {text.string for text in db.Texts(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).each()}
     circuit = l2n.netlist().circuit_by_name(top.name)
-    if circuit is None:
-        return []
-    nets = []
-    for net in circuit.each_net():
+    nties, pties = [], []
+    for net in circuit.each_net() if circuit else ():
         texts = db.Shapes()
         for labels in (labels1, labels2):
             l2n.shapes_of_net(net, labels, True, texts)
-        nets.append(Net(wells=list(l2n.shapes_of_net(net, nwell, True).merged().each()),
-                        ties=l2n.shapes_of_net(net, ntie, True),
-                        substrate=not l2n.shapes_of_net(net, ptie, True).is_empty(),
-                        labels={shape.text_string for shape in texts.each(db.Shapes.STexts)}))
-    return nets
+        names = {shape.text_string for shape in texts.each(db.Shapes.STexts)}
+        for found, layer in ((nties, ntie), (pties, ptie)):
+            for polygon in l2n.shapes_of_net(net, layer, True).merged().each():
+                found.append(Tie(polygon.bbox(), names))
+    return wells, nties, pties, present
 
 
 # ------------------------------------------------------------------------------
 # findings
 # ------------------------------------------------------------------------------
-def reach(cell, region, supply, labels, present):
-    """a finding unless the labels on a tied region's net are its own supply alone"""
-    reached = sorted(labels & SUPPLY_METAL.keys())
+def reach(cell, region, tie, supply, present, dbu):
+    """a finding unless the tie's net reaches its own supply alone"""
+    where = f"the tie at ({tie.box.center().x * dbu:.2f}, {tie.box.center().y * dbu:.2f})"
+    reached = sorted(tie.labels & SUPPLY_METAL.keys())
     if not reached:
-        others = sorted(labels - SUPPLY_METAL.keys())
-        detail = f"its ties reach {', '.join(others)} and no supply" if others else "its ties reach no supply"
+        others = sorted(tie.labels - SUPPLY_METAL.keys())
+        detail = f"{where} reaches {', '.join(others)} and no supply" if others else f"{where} reaches no supply"
         if supply not in present:
             detail += f"; the cell has no {supply} label"
         return Finding(cell, region, "floating", detail)
     if reached != [supply]:
         own = f"not {supply} alone" if supply in reached else f"not {supply}"
-        return Finding(cell, region, "mis-tied", f"reaches {' and '.join(reached)}, {own}")
+        return Finding(cell, region, "mis-tied", f"{where} reaches {' and '.join(reached)}, {own}")
     return None
 
 
-def judge(cell, nets, dbu):
+def judge(cell, wells, nties, pties, present, dbu):
     findings = []
-    present = set().union(*(net.labels for net in nets))
     limits = {well.band: (round(well.bottom / dbu), round(well.top / dbu)) for well in WELLS}
 
     def span(low, high):
@@ -200,49 +200,47 @@ def judge(cell, nets, dbu):
 
     # NWells by band
     regions = {well.band: [] for well in WELLS}
-    for net in nets:
-        for polygon in net.wells:
-            box = polygon.bbox()
-            where = f"NWell at y {span(box.bottom, box.top)}"
-            overlaps = [well for well in WELLS
-                        if box.bottom < limits[well.band][1] and box.top > limits[well.band][0]]
-            if not overlaps:
-                findings.append(Finding(cell, where, "out of band", "lies in neither band N33 nor N12"))
-                continue
-            if len(overlaps) > 1:
-                findings.append(Finding(cell, where, "out of band", "spans bands N33 and N12"))
-                continue
-            well = overlaps[0]
-            bottom, top = limits[well.band]
-            if box.bottom < bottom or box.top > top:
-                findings.append(Finding(cell, where, "out of band",
-                                        f"leaves band {well.band}, y {span(bottom, top)}"))
-            regions[well.band].append((polygon, net))
+    for polygon in wells:
+        box = polygon.bbox()
+        where = f"NWell at y {span(box.bottom, box.top)}"
+        overlaps = [well for well in WELLS
+                    if box.bottom < limits[well.band][1] and box.top > limits[well.band][0]]
+        if not overlaps:
+            findings.append(Finding(cell, where, "out of band", "lies in neither band N33 nor N12"))
+            continue
+        if len(overlaps) > 1:
+            findings.append(Finding(cell, where, "out of band", "spans bands N33 and N12"))
+            continue
+        well = overlaps[0]
+        bottom, top = limits[well.band]
+        if box.bottom < bottom or box.top > top:
+            findings.append(Finding(cell, where, "out of band", f"leaves band {well.band}, y {span(bottom, top)}"))
+        regions[well.band].append(polygon)
 
     # NWell ties
     for well in WELLS:
-        found = sorted(regions[well.band], key=lambda item: item[0].bbox().left)
+        found = sorted(regions[well.band], key=lambda polygon: polygon.bbox().left)
         if not found:
             findings.append(Finding(cell, f"{well.band} NWell", "missing",
                                     f"no NWell lies in y {well.bottom:.2f} to {well.top:.2f}"))
-        for polygon, net in found:
+        for polygon in found:
             region = f"{well.band} NWell"
             if len(found) > 1:
                 region += f" at x {span(polygon.bbox().left, polygon.bbox().right)}"
-            if net.ties.interacting(db.Region(polygon)).is_empty():
+            inside = db.Region(polygon)
+            own = [tie for tie in nties if not inside.interacting(db.Region(tie.box)).is_empty()]
+            if not own:
                 findings.append(Finding(cell, region, "floating", "no N+ tie inside it"))
-                continue
-            finding = reach(cell, region, well.supply, net.labels, present)
-            if finding:
-                findings.append(finding)
+            for tie in sorted(own, key=lambda tie: (tie.box.left, tie.box.bottom)):
+                finding = reach(cell, region, tie, well.supply, present, dbu)
+                if finding:
+                    findings.append(finding)
 
     # substrate ties
-    substrate = [net for net in nets if net.substrate]
-    if not substrate:
+    if not pties:
         findings.append(Finding(cell, "substrate tie", "missing", "no P+ Activ outside NWell"))
-    else:
-        labels = set().union(*(net.labels for net in substrate))
-        finding = reach(cell, "substrate", SUBSTRATE_SUPPLY, labels, present)
+    for tie in sorted(pties, key=lambda tie: (tie.box.left, tie.box.bottom)):
+        finding = reach(cell, "substrate", tie, SUBSTRATE_SUPPLY, present, dbu)
         if finding:
             findings.append(finding)
     return findings
@@ -252,7 +250,7 @@ def check(gds, cell):
     """findings of the tie check for one cell, empty when every region reaches its supply"""
     layout, top = read(gds, cell)
     check_labels(layout, top)
-    return judge(cell, extract(layout, top), layout.dbu)
+    return judge(cell, *extract(layout, top), layout.dbu)
 
 
 # ------------------------------------------------------------------------------

@@ -52,7 +52,8 @@ that every failing item is listed with its reason in signoff/pending.
 ## 3 Commands
 
 `make all` builds every cell and view under build/. `make check` runs the
-tests and then `signoff run signoff/ocels.toml`. A single cell is rebuilt with
+tests, the project's tie check over every cell, and then
+`signoff run signoff/ocels.toml`. A single cell is rebuilt with
 `make CELL`, for example `make INV_X1`.
 
 The committed LEF files are compared with the rebuilt ones by the sign-off.

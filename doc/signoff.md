@@ -3,36 +3,54 @@
 ## 1 State
 
 `signoff run signoff/ocels.toml` ends in SIGNOFF OPEN for the template cells
-INV_X1, BUF_X2, TIEHI_X1, TIELO_X1, TAP_X1, FILL1 and FILL2. The checks lock,
-drc, abutment, lvs, pex, lef, original, logic and rebuilt pass for all seven
-cells. The checks liberty, arcs, routed and the specification rows are open,
-and signoff/pending gives the reason for each of them.
+INV_X1, BUF_X2, TIEHI_X1, TIELO_X1, TAP_X1, FILL1 and FILL2, all drawn on the
+thick gate oxide band of the row template. The checks lock, drc, abutment, lvs,
+pex, lef, original, logic and rebuilt pass for all seven cells. The checks
+liberty, arcs, routed and the specification rows are open, and signoff/pending
+gives the reason for each of them.
+
+`make check` also runs the project's tie check over every cell, which follows
+each NWell and the substrate to its supply label (doc/template.md, section 2),
+and it fails on a floating or mis-tied tie.
 
 ## 2 Run Times
 
-The times below were taken on commit ab1ec2c on 2026-12-20, on a machine with
+The times below were taken on commit 9a4d492 on 2026-12-20, on a machine with
 8 cores, starting from an empty build/ folder.
 
-| Step                            | Time   |
-|---------------------------------|--------|
-| `make all`, run serially        | 11.2 s |
-| `signoff run signoff/ocels.toml` | 10.7 s |
+| Step                             | Time   |
+|----------------------------------|--------|
+| `make all`, run serially         | 17.2 s |
+| `signoff run signoff/ocels.toml` | 14.1 s |
 
 ## 3 Area
 
 The table compares each cell with the nearest cell of the kit's standard-cell
-library. The Ocels areas are signoff's figures CELL.area_um2 of the same run.
-The kit's cells are thin-oxide 1.2 V cells on a row of 3.78 um, while the Ocels
-cells are thick-oxide 3.3 V cells on a row of 7.56 um.
+library. The Ocels areas are signoff's figures CELL.area_um2 of the run on
+commit 9a4d492. The kit's cells are thin-oxide 1.2 V cells on a row of 3.78 um,
+while the Ocels cells are thick-oxide 3.3 V cells on a row of 7.56 um.
 
-| Cell     | Size (um)   | Area (um²) | Kit cell      | Kit size (um) | Kit area (um²) | Ratio |
-|----------|-------------|------------|---------------|---------------|----------------|-------|
-| INV_X1   | 2.88 x 7.56 | 21.77      | sg13g2_inv_1  | 1.44 x 3.78   | 5.44           | 4.0   |
-| BUF_X2   | 5.28 x 7.56 | 39.92      | sg13g2_buf_2  | 2.40 x 3.78   | 9.07           | 4.4   |
-| TIEHI_X1 | 2.88 x 7.56 | 21.77      | sg13g2_tiehi  | 1.92 x 3.78   | 7.26           | 3.0   |
-| TIELO_X1 | 2.88 x 7.56 | 21.77      | sg13g2_tielo  | 1.92 x 3.78   | 7.26           | 3.0   |
-| TAP_X1   | 1.44 x 7.56 | 10.89      | none          |               |                |       |
-| FILL1    | 0.48 x 7.56 | 3.63       | sg13g2_fill_1 | 0.48 x 3.78   | 1.81           | 2.0   |
-| FILL2    | 0.96 x 7.56 | 7.26       | sg13g2_fill_2 | 0.96 x 3.78   | 3.63           | 2.0   |
+| Cell     | Sites | Size (um)   | Area (um²) | Kit cell      | Kit size (um) | Kit area (um²) | Ratio |
+|----------|-------|-------------|------------|---------------|---------------|----------------|-------|
+| INV_X1   | 4     | 1.92 x 7.56 | 14.52      | sg13g2_inv_1  | 1.44 x 3.78   | 5.44           | 2.7   |
+| BUF_X2   | 9     | 4.32 x 7.56 | 32.66      | sg13g2_buf_2  | 2.40 x 3.78   | 9.07           | 3.6   |
+| TIEHI_X1 | 4     | 1.92 x 7.56 | 14.52      | sg13g2_tiehi  | 1.92 x 3.78   | 7.26           | 2.0   |
+| TIELO_X1 | 4     | 1.92 x 7.56 | 14.52      | sg13g2_tielo  | 1.92 x 3.78   | 7.26           | 2.0   |
+| TAP_X1   | 2     | 0.96 x 7.56 | 7.26       | none          |               |                |       |
+| FILL1    | 1     | 0.48 x 7.56 | 3.63       | sg13g2_fill_1 | 0.48 x 3.78   | 1.81           | 2.0   |
+| FILL2    | 2     | 0.96 x 7.56 | 7.26       | sg13g2_fill_2 | 0.96 x 3.78   | 3.63           | 2.0   |
 
 The kit has no tap cell, because each of its cells carries its own ties.
+
+Before the band each cell drew its own ThickGateOx region 0.43 um inside its
+edges. The run on commit ab1ec2c then gave INV_X1, TIEHI_X1 and TIELO_X1 at six
+sites, BUF_X2 at eleven and TAP_X1 at three. The band takes INV_X1, TIEHI_X1 and
+TIELO_X1 to four sites (−33%) and BUF_X2 to nine (−18%). TAP_X1 goes to two
+sites because its P2 substrate tie is now strapped beside the N33 tie's pad
+rather than over it.
+
+BUF_X2 keeps its two stages on separate diffusions. Sharing the VDDH and VSS
+sources of the two stages would fit it in eight sites by the spacing rules, but
+it puts the inner node on the far side of the first stage's gate column, and no
+Metal1 track between the bands is free to bring it back to the second stage's
+gates.
