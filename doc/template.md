@@ -30,7 +30,11 @@ VDD. Both strips are Activ 0.30 um tall across the full width with one contact
 per site, so they join by abutment and keep LU.c and LU.d in any row. The
 substrate strip carries pSD from 0.21 um below to 0.21 um above the edge and
 0.07 um past each side. That height gives FILL1 alone 0.26 um² of pSD, above
-the 0.25 um² of pSD.k, so no cell relies on its neighbours for that rule.
+the 0.25 um² of pSD.k, so no cell relies on its neighbours for that rule. With
+the earlier strip of 0.36 um FILL1 alone had 0.22 um² and failed pSD.k. In a
+row that never showed, because the strips of abutting cells merge into one pSD
+region, and signoff's DRC places each row cell between taps for the same
+reason.
 
 Each cell also ties its own N33 NWell to the VDDH track. A cell with thick-oxide
 pMOS butts the tie to the source of its first pMOS. The source Activ runs
