@@ -53,8 +53,12 @@ class Finding:
 
 @dataclass
 class Tie:
-    box:    db.Box
+    shape:  db.Polygon
     labels: set
+
+    @property
+    def box(self):
+        return self.shape.bbox()
 
 
 # ------------------------------------------------------------------------------
@@ -168,7 +172,7 @@ def extract(layout, top):
         names = {shape.text_string for shape in texts.each(db.Shapes.STexts)}
         for found, layer in ((nties, ntie), (pties, ptie)):
             for polygon in l2n.shapes_of_net(net, layer, True).merged().each():
-                found.append(Tie(polygon.bbox(), names))
+                found.append(Tie(polygon, names))
     return wells, nties, pties, present
 
 
@@ -228,7 +232,7 @@ def judge(cell, wells, nties, pties, present, dbu):
             if len(found) > 1:
                 region += f" at x {span(polygon.bbox().left, polygon.bbox().right)}"
             inside = db.Region(polygon)
-            own = [tie for tie in nties if not inside.interacting(db.Region(tie.box)).is_empty()]
+            own = [tie for tie in nties if not inside.interacting(db.Region(tie.shape)).is_empty()]
             if not own:
                 findings.append(Finding(cell, region, "floating", "no N+ tie inside it"))
             for tie in sorted(own, key=lambda tie: (tie.box.left, tie.box.bottom)):
