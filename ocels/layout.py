@@ -264,6 +264,11 @@ def arguments(cell):
 # ------------------------------------------------------------------------------
 GATE_BAR_HALF = 0.15
 
+# A stage whose N33 tie is butted on its left keeps its gate column here, so
+# that the tie's Activ and the pMOS pSD keep half their spacing rules from the
+# sides of a four-site cell.
+BUTTED_STAGE_GATE = 1.02
+
 
 @dataclass
 class Stage:
@@ -341,7 +346,7 @@ def contact_rows(activ):
 # ------------------------------------------------------------------------------
 # thick-oxide tie cells
 # ------------------------------------------------------------------------------
-def hv_tie(name, high, gate=1.02, sites=4):
+def hv_tie(name, high, gate=BUTTED_STAGE_GATE, sites=4):
     """TIEHI or TIELO: a diode-connected device holds the shared gate, the other drives Y"""
     schematic, devices, output = arguments(name)
     cell = CellLayout(name, sites, schematic, devices)

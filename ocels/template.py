@@ -84,18 +84,6 @@ N33_PMOS_BOTTOM    = BAND["N33"].bottom + NWELL_HV_ENCLOSE
 N33_PMOS_TOP       = min(BAND["N33"].top - NWELL_HV_ENCLOSE, TGO_BAND_TOP - TGO_GATE_ENCLOSE)
 
 # ------------------------------------------------------------------------------
-# thin-oxide windows
-# ------------------------------------------------------------------------------
-# A thin nMOS channel in P2 keeps TGO.d to the band and NW.d to the N12 NWell.
-# Under a full-height N33 pMOS its gate also keeps pSD.j from that pMOS's pSD.
-# A thin pMOS in N12 keeps NW.c and leaves pSD.i plus pSD.d1 to the VDD tie.
-P2_NMOS_BOTTOM         = TGO_BAND_TOP + TGO_GATE_ENCLOSE
-P2_NMOS_BOTTOM_UNDER_P = 4.29
-P2_NMOS_TOP            = BAND["N12"].bottom - 0.31
-N12_PMOS_BOTTOM        = BAND["N12"].bottom + 0.31
-N12_PMOS_TOP           = 7.08
-
-# ------------------------------------------------------------------------------
 # thick pMOS on VDD
 # ------------------------------------------------------------------------------
 # A thick pMOS on VDD sits in N12 under its own ThickGateOx region, which keeps
@@ -113,12 +101,25 @@ N12_HV_PMOS_TOP    = N12_TGO_TOP - TGO_GATE_ENCLOSE
 # hv nMOS gate, so gates stacked in one column stand 0.80 um apart.
 PSD_ACTIV_ENCLOSE  = 0.18
 PSD_HV_GATE_REACH  = 0.40
+PSD_LV_GATE_REACH  = 0.30
 HV_GATE_STACK_GAP  = 2 * PSD_HV_GATE_REACH
 BUTTED_TIE_LENGTH  = 0.30
 CONTACT_TO_PSD     = 0.09
 ACTIV_CONTACT_ENCLOSE = 0.05
 
 GATE_CONTACT_Y     = 5 * METAL1_PITCH
+
+# ------------------------------------------------------------------------------
+# thin-oxide windows
+# ------------------------------------------------------------------------------
+# A thin nMOS channel in P2 keeps TGO.d to the band and NW.d to the N12 NWell.
+# Under a full-height N33 pMOS its gate also keeps pSD.j from that pMOS's pSD.
+# A thin pMOS in N12 keeps NW.c and leaves pSD.i plus pSD.d1 to the VDD tie.
+P2_NMOS_BOTTOM         = TGO_BAND_TOP + TGO_GATE_ENCLOSE
+P2_NMOS_BOTTOM_UNDER_P = N33_PMOS_TOP + PSD_HV_GATE_REACH + PSD_LV_GATE_REACH
+P2_NMOS_TOP            = BAND["N12"].bottom - 0.31
+N12_PMOS_BOTTOM        = BAND["N12"].bottom + 0.31
+N12_PMOS_TOP           = 7.08
 
 
 def snap(value):

@@ -2,9 +2,9 @@
 # layout.py    BUF_X2 placement and wiring
 # ------------------------------------------------------------------------------
 from ocels import template as t
+from ocels.layout import BUTTED_STAGE_GATE as FIRST_GATE
 from ocels.layout import CONTACT_HALF, METAL1_ENDCAP, CellLayout, arguments, hv_inverter
 
-FIRST_GATE    = 1.02
 SECOND_CENTRE = 2.775
 
 schematic, devices, output = arguments("BUF_X2")

@@ -2,9 +2,8 @@
 # layout.py    INV_X1 placement and wiring
 # ------------------------------------------------------------------------------
 from ocels import template as t
+from ocels.layout import BUTTED_STAGE_GATE as GATE
 from ocels.layout import CellLayout, arguments, hv_inverter
-
-GATE = 1.02
 
 schematic, devices, output = arguments("INV_X1")
 cell = CellLayout("INV_X1", 4, schematic, devices)
