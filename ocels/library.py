@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------------------
+# library.py    cells, pins and supplies of the Ocels library
+# ------------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+# ------------------------------------------------------------------------------
+# supplies
+# ------------------------------------------------------------------------------
+SUPPLY_MAXIMUM = {
+    "VDD":  1.32,
+    "VDDH": 3.6,
+    "VSS":  0.0,
+}
+GROUND = "VSS"
+POWER  = ("VDD", "VDDH")
+
+
+# ------------------------------------------------------------------------------
+# cells
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Pin:
+    name:      str
+    direction: str
+    supply:    str
+    function:  str = ""
+
+
+@dataclass(frozen=True)
+class Cell:
+    name:     str
+    pins:     tuple = field(default_factory=tuple)
+    physical: bool = False
+    filler:   bool = False
+
+    @property
+    def inputs(self):
+        return [pin for pin in self.pins if pin.direction == "input"]
+
+    @property
+    def outputs(self):
+        return [pin for pin in self.pins if pin.direction == "output"]
+
+    def pin(self, name):
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise KeyError(f"{self.name} has no pin {name}")
+
+
+CELLS = {cell.name: cell for cell in (
+    Cell("INV_X1",   (Pin("A", "input", "VDDH"), Pin("Y", "output", "VDDH", "!A"))),
+    Cell("BUF_X2",   (Pin("A", "input", "VDDH"), Pin("Y", "output", "VDDH", "A"))),
+    Cell("TIEHI_X1", (Pin("Y", "output", "VDDH", "1"),)),
+    Cell("TIELO_X1", (Pin("Y", "output", "VDDH", "0"),)),
+    Cell("TAP_X1",   physical=True),
+    Cell("FILL1",    physical=True, filler=True),
+    Cell("FILL2",    physical=True, filler=True),
+)}
+
+
+def cell(name):
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise KeyError(f"{name} is not a cell of the library") from None
