@@ -13,5 +13,10 @@ module BUF_X2 (A, Y, VDD, VDDH, VSS);
   wire powered = (VDDH === 1'b1) && (VSS === 1'b0);
 
   assign Y = powered ? A : 1'bx;
+
+  // delays generated from ocels_typ_1p20V_3p30V_25C.lib by ocels.views.verilog
+  specify
+    (A => Y) = (0.2335, 0.2399);
+  endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,170 @@
+# ------------------------------------------------------------------------------
+# liberty.py    Liberty library from characterisation results
+# ------------------------------------------------------------------------------
+from liberty.types import Attribute, EscapedString, Group
+
+from ocels.library import GROUND, POWER
+
+DELAY_TEMPLATE  = "delay_5x5"
+ENERGY_TEMPLATE = "energy_5x5"
+VARIABLES       = ("input_net_transition", "total_output_net_capacitance")
+
+
+def number(value):
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def row(values):
+    return EscapedString(", ".join(number(value) for value in values))
+
+
+def quoted(text):
+    return EscapedString(text)
+
+
+def group(name, args=None, attributes=(), groups=()):
+    return Group(name, list(args or []), [Attribute(key, value) for key, value in attributes], list(groups))
+
+
+def level_name(supply, direction):
+    return f"{supply.lower()}_{direction}"
+
+
+# ------------------------------------------------------------------------------
+# library header
+# ------------------------------------------------------------------------------
+def header(corner, slews, loads):
+    attributes = [
+        ("technology",                   ["cmos"]),
+        ("delay_model",                  "table_lookup"),
+        ("time_unit",                    quoted("1ns")),
+        ("voltage_unit",                 quoted("1V")),
+        ("current_unit",                 quoted("1uA")),
+        ("pulling_resistance_unit",      quoted("1kohm")),
+        ("leakage_power_unit",           quoted("1pW")),
+        ("capacitive_load_unit",         ["1", "pf"]),
+        ("input_threshold_pct_rise",     50),
+        ("input_threshold_pct_fall",     50),
+        ("output_threshold_pct_rise",    50),
+        ("output_threshold_pct_fall",    50),
+        ("slew_lower_threshold_pct_rise", 20),
+        ("slew_lower_threshold_pct_fall", 20),
+        ("slew_upper_threshold_pct_rise", 80),
+        ("slew_upper_threshold_pct_fall", 80),
+        ("slew_derate_from_library",     1),
+        ("nom_process",                  1),
+        ("nom_temperature",              number(corner.temp)),
+        ("nom_voltage",                  number(corner.vdd)),
+        ("default_cell_leakage_power",   0),
+        ("default_fanout_load",          1),
+        ("default_inout_pin_cap",        0),
+        ("default_input_pin_cap",        0),
+        ("default_output_pin_cap",       0),
+        ("default_max_transition",       number(max(slews))),
+        ("default_operating_conditions", corner.library),
+    ]
+    attributes += [("voltage_map", [net, number(corner.supply(net))]) for net in (*POWER, GROUND)]
+
+    groups = [group("operating_conditions", [corner.library],
+                    [("process", 1), ("temperature", number(corner.temp)), ("voltage", number(corner.vdd))])]
+    for net in POWER:
+        level = number(corner.supply(net))
+        groups.append(group("input_voltage", [level_name(net, "input")],
+                            [("vil", 0), ("vih", level), ("vimin", 0), ("vimax", level)]))
+        groups.append(group("output_voltage", [level_name(net, "output")],
+                            [("vol", 0), ("voh", level), ("vomin", 0), ("vomax", level)]))
+    for kind, name in (("lu_table_template", DELAY_TEMPLATE), ("power_lut_template", ENERGY_TEMPLATE)):
+        groups.append(group(kind, [name], [("variable_1", VARIABLES[0]), ("variable_2", VARIABLES[1]),
+                                           ("index_1", [row(slews)]), ("index_2", [row(loads)])]))
+    return attributes, groups
+
+
+# ------------------------------------------------------------------------------
+# cells
+# ------------------------------------------------------------------------------
+def table(kind, template, slews, loads, values):
+    return group(kind, [template], [("index_1", [row(slews)]), ("index_2", [row(loads)]),
+                                    ("values", [row(line) for line in values])])
+
+
+def pg_pins(ports):
+    for net in (*POWER, GROUND):
+        if net in ports:
+            kind = "primary_ground" if net == GROUND else "primary_power"
+            yield group("pg_pin", [net], [("pg_type", kind), ("voltage_name", quoted(net))])
+
+
+def input_pin(pin, result):
+    rise, fall = result.capacitance[pin.name]
+    return group("pin", [pin.name], [
+        ("direction",          "input"),
+        ("related_power_pin",  pin.supply),
+        ("related_ground_pin", GROUND),
+        ("input_voltage",      level_name(pin.supply, "input")),
+        ("capacitance",        number((rise + fall) / 2)),
+        ("rise_capacitance",   number(rise)),
+        ("fall_capacitance",   number(fall)),
+        ("max_transition",     number(max(result.slews))),
+    ])
+
+
+def output_pin(pin, result):
+    attributes = [
+        ("direction",          "output"),
+        ("function",           quoted(pin.function)),
+        ("related_power_pin",  pin.supply),
+        ("related_ground_pin", GROUND),
+        ("output_voltage",     level_name(pin.supply, "output")),
+    ]
+    arcs = [arc for arc in result.tables if arc.output == pin.name]
+    if arcs:
+        attributes.append(("max_capacitance", number(max(result.loads))))
+
+    groups = []
+    for arc in arcs:
+        timing = [table(kind, DELAY_TEMPLATE, result.slews, result.loads, arc.tables[kind])
+                  for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
+        groups.append(group("timing", [], [("related_pin", quoted(arc.pin)), ("timing_sense", arc.sense),
+                                           ("timing_type", "combinational")], timing))
+        energy = [table(kind, ENERGY_TEMPLATE, result.slews, result.loads, arc.tables[kind])
+                  for kind in ("rise_power", "fall_power")]
+        groups.append(group("internal_power", [], [("related_pin", quoted(arc.pin))], energy))
+    return group("pin", [pin.name], attributes, groups)
+
+
+def cell_group(result, ports):
+    cell = result.cell
+    mean = sum(value for _, value in result.leakage) / len(result.leakage)
+    attributes = [("area", number(result.area)), ("cell_leakage_power", number(mean))]
+    if cell.physical:
+        attributes += [("dont_touch", "true"), ("dont_use", "true")]
+    if cell.filler:
+        attributes.append(("is_filler_cell", "true"))
+
+    groups = list(pg_pins(ports))
+    if cell.inputs:
+        for state, value in result.leakage:
+            groups.append(group("leakage_power", [], [("value", number(value)), ("when", quoted(state))]))
+    groups += [input_pin(pin, result) for pin in cell.inputs]
+    groups += [output_pin(pin, result) for pin in cell.outputs]
+    return group("cell", [cell.name], attributes, groups)
+
+
+# ------------------------------------------------------------------------------
+# file
+# ------------------------------------------------------------------------------
+def write(path, corner, results, ports, source):
+    slews = results[0].slews
+    loads = results[0].loads
+    attributes, groups = header(corner, slews, loads)
+    groups += [cell_group(result, ports[result.cell.name]) for result in results]
+    library = group("library", [corner.library], attributes, groups)
+
+    rule   = "/* " + "-" * 76 + " */"
+    banner = [rule,
+              f"/* {corner.library}.lib    Ocels cells at the {corner.name} corner".ljust(80) + " */",
+              rule,
+              f"/* Generated by ocels.characterize from {source}.".ljust(80) + " */",
+              ""]
+    path.write_text("\n".join(banner) + str(library) + "\n")

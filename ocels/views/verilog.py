@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------------------
+# verilog.py    Verilog model specify blocks from Liberty
+# ------------------------------------------------------------------------------
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+NANOSECONDS = {"ps": 0.001, "ns": 1.0, "us": 1000.0}
+PATHS       = {"positive_unate": "=>", "negative_unate": "=>", "non_unate": "*>"}
+LABEL       = re.compile(r"^\s*//.*\bocels\.views\.verilog\b")
+
+
+class VerilogError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Liberty
+# ------------------------------------------------------------------------------
+def plain(value):
+    return None if value is None else str(value).strip('"')
+
+
+def single(group, key, where):
+    values = group.get_attributes(key)
+    if len(values) > 1:
+        raise VerilogError(f"{where}: {key} is given {len(values)} times")
+    return plain(values[0]) if values else None
+
+
+def numbers(strings, where):
+    text = ",".join(plain(item).replace("\\\n", "") for item in strings)
+    try:
+        return [float(word) for word in text.split(",") if word.strip()]
+    except ValueError:
+        raise VerilogError(f"{where}: a table entry is not a number") from None
+
+
+def read_library(liberty):
+    liberty = Path(liberty)
+    try:
+        return parse_liberty(liberty.read_text())
+    except (OSError, UnicodeDecodeError) as problem:
+        raise VerilogError(f"{liberty}: cannot read the Liberty file ({problem})") from None
+    except Exception as problem:
+        raise VerilogError(f"{liberty}: cannot parse the Liberty file ({problem})") from None
+
+
+def middle(library, table, where):
+    """the table value at the middle of each index, lower middle for even lengths"""
+    templates = library.get_groups("lu_table_template", table.args[0]) if table.args else []
+    indices = []
+    for key in ("index_1", "index_2"):
+        given = table.get_attributes(key) or [v for template in templates for v in template.get_attributes(key)]
+        if given:
+            indices.append(numbers(given[0], where))
+    values = table.get_attributes("values")
+    if len(values) != 1 or not isinstance(values[0], list):
+        raise VerilogError(f"{where}: the table needs one values list")
+    rows = [numbers([row], where) for row in values[0]]
+
+    # A table with one index holds its values in one string, a scalar table one value.
+    lengths = [len(index) for index in indices]
+    shape = {0: (1, 1), 1: (1, *lengths)}.get(len(lengths), lengths)
+    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        found = sum(len(row) for row in rows)
+        raise VerilogError(f"{where}: {found} values for an index of {shape[0]} x {shape[1]}")
+    return rows[(shape[0] - 1) // 2][(shape[1] - 1) // 2]
+
+
+def arcs(library, cell):
+    """(related pin, path, pin, rise, fall) of each timing arc of the cell, in ns"""
+    cells = library.get_groups("cell", cell)
+    if len(cells) != 1:
+        raise VerilogError(f"{cell}: {'not in' if not cells else 'repeated in'} the Liberty file")
+    unit = single(library, "time_unit", "library") or "1ns"
+    step = re.fullmatch(r"(\d+(?:\.\d*)?)\s*(ps|ns|us)", unit)
+    if not step:
+        raise VerilogError(f"library: unknown time_unit {unit}")
+    scale = float(step[1]) * NANOSECONDS[step[2]]
+
+    found, seen = [], set()
+    for pin in cells[0].get_groups("pin"):
+        name = plain(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            where = f"{cell} pin {name}"
+            kind = single(timing, "timing_type", where) or "combinational"
+            if kind != "combinational":
+                raise VerilogError(f"{where}: timing_type {kind} is not handled")
+            sense = single(timing, "timing_sense", where) or "non_unate"
+            if sense not in PATHS:
+                raise VerilogError(f"{where}: unknown timing_sense {sense}")
+            delays = []
+            for key in ("cell_rise", "cell_fall"):
+                tables = timing.get_groups(key)
+                if len(tables) != 1:
+                    raise VerilogError(f"{where}: {len(tables)} {key} tables, one is needed")
+                delays.append(middle(library, tables[0], f"{where} {key}") * scale)
+
+            # State-dependent arcs would need conditional paths, so a repeated arc stops here.
+            related_pins = (single(timing, "related_pin", where) or "").split()
+            if not related_pins:
+                raise VerilogError(f"{where}: a timing group has no related_pin")
+            for related in related_pins:
+                if (related, name) in seen:
+                    raise VerilogError(f"{where}: more than one arc from {related}")
+                seen.add((related, name))
+                found.append((related, PATHS[sense], name, *delays))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# model
+# ------------------------------------------------------------------------------
+def strip_specify(lines, model):
+    """the model lines without specify blocks, their label and the blank line before it"""
+    while "specify" in (line.strip() for line in lines):
+        start = [line.strip() for line in lines].index("specify")
+        ends = [i for i in range(start, len(lines)) if lines[i].strip() == "endspecify"]
+        if not ends:
+            raise VerilogError(f"{model}: specify without endspecify")
+        if start and LABEL.match(lines[start - 1]):
+            start -= 1
+        if start and not lines[start - 1].strip():
+            start -= 1
+        del lines[start:ends[0] + 1]
+    return lines
+
+
+def generate(cell, liberty, model):
+    """the model text of the cell with a specify block from the Liberty file"""
+    model = Path(model)
+    try:
+        text = model.read_text()
+    except (OSError, UnicodeDecodeError) as problem:
+        raise VerilogError(f"{model}: cannot read the Verilog model ({problem})") from None
+    lines = strip_specify(text.splitlines(keepends=True), model)
+    found = arcs(read_library(liberty), cell)
+    if not found:
+        return "".join(lines)
+
+    ends = [i for i, line in enumerate(lines) if line.strip() == "endmodule"]
+    if len(ends) != 1:
+        raise VerilogError(f"{model}: {len(ends)} endmodule lines, one is needed")
+    block = ["\n", f"  // delays generated from {Path(liberty).name} by ocels.views.verilog\n", "  specify\n"]
+    block += [f"    ({related} {path} {pin}) = ({rise:.4g}, {fall:.4g});\n"
+              for related, path, pin, rise, fall in found]
+    block += ["  endspecify\n"]
+    lines[ends[0]:ends[0]] = block
+    return "".join(lines)
+
+
+def write(cell, liberty, model, out):
+    text = generate(cell, liberty, model)
+    out = Path(out)
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    except OSError as problem:
+        raise VerilogError(f"{out}: cannot write the Verilog model ({problem})") from None
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write a cell's Verilog model with delays from Liberty")
+    parser.add_argument("cell")
+    parser.add_argument("--liberty", required=True)
+    parser.add_argument("--model", default=None)
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args(argv)
+    root = Path(__file__).resolve().parents[2]
+    try:
+        model = args.model or root / "cells" / args.cell / f"{args.cell}.v"
+        out = args.out or root / "build" / "verilog" / f"{args.cell}.v"
+        write(args.cell, args.liberty, model, out)
+    except VerilogError as problem:
+        print("error: " + " ".join(str(problem).split()), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
