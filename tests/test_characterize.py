@@ -183,6 +183,16 @@ def test_unsettled_point_is_run_again_wider(typ, tmp_path):
     assert spice.passes[-1] == [name]
 
 
+@pytest.mark.parametrize("short, settled", [(0.019, True), (0.021, False)])
+def test_settling_limit(typ, tmp_path, short, settled):
+    job   = characterizer(library.cell("INV_X1"), None, typ, tmp_path)
+    edge  = arcs(library.cell("INV_X1"))[0].edges[True][0]
+    point = d.Delay(edge, d.SLEWS[0], d.LOADS[1][0], 1.0)
+    assert job.settled(point, {"v_end": typ.vddh * (1 - short)}) is settled
+    falling = d.Delay(arcs(library.cell("INV_X1"))[0].edges[False][0], d.SLEWS[0], d.LOADS[1][0], 1.0)
+    assert job.settled(falling, {"v_end": typ.vddh * short}) is settled
+
+
 def test_point_that_never_settles_fails(typ, tmp_path):
     class Stuck(FakeSpice):
         def __call__(self, jobs, work):
@@ -224,6 +234,16 @@ def test_missing_netlist_writes_no_liberty(tmp_path, capsys):
     assert status == 1
     assert "INV_X1.spice" in capsys.readouterr().err
     assert not list((tmp_path / "lib").glob("*.lib"))
+
+
+@pytest.mark.parametrize("root", [None, "nokit"])
+def test_kit_missing_fails(tmp_path, monkeypatch, root):
+    if root is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / root))
+    with pytest.raises(d.KitError):
+        d.spiceinit()
 
 
 def test_unknown_cell_fails(tmp_path):

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_verilog.py    Verilog model specify blocks from Liberty
 # ------------------------------------------------------------------------------
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -80,7 +79,6 @@ def test_stale_block_removed(tmp_path):
     assert verilog.generate("TIEHI_X1", LIBERTY, stale) == TIE.read_text()
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 def test_iverilog_compiles(tmp_path):
     model = verilog.write("INV_X1", LIBERTY, INVERTER, tmp_path / "INV_X1.v")
     run = subprocess.run(["iverilog", "-o", "/dev/null", str(model)], capture_output=True, text=True)

@@ -11,6 +11,7 @@ import klayout.db as db
 
 from ocels import library
 from ocels.characterize import corners
+from ocels.characterize.decks import KitError
 from ocels.characterize.cells import CharacterizeError, Characterizer
 from ocels.characterize.runner import RunError, run, workers
 from ocels.layout import LAYERS
@@ -80,7 +81,7 @@ def main(argv=None):
         try:
             corner = corners.corner(name)
             results, pins = characterize(corner, args.cells, args.netlists, args.gds, args.work.resolve())
-        except (CharacterizeError, RunError, corners.CornerError, KeyError) as error:
+        except (CharacterizeError, RunError, KitError, corners.CornerError, KeyError) as error:
             print(f"characterize: {error}", file=sys.stderr)
             return 1
         path = args.out / f"{corner.library}.lib"

@@ -219,17 +219,13 @@ class Characterizer:
         for arc in found:
             tables = ArcTables(arc.pin, arc.output, arc.sense)
             for out_rise, edges in arc.edges.items():
-                delay, slew, energy = [], [], []
-                for slew_in in d.SLEWS:
-                    delay.append([]), slew.append([]), energy.append([])
-                    for load in self.loads:
-                        runs = [values[d.Delay(edge, slew_in, load, self.settle(load))] for edge in edges]
-                        delay[-1].append(max(self.delay(run) for _, run in runs))
-                        slew[-1].append(max(self.slew(run) for _, run in runs))
-                        energy[-1].append(max(self.energy(point, run, mean_leakage) for point, run in runs))
+                def worst(figure):
+                    return [[max(figure(*values[d.Delay(edge, slew, load, self.settle(load))]) for edge in edges)
+                             for load in self.loads] for slew in d.SLEWS]
+
                 word = "rise" if out_rise else "fall"
-                tables.tables[f"cell_{word}"]       = delay
-                tables.tables[f"{word}_transition"] = slew
-                tables.tables[f"{word}_power"]      = energy
+                tables.tables[f"cell_{word}"]       = worst(lambda point, run: self.delay(run))
+                tables.tables[f"{word}_transition"] = worst(lambda point, run: self.slew(run))
+                tables.tables[f"{word}_power"]      = worst(lambda point, run: self.energy(point, run, mean_leakage))
             result.tables.append(tables)
         return result

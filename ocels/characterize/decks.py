@@ -26,13 +26,22 @@ SETTLE     = 1.0
 SETTLE_RC  = 40.0
 OP_OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7"
 
-KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-MODELS = KIT / "models"
-OSDI   = (KIT / "osdi" / "psp103.osdi", KIT / "osdi" / "psp103_nqs.osdi")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+
+
+class KitError(Exception):
+    pass
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
+        raise KitError("PDK_ROOT does not hold ihp-sg13g2")
+    return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
 def spiceinit():
-    return "set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in OSDI)
+    return "set num_threads=1\n" + "".join(f"osdi '{kit() / 'osdi' / name}'\n" for name in OSDI)
 
 
 # ------------------------------------------------------------------------------
@@ -66,12 +75,7 @@ class Delay:
 
 
 @dataclass(frozen=True)
-class Capacitance:
-    edge:   Edge
-    slew:   float
-    load:   float
-    settle: float
-
+class Capacitance(Delay):
     @property
     def name(self):
         return f"capacitance_{self.edge.pin}_{'rise' if self.edge.rising else 'fall'}"
@@ -98,9 +102,10 @@ def stop_time(point):
 
 
 def header(title, corner, netlist, cell, ports, supplies):
+    models = kit() / "models"
     lines = [f"* {title}",
-             f".lib {MODELS / 'cornerMOSlv.lib'} mos_{corner.process}",
-             f".lib {MODELS / 'cornerMOShv.lib'} mos_{corner.process}",
+             f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+             f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
              f".temp {corner.temp:g}",
              f".include {netlist}",
              f"xdut {' '.join(port.lower() for port in ports)} {cell}"]
