@@ -19,9 +19,9 @@ pending row that stands in the sign-off configuration until it does.
 The cells being drawn today are the template cells INV_X1, BUF_X2, TIEHI_X1,
 TIELO_X1, TAP_X1, FILL1 and FILL2, all on the thick gate oxide band of the row
 template. Their logic runs on VDDH with thick-oxide devices, and TAP_X1, FILL1
-and FILL2 hold no devices. The flip-flops, LSUP_XC_X1, LSUP_LO_X1, ISOLO_X1, the
-exposure check and the retention benches are not built, so every row that
-depends on them names a pending row. Section 5 records the random fault draw on
+and FILL2 hold no devices. The exposure check runs on all of them. The
+flip-flops, LSUP_XC_X1, LSUP_LO_X1, ISOLO_X1 and the retention benches are not
+built, so every row that depends on them names a pending row. Section 5 records the random fault draw on
 the template cells and what it changed.
 
 2 Plan Review Findings
@@ -48,10 +48,11 @@ The fix of each is already part of the Ocels Library Architecture.
        the neighbouring point, a fixed maximum time step, and a worker count
        taken from ``nproc``.
      - The characterisation time of each clocked cell, recorded in doc/, and
-       signoff's arcs check on its constraint tables. Pending rows
-       ``ocels:arcs`` and ``plan:views:liberty`` stand for the characteriser,
-       and ``plan:cell:LSUP_LO_X1``, ``plan:cell:LCRFF_X1`` and
-       ``plan:cell:RSBRFF_X1`` for the clocked cells.
+       signoff's arcs check on its constraint tables. The characteriser
+       (ocels.characterize) holds the seeded 3 x 3 search and its tests, and
+       its time for the template cells is in doc/signoff.md. Pending rows
+       ``plan:cell:LSUP_LO_X1``, ``plan:cell:LCRFF_X1`` and
+       ``plan:cell:RSBRFF_X1`` stand for the clocked cells.
    * - 2
      - high
      - A fault build that remade every view would characterise LCRFF_X1 again
@@ -184,8 +185,9 @@ The fix of each is already part of the Ocels Library Architecture.
 The second review raised six cases against the plan. Each row below gives the
 case, its status and the rule that the part must follow when it is built. The
 status is one of fixed, already handled, not built yet, still open or wrong.
-Cases 1 to 5 hold for the plan as written, and none of the parts they concern
-exists yet, so each stands as a project row in the pending list. Case 6 does
+Cases 1 to 5 hold for the plan as written. Case 2 is fixed in the exposure
+check, and the parts that cases 1, 3, 4 and 5 concern do not exist yet, so each
+of them stands as a project row in the pending list. Case 6 does
 not hold for the long slave pull-up it was argued from, but it holds for a
 short pull-up, as section 4 shows, and the specification now has a skew
 corner for it.
@@ -215,15 +217,15 @@ corner for it.
      - The exposure check starts only the supply nets at a level, so input
        pins have none. A thin-oxide gate on ISO, which is driven at VDDH, is
        then not counted.
-     - not built yet
+     - fixed
      - Each input pin starts at the maximum of its related supply, so ISO and
        the template cells' inputs start at VDDH and core inputs at VDD. The
-       relation comes from the cell's sources, because a fault build remakes
-       no Liberty. A net that reaches a gate and has no level makes the check
-       exit non-zero. The check's tests add a netlist with a thin-oxide gate on
-       ISO, which must print 1, and one with a gate net that has no level,
-       which must fail.
-     - ``plan:review:case2``
+       relation comes from the cell's sources (ocels/library.py), because a
+       fault build remakes no Liberty. A device terminal whose net has no
+       level makes the check exit non-zero. tests/test_exposure.py holds a
+       thin-oxide gate on an ISO pin related to VDDH, which prints 1 and 0
+       with the pin related to VDD, and a gate net with no level, which fails.
+     - none
    * - 3
      - With VDD at 0 V, A and its complement in LSUP_XC_X1 are both at 0 V and
        both pull-downs are off. The internal node that was low then floats on

@@ -10,7 +10,7 @@ Metal2 track, so any cell abuts any other.
 
 The library holds the following cells today. Each cell has its own folder
 under cells/ with its schematic, its layout generator, its Verilog model and
-its LEF abstract.
+its LEF abstract. The Liberty files of the typ and slow corners are in lib/.
 
 | Cell     | Function                                        | Supplies       |
 |----------|-------------------------------------------------|----------------|
@@ -24,7 +24,8 @@ its LEF abstract.
 
 The always-on cells use thick-oxide devices only, so their inputs must come
 from VDDH circuits. The row template and the rules behind it are described
-in doc/template.md, and the state of the sign-off in doc/signoff.md.
+in doc/template.md, the characterisation in doc/characterization.md, and the
+state of the sign-off in doc/signoff.md.
 
 ## 2 Tools
 
@@ -51,11 +52,15 @@ that every failing item is listed with its reason in signoff/pending.
 
 ## 3 Commands
 
-`make all` builds every cell and view under build/. `make check` runs the
-tests, the project's tie check over every cell, and then
-`signoff run signoff/ocels.toml`. A single cell is rebuilt with
-`make CELL`, for example `make INV_X1`.
+`make all` builds every cell and view under build/. It draws the cells,
+writes their LEF abstracts, extracts them with `signoff extract`,
+characterises them at the typ and slow corners and writes the Verilog models
+with their specify blocks. `make check` runs the tests, the project's tie
+check over every cell, the exposure check over every schematic, and then
+`signoff run signoff/ocels.toml`. A single cell is rebuilt with `make CELL`,
+for example `make INV_X1`.
 
-The committed LEF files are compared with the rebuilt ones by the sign-off.
-After a change to a layout, `make commit-views` copies the rebuilt LEF files
-into cells/.
+The committed LEF, Liberty and Verilog files are compared with the rebuilt
+ones by the sign-off. After a change to a layout, a schematic or the
+characteriser, `make commit-views` copies the rebuilt views into cells/ and
+lib/.

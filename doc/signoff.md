@@ -5,23 +5,36 @@
 `signoff run signoff/ocels.toml` ends in SIGNOFF OPEN for the template cells
 INV_X1, BUF_X2, TIEHI_X1, TIELO_X1, TAP_X1, FILL1 and FILL2, all drawn on the
 thick gate oxide band of the row template. The checks lock, drc, abutment, lvs,
-pex, lef, original, logic and rebuilt pass for all seven cells. The checks
-liberty, arcs, routed and the specification rows are open, and signoff/pending
-gives the reason for each of them.
+pex, lef, original, liberty, logic, arcs and rebuilt pass for all seven cells
+at the typ and slow corners, and logic also at the skew corner. The exposure
+row of each template cell passes with no thin-oxide device. The check routed
+and the specification rows of the cells not built yet are open, and
+signoff/pending gives the reason for each of them.
 
 `make check` also runs the project's tie check over every cell, which follows
 each NWell and the substrate to its supply label (doc/template.md, section 2),
-and it fails on a floating or mis-tied tie.
+and it fails on a floating or mis-tied tie. It then runs the exposure check
+over every schematic, which is the same rule that signoff's exposure benches
+apply to the extracted netlists.
 
 ## 2 Run Times
 
-The times below were taken on commit 9a4d492 on 2026-12-20, on a machine with
-8 cores, starting from an empty build/ folder.
+The times below were taken on commit c2c3b1f on 2026-12-20, on a machine with
+8 cores, in a clean clone and starting from an empty build/ folder. Other
+work ran on the machine at the same time, so they are upper bounds.
 
-| Step                             | Time   |
-|----------------------------------|--------|
-| `make all`, run serially         | 17.2 s |
-| `signoff run signoff/ocels.toml` | 14.1 s |
+| Step                                              | Time    |
+|---------------------------------------------------|---------|
+| `make all`, run serially                          | 64.5 s  |
+| characterisation at typ, 113 decks                | 12.8 s  |
+| characterisation at slow, 113 decks               | 13.8 s  |
+| `signoff run signoff/ocels.toml`                  | 22.2 s  |
+| `bash .ci/run`, with an empty HOME                | 138.6 s |
+
+The characteriser runs 104 transient decks and 9 operating points at each
+corner for the seven cells, eight decks at a time. In the run of `.ci/run`
+the two corners took 17.9 s and 18.0 s. Before the characteriser, on commit
+9a4d492, `make all` took 17.2 s and signoff 14.1 s.
 
 ## 3 Area
 
