@@ -12,7 +12,7 @@ NOMINAL := $(BUILD)/lib/ocels_typ_1p20V_3p30V_25C.lib
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all cells views lef extracted liberty verilog test ties exposure check signoff \
-        commit-views clean $(CELLS)
+        compare commit-views clean $(CELLS)
 
 # ------------------------------------------------------------------------------
 # top targets
@@ -38,6 +38,9 @@ exposure:
 
 signoff:
 	signoff run signoff/ocels.toml
+
+compare:
+	$(PYTHON) -m ocels.study.kit
 
 # ------------------------------------------------------------------------------
 # cells

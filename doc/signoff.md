@@ -67,3 +67,22 @@ sources of the two stages would fit it in eight sites by the spacing rules, but
 it puts the inner node on the far side of the first stage's gate column, and no
 Metal1 track between the bands is free to bring it back to the second stage's
 gates.
+
+## 4 Delay and Power
+
+The table compares the typ Liberty file of the Ocels cells with the kit's
+standard-cell library at 1.20 V and 25 °C. Each value is taken at an input
+transition of 0.25 ns and a load of 15 fF, interpolated in each library's own
+tables. The internal energy is the rise and fall energy of the output added.
+The table is the output of `make compare` on commit c2c3b1f.
+
+| Ocels / kit cells     | Area (um2)       | A capacitance (fF) | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) | Internal energy (fJ) | Leakage (pW)    |
+|-----------------------|------------------|--------------------|-----------------|-----------------|----------------------|----------------------|----------------------|-----------------|
+| INV_X1 / sg13g2_inv_1 | 14.5152 / 5.4432 | 3.14 / 2.87        | 206.1 / 137.3   | 156.5 / 131.9   | 177.4 / 110.8        | 146.7 / 95.7         | 34.03 / 3.58         | 0.377 / 63.003  |
+| BUF_X2 / sg13g2_buf_2 | 32.6592 / 9.0720 | 3.16 / 2.62        | 188.1 / 157.7   | 205.0 / 158.1   | 79.6 / 50.8          | 61.7 / 44.4          | 172.32 / 19.51       | 1.281 / 181.545 |
+
+The Ocels cells switch 3.3 V on thick-oxide devices, while the kit's cells
+switch 1.2 V on thin-oxide devices. The square of the swing alone makes the
+energy 7.6 times larger, and the longer thick-oxide channels add gate
+capacitance. The thick oxide also cuts the leakage by two orders of magnitude.
+At the same load the Ocels cells are 1.2 to 1.5 times slower.
