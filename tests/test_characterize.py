@@ -4,6 +4,7 @@
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 from liberty.parser import parse_liberty
 
@@ -14,6 +15,7 @@ from ocels.characterize import decks as d
 from ocels.characterize.cells import CharacterizeError, Characterizer, arcs, evaluate
 from ocels.characterize.runner import RunError, measures, run
 from ocels.devices import read_schematic
+from ocels.layout import LAYERS
 from ocels.library import Cell, Pin
 from ocels.views import liberty
 
@@ -244,6 +246,37 @@ def test_kit_missing_fails(tmp_path, monkeypatch, root):
         monkeypatch.setenv("PDK_ROOT", str(tmp_path / root))
     with pytest.raises(d.KitError):
         d.spiceinit()
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(CharacterizeError, match="does not exist"):
+        characterize.area(tmp_path / "INV_X1.gds", "INV_X1")
+
+
+def one_cell_gds(path, boundary):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("INV_X1")
+    if boundary:
+        cell.shapes(layout.layer(*LAYERS["prBoundary"])).insert(db.Box(0, 0, 1920, 7560))
+    cell.shapes(layout.layer(*LAYERS["Metal1"])).insert(db.Box(-100, -220, 2020, 7780))
+    layout.write(str(path))
+    return path
+
+
+def test_layout_without_boundary_fails(tmp_path):
+    with pytest.raises(CharacterizeError, match="no prBoundary"):
+        characterize.area(one_cell_gds(tmp_path / "INV_X1.gds", False), "INV_X1")
+
+
+def test_layout_area_is_the_boundary(tmp_path):
+    area = characterize.area(one_cell_gds(tmp_path / "INV_X1.gds", True), "INV_X1")
+    assert area == pytest.approx(1.92 * 7.56)
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(CharacterizeError, match="no subcircuit INV_X1"):
+        characterize.ports(ROOT / "tests" / "cases" / "mixed_oxide.spice", "INV_X1")
 
 
 def test_unknown_cell_fails(tmp_path):
