@@ -274,6 +274,12 @@ def test_layout_area_is_the_boundary(tmp_path):
     assert area == pytest.approx(1.92 * 7.56)
 
 
+def test_ports_on_continued_lines(tmp_path):
+    netlist = tmp_path / "INV_X1.spice"
+    netlist.write_text("* INV_X1\n.subckt INV_X1 A Y\n+ VDD VDDH VSS\n.ends INV_X1\n")
+    assert characterize.ports(netlist, "INV_X1") == ["A", "Y", "VDD", "VDDH", "VSS"]
+
+
 def test_netlist_without_the_cell_fails():
     with pytest.raises(CharacterizeError, match="no subcircuit INV_X1"):
         characterize.ports(ROOT / "tests" / "cases" / "mixed_oxide.spice", "INV_X1")

@@ -14,21 +14,24 @@ from ocels.characterize import corners
 from ocels.characterize.decks import KitError
 from ocels.characterize.cells import CharacterizeError, Characterizer
 from ocels.characterize.runner import RunError, run, workers
+from ocels.devices import SchematicError, logical_lines
 from ocels.layout import LAYERS
 from ocels.views import liberty
 
-SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
-DRIVE      = re.compile(r"_X(\d+)$")
+DRIVE = re.compile(r"_X(\d+)$")
 
 
 def ports(netlist, cell):
     try:
-        text = netlist.read_text()
+        lines = logical_lines(netlist.read_text(), netlist)
     except OSError as error:
         raise CharacterizeError(f"{netlist}: {error.strerror}") from None
-    for match in SUBCIRCUIT.finditer(text):
-        if match.group(1) == cell:
-            return match.group(2).split()
+    except SchematicError as error:
+        raise CharacterizeError(str(error)) from None
+    for _, line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1:2] == [cell]:
+            return words[2:]
     raise CharacterizeError(f"{netlist} holds no subcircuit {cell}")
 
 
