@@ -13,7 +13,7 @@ BLOCK   := $(BUILD)/block
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells views lef extracted liberty verilog block test ties exposure check signoff \
+.PHONY: all cells views lef extracted liberty verilog block test ties exposure energy check signoff \
         compare commit-views clean $(CELLS)
 
 # ------------------------------------------------------------------------------
@@ -21,7 +21,7 @@ export PYTHONPATH := $(CURDIR)
 # ------------------------------------------------------------------------------
 all: cells views block
 
-check: test ties exposure signoff
+check: test ties exposure energy signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -37,6 +37,11 @@ exposure:
 	  echo "$$found" | sed "s/^/$$cell: /"; \
 	  [ "$$(echo "$$found" | tail -n 1)" = "lv_on_vddh = 0" ] || exit 1; \
 	done
+
+# The committed Liberty files are the ones that signoff and users read.
+energy: extracted
+	$(PYTHON) -m ocels.checks.energy $(CORNERS:%=lib/ocels_%.lib) --netlists $(BUILD)/extracted \
+	  --work $(BUILD)/energy
 
 signoff:
 	signoff run signoff/ocels.toml

@@ -1,0 +1,231 @@
+# ------------------------------------------------------------------------------
+# test_energy.py    Liberty energy per edge against ngspice
+# ------------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ocels.checks import energy
+from ocels.checks.energy import Edge, EnergyError
+
+ROOT     = Path(__file__).resolve().parents[1]
+CASES    = ROOT / "tests" / "cases"
+NETLISTS = ROOT / "build" / "extracted"
+TYP      = ROOT / "lib" / "ocels_typ_1p20V_3p30V_25C.lib"
+SLOW     = ROOT / "lib" / "ocels_slow_1p08V_3p00V_125C.lib"
+NUMBER   = re.compile(r"-?\d+\.?\d*(?:e[-+]?\d+)?")
+
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+def check(tmp_path, *liberty, cells=()):
+    arguments = [str(path) for path in liberty] + ["--netlists", str(NETLISTS), "--work", str(tmp_path / "work")]
+    for cell in cells:
+        arguments += ["--cell", cell]
+    return energy.main(arguments)
+
+
+def values_span(text, cell, kind):
+    """start and end of the values list of one energy table of a cell"""
+    start  = text.index(f"cell ({cell})")
+    table  = text.index(f"{kind} (", start)
+    values = text.index("values (", table)
+    return values, text.index(");", values)
+
+
+def edit_first_value(text, cell, kind, value):
+    start, end = values_span(text, cell, kind)
+    block = NUMBER.sub(lambda found: f"{value:.6g}", text[start:end], count=1)
+    return text[:start] + block + text[end:]
+
+
+def copy_slow(tmp_path, text=None):
+    path = tmp_path / SLOW.name
+    path.write_text(SLOW.read_text() if text is None else text)
+    return path
+
+
+def verdicts(output):
+    """verdict of each (cell, edge) in the check's report"""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 8 and words[-1] in ("pass", "MISS"):
+            found[(words[1], words[3])] = words[-1]
+    return found
+
+
+def made_edge(out_rise=True, out_high=3.0):
+    corner = energy.Corner("slow", "ss", 125.0, {"VDD": 1.08, "VDDH": 3.0, "VSS": 0.0})
+    return Edge(library="made.lib", corner=corner, cell="INV_X1", ports=("A", "Y", "VDD", "VDDH", "VSS"),
+                netlist=Path("INV_X1.spice"), pin="A", output="Y", out_rise=out_rise,
+                in_rise=not out_rise, ramp=0.0333, swing=3.0, out_high=out_high,
+                rails={"VDD": 1.08, "VDDH": 3.0, "VSS": 0.0}, table=0.0)
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    """the check's own energy of each slow edge of INV_X1 and BUF_X2, in pJ"""
+    corners = energy.read_corners()
+    edges, _ = energy.library_edges(SLOW, NETLISTS, corners, ["INV_X1", "BUF_X2"], False)
+    results = energy.simulate_all(edges, tmp_path_factory.mktemp("energy"))
+    return {(result.edge.cell, "rise" if result.edge.out_rise else "fall"): result.simulated
+            for result in results}
+
+
+# ------------------------------------------------------------------------------
+# the committed files
+# ------------------------------------------------------------------------------
+def test_every_arc_passes_at_both_corners(tmp_path, capsys):
+    assert check(tmp_path, TYP, SLOW) == 0
+    output = capsys.readouterr().out
+    assert output.count(" pass") == 8
+    assert "8 edges at 20 ps and 1 fF, 0 beyond 10%" in output
+    assert "no arcs in TIEHI_X1, TIELO_X1, TAP_X1, FILL1, FILL2" in output
+
+
+def test_rising_output_leaves_the_load_out():
+    values = {"energy": 49.0e-15, "before": 1e-10, "after": 1e-10, "tail": 5e-20, "final": 3.0}
+    rise = energy.energy(made_edge(out_rise=True), values)
+    assert rise == pytest.approx((49.0e-15 - 1e-10 * energy.WINDOW * 1e-9 - 1e-15 * 9.0) * 1e12)
+
+
+def test_falling_output_keeps_the_whole_supply_energy():
+    values = {"energy": -6.9e-15, "before": 0.0, "after": 0.0, "tail": 0.0, "final": 0.0}
+    assert energy.energy(made_edge(out_rise=False), values) == pytest.approx(-6.9e-3)
+
+
+def test_output_short_of_its_rail_fails():
+    values = {"energy": 49.0e-15, "before": 0.0, "after": 0.0, "tail": 0.0, "final": 2.9}
+    with pytest.raises(EnergyError, match="ends at 2.9 V, not 3 V"):
+        energy.energy(made_edge(out_rise=True), values)
+
+
+def test_supply_still_delivering_at_the_end_fails():
+    values = {"energy": 49.0e-15, "before": 0.0, "after": 0.0, "tail": 1e-15, "final": 3.0}
+    with pytest.raises(EnergyError, match="still deliver energy"):
+        energy.energy(made_edge(out_rise=True), values)
+
+
+# ------------------------------------------------------------------------------
+# limits
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("cell, edge", [("BUF_X2", "rise"), ("INV_X1", "fall")])
+@pytest.mark.parametrize("share, verdict", [(0.09, "pass"), (-0.09, "pass"), (0.11, "MISS"), (-0.11, "MISS")])
+def test_table_off_by_a_share(tmp_path, capsys, simulated, cell, edge, share, verdict):
+    # INV_X1's falling edge has a negative energy, so the share is taken of its magnitude.
+    own  = simulated[(cell, edge)]
+    path = copy_slow(tmp_path, edit_first_value(SLOW.read_text(), cell, f"{edge}_power",
+                                                own + share * abs(own)))
+    assert check(tmp_path, path, cells=[cell]) == (0 if verdict == "pass" else 1)
+    assert verdicts(capsys.readouterr().out)[(cell, edge)] == verdict
+
+
+def test_rise_and_fall_swapped_fails(tmp_path, capsys):
+    text = SLOW.read_text()
+    start = text.index("cell (BUF_X2)")
+    end   = text.index("cell (", start + 1)
+    block = text[start:end].replace("rise_power (", "swap (").replace("fall_power (", "rise_power (")
+    path  = copy_slow(tmp_path, text[:start] + block.replace("swap (", "fall_power (") + text[end:])
+    assert check(tmp_path, path, cells=["BUF_X2"]) == 1
+    assert verdicts(capsys.readouterr().out) == {("BUF_X2", "rise"): "MISS", ("BUF_X2", "fall"): "MISS"}
+
+
+def test_doubled_rise_patch_fails(tmp_path, capsys):
+    (tmp_path / "lib").mkdir()
+    shutil.copy(SLOW, tmp_path / "lib")
+    applied = subprocess.run(["git", "apply", str(CASES / "energy_doubled_rise.patch")], cwd=tmp_path,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stderr
+    assert check(tmp_path, tmp_path / "lib" / SLOW.name) == 1
+    found = verdicts(capsys.readouterr().out)
+    assert found[("BUF_X2", "rise")] == "MISS"
+    assert found[("BUF_X2", "fall")] == "pass"
+    assert found[("INV_X1", "rise")] == found[("INV_X1", "fall")] == "pass"
+
+
+def test_zero_simulated_energy_has_no_share():
+    with pytest.raises(EnergyError, match="zero"):
+        energy.difference(0.01, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# missing and garbled inputs
+# ------------------------------------------------------------------------------
+def failure(tmp_path, capsys, path, cells=()):
+    assert check(tmp_path, path, cells=cells) == 1
+    return capsys.readouterr().err
+
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    assert "cannot read the Liberty file" in failure(tmp_path, capsys, tmp_path / "none.lib")
+
+
+def test_cell_absent_from_liberty_fails(tmp_path, capsys):
+    text  = SLOW.read_text()
+    start = text.index("  cell (INV_X1)")
+    end   = text.index("  cell (", start + 1)
+    path  = copy_slow(tmp_path, text[:start] + text[end:])
+    assert "no cell INV_X1" in failure(tmp_path, capsys, path)
+
+
+def test_cell_outside_the_cell_list_fails(tmp_path, capsys):
+    text  = SLOW.read_text()
+    start = text.index("  cell (FILL2)")
+    end   = text.rindex("}")
+    extra = text[start:end].replace("cell (FILL2)", "cell (FILL9)")
+    path  = copy_slow(tmp_path, text[:end] + extra + text[end:])
+    assert "FILL9 not in the Ocels cell list" in failure(tmp_path, capsys, path)
+
+
+def test_garbled_table_entry_fails(tmp_path, capsys):
+    text = SLOW.read_text()
+    start, end = values_span(text, "BUF_X2", "rise_power")
+    path = copy_slow(tmp_path, text[:start] + text[start:end].replace("0.0400924", "0.04o0924") + text[end:])
+    assert "'0.04o0924' is not a number" in failure(tmp_path, capsys, path)
+
+
+def test_short_table_row_fails(tmp_path, capsys):
+    text = SLOW.read_text()
+    start, end = values_span(text, "BUF_X2", "fall_power")
+    path = copy_slow(tmp_path, text[:start] + text[start:end].replace("0.077817, ", "") + text[end:])
+    assert "24 values for an index of 5 x 5" in failure(tmp_path, capsys, path)
+
+
+def test_point_off_the_grid_fails(tmp_path, capsys):
+    text  = SLOW.read_text()
+    start = text.index("cell (BUF_X2)")
+    table = text.index("rise_power (", start)
+    index = text.index('"0.02,', table)
+    path  = copy_slow(tmp_path, text[:index] + '"0.03,' + text[index + 6:])
+    assert "0.02 is not a transition of the table" in failure(tmp_path, capsys, path, ["BUF_X2"])
+
+
+def test_arc_without_energy_fails(tmp_path, capsys):
+    text  = SLOW.read_text()
+    start = text.index("internal_power", text.index("cell (BUF_X2)"))
+    path  = copy_slow(tmp_path, text[:start] + "internal_power_gone" + text[start + 14:])
+    message = failure(tmp_path, capsys, path, ["BUF_X2"])
+    assert "the arc A to Y has no internal_power" in message
+
+
+def test_library_of_another_corner_fails(tmp_path, capsys):
+    path = copy_slow(tmp_path, SLOW.read_text().replace("voltage_map (VDDH, 3);", "voltage_map (VDDH, 3.3);"))
+    assert "voltage_map VDDH 3.3 V is not the slow corner's" in failure(tmp_path, capsys, path)
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    arguments = [str(SLOW), "--netlists", str(tmp_path), "--work", str(tmp_path / "work"), "--cell", "INV_X1"]
+    assert energy.main(arguments) == 1
+    assert "cannot read the netlist" in capsys.readouterr().err
+
+
+def test_ngspice_output_without_a_figure_fails():
+    text = "energy = 4.9e-14 from= 2e-10 to= 4.2e-09\nbefore = 1e-10\nafter = 1e-10\nfinal = 3\n"
+    with pytest.raises(EnergyError, match="ngspice gave no tail"):
+        energy.results_of(text, "deck")
+    assert energy.results_of(text + "tail = 5e-20\n", "deck")["energy"] == 4.9e-14
