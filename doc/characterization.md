@@ -107,3 +107,38 @@ commit c2c3b1f.
 | INV_X1 | A     | pMOS 1.00 um               | 66.0      | 65.0         |
 | BUF_X2 | !A    | nMOS 0.60 um, pMOS 2.36 um | 171.4     | 165.9        |
 | BUF_X2 | A     | pMOS 1.00 um, nMOS 1.68 um | 109.8     | 109.9        |
+
+Signoff's arcs check compares only the sum of the rise and fall energy of each
+pin, within a factor of 1.35, so an error in the smaller edge can hide behind
+the larger one. The project's energy check, `python3 -m ocels.checks.energy`,
+therefore compares rise_power and fall_power apart. `make check` runs it on the
+committed Liberty files. For every arc of every cell at the typ and slow
+corners it simulates one input edge of 20 ps into a load of 1 fF on the
+netlist from `signoff extract`, and it fails when a table value differs from
+its own figure by more than 10% of that figure's magnitude. Its deck is written
+apart from the characteriser's. Its figure is the energy that all supply ports
+deliver from the start of the input edge to 4 ns later, less the mean of the
+supply power before the edge and at the end of the window taken over those
+4 ns, and less C·V² of the load when the output rises. This is the definition
+of section 3. A deck whose output has not reached its rail, or whose supplies
+still deliver energy at the end of the window, fails the check.
+
+The table below gives the figures of `make energy` on commit 27e2236. The
+difference is the table value less the check's own figure, as a share of that
+figure's magnitude.
+
+| Corner | Cell   | Output edge | Liberty (fJ) | Own deck (fJ) | Difference |
+|--------|--------|-------------|--------------|---------------|------------|
+| typ    | INV_X1 | rise        | 23.94        | 23.96         | −0.1%      |
+| typ    | INV_X1 | fall        | −6.76        | −6.88         | 1.7%       |
+| typ    | BUF_X2 | rise        | 51.20        | 51.07         | 0.3%       |
+| typ    | BUF_X2 | fall        | 98.93        | 98.95         | 0.0%       |
+| slow   | INV_X1 | rise        | 19.77        | 19.76         | 0.1%       |
+| slow   | INV_X1 | fall        | −4.76        | −4.79         | 0.6%       |
+| slow   | BUF_X2 | rise        | 40.09        | 40.03         | 0.1%       |
+| slow   | BUF_X2 | fall        | 77.82        | 77.82         | 0.0%       |
+
+The falling output of INV_X1 has a negative energy because VDDH takes back
+charge that the rising input drives into the cell. In the check's typ deck for
+that edge, run once more with the charge of each source measured, the input
+delivers 10.4 fC and VDDH takes in 2.1 fC.
