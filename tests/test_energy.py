@@ -229,3 +229,11 @@ def test_ngspice_output_without_a_figure_fails():
     with pytest.raises(EnergyError, match="ngspice gave no tail"):
         energy.results_of(text, "deck")
     assert energy.results_of(text + "tail = 5e-20\n", "deck")["energy"] == 4.9e-14
+
+
+def test_window_too_short_to_settle_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(energy, "WINDOW", 0.03)
+    monkeypatch.setattr(energy, "TAIL", 0.02)
+    monkeypatch.setattr(energy, "LAST", 0.01)
+    assert check(tmp_path, SLOW, cells=["BUF_X2"]) == 1
+    assert "not 3 V" in capsys.readouterr().err

@@ -30,6 +30,7 @@ TOLERANCE = 0.10
 QUIET     = 0.2
 WINDOW    = 4.0
 TAIL      = 0.5
+LAST      = 0.1
 STEP      = 0.001
 SETTLED   = 0.01
 VOLTS     = 0.001
@@ -371,9 +372,9 @@ def deck(edge):
               f"let supplied = -({supplied})",
               f"meas tran energy integ supplied from={QUIET:g}n to={stop:g}n",
               f"meas tran before avg supplied from={STEP * 10:g}n to={QUIET:g}n",
-              f"meas tran after avg supplied from={stop - TAIL:g}n to={stop:g}n",
+              f"meas tran after avg supplied from={stop - LAST:g}n to={stop:g}n",
               f"meas tran tail integ supplied from={stop - TAIL:g}n to={stop:g}n",
-              f"meas tran final find v({edge.output.lower()}) at={stop:g}n",
+              f"meas tran final find v({edge.output.lower()}) at={stop - STEP:g}n",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -387,6 +388,8 @@ def energy(edge, values):
     target = edge.out_high if edge.out_rise else 0.0
     if abs(values["final"] - target) > SETTLED * edge.out_high:
         raise EnergyError(f"{edge.name}: {edge.output} ends at {values['final']:.4g} V, not {target:g} V")
+    # The tail's energy is judged against the power of its own last part, since
+    # against its own mean it would always agree.
     if abs(values["tail"] - values["after"] * TAIL * 1e-9) > SETTLED * abs(beyond):
         raise EnergyError(f"{edge.name}: the supplies still deliver energy at the end of the window")
     return beyond * 1e12
@@ -484,7 +487,11 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(report(results))
+    try:
+        print(report(results))
+    except EnergyError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     missed = sum(not result.passed for result in results)
     print(f"energy: {len(results)} edges at {SLEW * 1e3:g} ps and {LOAD * 1e3:g} fF, "
           f"{missed} beyond {TOLERANCE:.0%}")
