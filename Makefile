@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
 BUILD   := build
-CELLS   := INV_X1 BUF_X2 TIEHI_X1 TIELO_X1 TAP_X1 FILL1 FILL2
+CELLS   := INV_X1 BUF_X2 TIEHI_X1 TIELO_X1 TAP_X1 FILL1 FILL2 LSUP_XC_X1
 SOURCES := $(wildcard ocels/*.py)
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
 LIBERTY := $(CORNERS:%=$(BUILD)/lib/ocels_%.lib)
@@ -13,13 +13,17 @@ BLOCK   := $(BUILD)/block
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells views lef extracted liberty verilog block test ties exposure energy check signoff \
-        compare commit-views clean $(CELLS)
+.PHONY: all requirements cells views lef extracted liberty verilog block test ties exposure energy check \
+        signoff compare commit-views clean $(CELLS)
 
 # ------------------------------------------------------------------------------
 # top targets
 # ------------------------------------------------------------------------------
-all: cells views block
+all: requirements
+	$(MAKE) cells views block
+
+requirements:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 check: test ties exposure energy signoff
 

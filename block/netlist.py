@@ -63,9 +63,20 @@ def identity():
     return section
 
 
+def level_up():
+    """a core input shifted up to VDDH and buffered onto an always-on output"""
+    section = Section("level-up")
+    section.ports += [Port("CORE_IN", "input", "VDD"), Port("CORE_OUT", "output", "VDDH")]
+    section.instances += [
+        Instance("u_shifter",        "LSUP_XC_X1", {"A": "CORE_IN", "Y": "core_shifted"}),
+        Instance("u_shifter_buffer", "BUF_X2",     {"A": "core_shifted", "Y": "CORE_OUT"}),
+    ]
+    return section
+
+
 # The shift registers of the two flip-flops and their isolated outputs join
 # this list as sections of their own when their cells are drawn.
-SECTIONS = (control, identity)
+SECTIONS = (control, identity, level_up)
 
 
 # ------------------------------------------------------------------------------
@@ -179,7 +190,7 @@ def verilog(sections, generator="block/netlist.py"):
         lines += ["", f"  // {section.title}"]
         for instance in section.instances:
             pins = ", ".join(f".{pin}({net})" for pin, net in instance.pins.items())
-            lines.append(f"  {instance.cell:<8} {instance.name} ({pins});")
+            lines.append(f"  {instance.cell:<10} {instance.name} ({pins});")
     lines += ["endmodule", ""]
     return "\n".join(lines)
 

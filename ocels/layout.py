@@ -33,9 +33,12 @@ OWNED = ("NWell", "ThickGateOx")
 
 VIA1_SIZE     = 0.19
 VIA1_ENCLOSE  = 0.05
+VIA1_SIDE     = 0.01
 CONTACT_HALF  = t.CONTACT_SIZE / 2
 POLY_ENCLOSE  = 0.07
 METAL1_ENDCAP = 0.05
+GATE_TO_ACTIV = 0.07
+ACTIV_CONTACT_ENCLOSE = 0.07
 
 
 @dataclass
@@ -76,12 +79,22 @@ class CellLayout:
     def contact(self, x, y):
         return self.box("Cont", x - CONTACT_HALF, y - CONTACT_HALF, x + CONTACT_HALF, y + CONTACT_HALF)
 
-    def via1(self, x, y):
+    def via1(self, x, y, upright=False):
+        """a Via1 with its metal ends along x, or along y where upright"""
         half = VIA1_SIZE / 2
         self.box("Via1", x - half, y - half, x + half, y + half)
         reach = half + VIA1_ENCLOSE
-        self.box("Metal1", x - reach, y - half, x + reach, y + half)
-        self.box("Metal2", x - reach, y - half, x + reach, y + half)
+        across, along = (half + VIA1_SIDE, reach) if upright else (reach, half)
+        self.box("Metal1", x - across, y - along, x + across, y + along)
+        self.box("Metal2", x - across, y - along, x + across, y + along)
+
+    def wire(self, layer, points, width):
+        """a path of horizontal and vertical segments, squared off past each point"""
+        half = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise LayoutError(f"{self.name}: a {layer} wire runs only along x or y")
+            self.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
     def poly_contact(self, x, y, gate_left, gate_right):
         """a contact on a poly pad joined to the gate column between gate_left and gate_right"""
@@ -183,8 +196,8 @@ class CellLayout:
     # --------------------------------------------------------------------------
     # devices
     # --------------------------------------------------------------------------
-    def place(self, name, x, y, drop=()):
-        """device name of the schematic with its Activ centred on (x, y)"""
+    def source(self, name):
+        """the generated device of a schematic name, flattened, with its Activ and Metal1 columns"""
         device = self.schematic.device(name)
         path = self.device_folder / f"{device.key}.gds"
         if not path.is_file():
@@ -195,6 +208,15 @@ class CellLayout:
         top.flatten(True)
         activ_index = source.find_layer(*LAYERS["Activ"])
         activ = db.Region(top.begin_shapes_rec(activ_index)).bbox().to_dtype(source.dbu)
+        metal_index = source.find_layer(*LAYERS["Metal1"])
+        columns = sorted((polygon.bbox().to_dtype(source.dbu)
+                          for polygon in db.Region(top.begin_shapes_rec(metal_index)).each()),
+                         key=lambda box: box.left)
+        return device, source, top, activ, columns
+
+    def place(self, name, x, y, drop=()):
+        """device name of the schematic with its Activ centred on (x, y)"""
+        device, source, top, activ, _ = self.source(name)
         shift = db.DTrans(t.snap(x - activ.center().x), t.snap(y - activ.center().y))
         placed = Placed(device, activ.transformed(shift))
         if not device.thick and placed.activ.bottom < t.BAND["N33"].top - 1e-6:
@@ -216,6 +238,57 @@ class CellLayout:
                 placed.gates = sorted((polygon.bbox().to_dtype(source.dbu) for polygon in region.each()),
                                       key=lambda box: box.left)
         return placed
+
+    def chain(self, names, first_column, y, drop=()):
+        """devices in a row on one Activ, each sharing its first column with the last one before it
+
+        The devices are centred on y and must have their contacts at the same
+        heights where they share a column. The first column of the first
+        device is centred on first_column."""
+        placed = []
+        column = first_column
+        for name in names:
+            _, _, _, activ, columns = self.source(name)
+            offset = columns[0].center().x - activ.center().x
+            device = self.place(name, column - offset, y, drop)
+            column = device.columns[-1].center().x
+            if placed:
+                self.step(placed[-1], device)
+            placed.append(device)
+        return placed
+
+    def step(self, left, right):
+        """trim the wider of two chained devices where it passes the narrower one's gate
+
+        The wider Activ starts 0.04 um from the narrower gate's end cap, so it is
+        drawn back to Gat.d outside the narrower Activ, and its contacts there go."""
+        if abs(left.activ.height() - right.activ.height()) < 1e-6:
+            return
+        narrow, wide = sorted((left, right), key=lambda device: device.activ.height())
+        if narrow is left:
+            edge = narrow.gates[-1].right + GATE_TO_ACTIV
+            cut_left, cut_right = wide.activ.left - 1, edge
+            column = wide.columns[0]
+        else:
+            edge = narrow.gates[0].left - GATE_TO_ACTIV
+            cut_left, cut_right = edge, wide.activ.right + 1
+            column = wide.columns[-1]
+        dbu = self.layout.dbu
+        cuts = db.Region()
+        for bottom, top in ((wide.activ.bottom, narrow.activ.bottom), (narrow.activ.top, wide.activ.top)):
+            cuts.insert(db.DBox(cut_left, bottom, cut_right, top).to_itype(dbu))
+        activ = db.Region(self.cell.shapes(self.layer["Activ"]))
+        self.cell.shapes(self.layer["Activ"]).clear()
+        self.cell.shapes(self.layer["Activ"]).insert(activ - cuts)
+
+        keep_bottom = narrow.activ.bottom + ACTIV_CONTACT_ENCLOSE
+        keep_top    = narrow.activ.top - ACTIV_CONTACT_ENCLOSE
+        contacts = self.cell.shapes(self.layer["Cont"])
+        for shape in list(contacts.each()):
+            box = shape.dbbox()
+            if column.left - 1e-6 <= box.left and box.right <= column.right + 1e-6 and \
+                    not (box.bottom >= keep_bottom - 1e-6 and box.top <= keep_top + 1e-6):
+                contacts.erase(shape)
 
     # --------------------------------------------------------------------------
     # output
@@ -305,19 +378,7 @@ def hv_inverter(cell, nmos, pmos, centre, nmos_top=None, pmos_bottom=t.N33_PMOS_
         if gate.bottom > bar.top:
             cell.box("GatPoly", gate.left, bar.top - 0.01, gate.right, gate.bottom + 0.01)
 
-    # pMOS implant, with the butted N33 tie outside it
-    implant_left = p.activ.left - t.PSD_ACTIV_ENCLOSE
-    if butted_tie:
-        implant_left = p.gates[0].left - t.PSD_HV_GATE_REACH
-        tie_left = implant_left - t.BUTTED_TIE_LENGTH
-        cell.box("Activ", tie_left, p.activ.bottom, p.activ.left, p.activ.top)
-        x = implant_left - t.CONTACT_TO_PSD - CONTACT_HALF
-        source = p.columns[0]
-        for contact_y in contact_rows(p.activ):
-            cell.contact(x, contact_y)
-        cell.box("Metal1", x - CONTACT_HALF - METAL1_ENDCAP, source.bottom, source.right, source.top)
-    cell.box("pSD", implant_left, p.activ.bottom - t.PSD_HV_GATE_REACH, p.activ.right + t.PSD_ACTIV_ENCLOSE,
-             p.activ.top + t.PSD_HV_GATE_REACH)
+    pmos_implant(cell, p, butted_tie)
 
     # sources to the supplies
     for column in n.columns[0::2]:
@@ -333,6 +394,22 @@ def hv_inverter(cell, nmos, pmos, centre, nmos_top=None, pmos_bottom=t.N33_PMOS_
         for low, high in zip(n.columns[1::2], p.columns[1::2]):
             drain = cell.box("Metal1", min(low.left, high.left), low.bottom, max(low.right, high.right), high.top)
     return Stage(n, p, bar, drain)
+
+
+def pmos_implant(cell, pmos, butted_tie):
+    """pSD of a thick pMOS placed without its own, with the butted N33 tie outside it"""
+    implant_left = pmos.activ.left - t.PSD_ACTIV_ENCLOSE
+    if butted_tie:
+        implant_left = pmos.gates[0].left - t.PSD_HV_GATE_REACH
+        tie_left = implant_left - t.BUTTED_TIE_LENGTH
+        cell.box("Activ", tie_left, pmos.activ.bottom, pmos.activ.left, pmos.activ.top)
+        x = implant_left - t.CONTACT_TO_PSD - CONTACT_HALF
+        source = pmos.columns[0]
+        for contact_y in contact_rows(pmos.activ):
+            cell.contact(x, contact_y)
+        cell.box("Metal1", x - CONTACT_HALF - METAL1_ENDCAP, source.bottom, source.right, source.top)
+    cell.box("pSD", implant_left, pmos.activ.bottom - t.PSD_HV_GATE_REACH, pmos.activ.right + t.PSD_ACTIV_ENCLOSE,
+             pmos.activ.top + t.PSD_HV_GATE_REACH)
 
 
 def contact_rows(activ):

@@ -6,6 +6,11 @@ from dataclasses import dataclass, field
 # ------------------------------------------------------------------------------
 # supplies
 # ------------------------------------------------------------------------------
+SUPPLY_MINIMUM = {
+    "VDD":  1.08,
+    "VDDH": 3.0,
+    "VSS":  0.0,
+}
 SUPPLY_MAXIMUM = {
     "VDD":  1.32,
     "VDDH": 3.6,
@@ -28,10 +33,11 @@ class Pin:
 
 @dataclass(frozen=True)
 class Cell:
-    name:     str
-    pins:     tuple = field(default_factory=tuple)
-    physical: bool = False
-    filler:   bool = False
+    name:          str
+    pins:          tuple = field(default_factory=tuple)
+    physical:      bool = False
+    filler:        bool = False
+    level_shifter: bool = False
 
     @property
     def inputs(self):
@@ -63,13 +69,14 @@ class Cell:
 
 
 CELLS = {cell.name: cell for cell in (
-    Cell("INV_X1",   (Pin("A", "input", "VDDH"), Pin("Y", "output", "VDDH", "!A"))),
-    Cell("BUF_X2",   (Pin("A", "input", "VDDH"), Pin("Y", "output", "VDDH", "A"))),
-    Cell("TIEHI_X1", (Pin("Y", "output", "VDDH", "1"),)),
-    Cell("TIELO_X1", (Pin("Y", "output", "VDDH", "0"),)),
-    Cell("TAP_X1",   physical=True),
-    Cell("FILL1",    physical=True, filler=True),
-    Cell("FILL2",    physical=True, filler=True),
+    Cell("INV_X1",     (Pin("A", "input", "VDDH"), Pin("Y", "output", "VDDH", "!A"))),
+    Cell("BUF_X2",     (Pin("A", "input", "VDDH"), Pin("Y", "output", "VDDH", "A"))),
+    Cell("TIEHI_X1",   (Pin("Y", "output", "VDDH", "1"),)),
+    Cell("TIELO_X1",   (Pin("Y", "output", "VDDH", "0"),)),
+    Cell("TAP_X1",     physical=True),
+    Cell("FILL1",      physical=True, filler=True),
+    Cell("FILL2",      physical=True, filler=True),
+    Cell("LSUP_XC_X1", (Pin("A", "input", "VDD"), Pin("Y", "output", "VDDH", "A")), level_shifter=True),
 )}
 
 

@@ -38,25 +38,28 @@ def every_cell():
     """a section that uses each logic cell once"""
     section = Section("all cells")
     section.ports += [Port("A", "input", "VDDH"), Port("Y", "output", "VDDH"),
-                      Port("HI", "output", "VDDH"), Port("LO", "output", "VDDH")]
+                      Port("HI", "output", "VDDH"), Port("LO", "output", "VDDH"),
+                      Port("C", "input", "VDD"), Port("CH", "output", "VDDH")]
     section.instances += [
-        Instance("u_buffer",   "BUF_X2",   {"A": "A", "Y": "middle"}),
-        Instance("u_inverter", "INV_X1",   {"A": "middle", "Y": "Y"}),
-        Instance("u_high",     "TIEHI_X1", {"Y": "HI"}),
-        Instance("u_low",      "TIELO_X1", {"Y": "LO"}),
+        Instance("u_buffer",   "BUF_X2",     {"A": "A", "Y": "middle"}),
+        Instance("u_inverter", "INV_X1",     {"A": "middle", "Y": "Y"}),
+        Instance("u_high",     "TIEHI_X1",   {"Y": "HI"}),
+        Instance("u_low",      "TIELO_X1",   {"Y": "LO"}),
+        Instance("u_shifter",  "LSUP_XC_X1", {"A": "C", "Y": "CH"}),
     ]
     return section
 
 
 def test_block_netlist():
     text = netlist.verilog(netlist.build())
-    assert "module ocels_block (ISO, ISO_N, ID);" in text
+    assert "module ocels_block (ISO, ISO_N, ID, CORE_IN, CORE_OUT);" in text
     assert "  output [7:0] ID;" in text
     assert "  input  ISO;" in text
-    assert "BUF_X2   u_iso_buffer (.A(ISO), .Y(iso_buffered));" in text
+    assert "BUF_X2     u_iso_buffer (.A(ISO), .Y(iso_buffered));" in text
+    assert "LSUP_XC_X1 u_shifter (.A(CORE_IN), .Y(core_shifted));" in text
     for bit in range(netlist.ID_WIDTH):
         tie = "TIEHI_X1" if netlist.BLOCK_ID >> bit & 1 else "TIELO_X1"
-        assert f"{tie} u_id_{bit} (.Y(ID[{bit}]));" in text
+        assert f"{tie:<10} u_id_{bit} (.Y(ID[{bit}]));" in text
 
 
 def test_block_uses_every_logic_cell():

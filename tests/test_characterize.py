@@ -2,6 +2,7 @@
 # test_characterize.py    characteriser arcs, runs, tables and Liberty
 # ------------------------------------------------------------------------------
 import re
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -16,11 +17,15 @@ from ocels.characterize.cells import CharacterizeError, Characterizer, arcs, eva
 from ocels.characterize.runner import RunError, measures, run
 from ocels.devices import read_schematic
 from ocels.layout import LAYERS
-from ocels.library import Cell, Pin
+from ocels.library import SUPPLY_MAXIMUM, SUPPLY_MINIMUM, Cell, Pin
 from ocels.views import liberty
+from ocels.views.liberty import LibertyError
 
-ROOT  = Path(__file__).resolve().parents[1]
-PORTS = ["A", "B", "Y", "VDD", "VDDH", "VSS"]
+ROOT    = Path(__file__).resolve().parents[1]
+PORTS   = ["A", "B", "Y", "VDD", "VDDH", "VSS"]
+SHIFTER = library.cell("LSUP_XC_X1")
+SHIFTER_NAMES = ("is_level_shifter", "level_shifter_type", "input_voltage_range", "output_voltage_range",
+                 "level_shifter_data_pin", "std_cell_main_rail")
 
 AND2 = Cell("AND2", (Pin("A", "input", "VDDH"), Pin("B", "input", "VDDH"), Pin("Y", "output", "VDDH", "A&B")))
 XOR2 = Cell("XOR2", (Pin("A", "input", "VDDH"), Pin("B", "input", "VDDH"), Pin("Y", "output", "VDDH", "A^B")))
@@ -42,8 +47,8 @@ class FakeSpice:
     def __call__(self, jobs, work):
         values = {}
         if not jobs[0][0].startswith("leakage"):
-            self.passes.append([name for name, _, _ in jobs])
-        for name, deck, wanted in jobs:
+            self.passes.append([job[0] for job in jobs])
+        for name, deck, wanted, *optional in jobs:
             if name.startswith("leakage"):
                 values[name] = {key: -1e-12 for key in wanted}
                 continue
@@ -57,7 +62,8 @@ class FakeSpice:
             values[name] = {"t_in": 1e-9, "t_out": 1e-9 + delay, "t_first": 1e-9, "t_second": 1e-9 + 2 * delay,
                             "v_end": target if settled else self.corner.vddh / 2,
                             "q_in": -3e-15 * self.corner.vddh, "q_vdd": 0.0, "q_vss": 0.0,
-                            "q_vddh": -load * 1e-12 * self.corner.vddh if out_rise else 0.0}
+                            "q_vddh": -load * 1e-12 * self.corner.vddh if out_rise else 0.0,
+                            "tail_vdd": 0.0, "tail_vddh": 0.0, "tail_vss": 0.0}
         return values
 
 
@@ -178,6 +184,10 @@ def test_rising_output_energy_leaves_out_the_load(typ, tmp_path):
     assert tables.tables["rise_power"][0][4] == pytest.approx(-leakage * window * 1e12, abs=1e-9)
 
 
+CROSSED = {"t_out": 1e-10, "t_first": 0.9e-10, "t_second": 1.1e-10, "q_vdd": 0.0, "q_vddh": -3e-14,
+           "q_vss": 0.0, "tail_vdd": 0.0, "tail_vddh": 0.0, "tail_vss": 0.0}
+
+
 def test_unsettled_point_is_run_again_wider(typ, tmp_path):
     name  = "delay_A_Y_rise_0.02_0.1"
     spice = FakeSpice(typ, unsettled=[name])
@@ -190,9 +200,42 @@ def test_settling_limit(typ, tmp_path, short, settled):
     job   = characterizer(library.cell("INV_X1"), None, typ, tmp_path)
     edge  = arcs(library.cell("INV_X1"))[0].edges[True][0]
     point = d.Delay(edge, d.SLEWS[0], d.LOADS[1][0], 1.0)
-    assert job.settled(point, {"v_end": typ.vddh * (1 - short)}) is settled
+    assert job.settled(point, dict(CROSSED, v_end=typ.vddh * (1 - short))) is settled
     falling = d.Delay(arcs(library.cell("INV_X1"))[0].edges[False][0], d.SLEWS[0], d.LOADS[1][0], 1.0)
-    assert job.settled(falling, {"v_end": typ.vddh * short}) is settled
+    assert job.settled(falling, dict(CROSSED, v_end=typ.vddh * short)) is settled
+
+
+@pytest.mark.parametrize("missing", ["t_out", "t_first", "t_second"])
+def test_output_crossing_missing_is_unsettled(typ, tmp_path, missing):
+    job   = characterizer(library.cell("INV_X1"), None, typ, tmp_path)
+    point = d.Delay(arcs(library.cell("INV_X1"))[0].edges[True][0], d.SLEWS[0], d.LOADS[1][0], 1.0)
+    values = dict(CROSSED, v_end=typ.vddh)
+    del values[missing]
+    assert not job.settled(point, values)
+
+
+@pytest.mark.parametrize("share, settled", [(0.009, True), (0.011, False)])
+def test_supply_tail_limit(typ, tmp_path, share, settled):
+    job    = characterizer(library.cell("INV_X1"), None, typ, tmp_path)
+    point  = d.Delay(arcs(library.cell("INV_X1"))[0].edges[True][0], d.SLEWS[0], d.LOADS[1][0], 1.0)
+    window = d.stop_time(point) - d.START
+    energy = 3e-14 * typ.vddh
+    tail   = -share * energy / window * d.LAST / typ.vddh
+    assert job.settled(point, dict(CROSSED, v_end=typ.vddh, tail_vddh=tail)) is settled
+
+
+def test_point_without_crossings_is_run_again_wider(typ, tmp_path):
+    class Slow(FakeSpice):
+        def __call__(self, jobs, work):
+            values = super().__call__(jobs, work)
+            if len(self.passes) == 1 and "delay_A_Y_fall_2_0.1" in values:
+                for name in ("t_out", "t_first", "t_second"):
+                    del values["delay_A_Y_fall_2_0.1"][name]
+            return values
+
+    spice = Slow(typ)
+    characterizer(library.cell("INV_X1"), spice, typ, tmp_path).characterize()
+    assert spice.passes[-1] == ["delay_A_Y_fall_2_0.1"]
 
 
 def test_point_that_never_settles_fails(typ, tmp_path):
@@ -210,6 +253,80 @@ def test_point_that_never_settles_fails(typ, tmp_path):
 def test_cell_with_port_missing_fails(typ, tmp_path):
     with pytest.raises(CharacterizeError, match="no port"):
         Characterizer(library.cell("INV_X1"), typ, tmp_path, ["Y", "VDDH", "VSS"], 1.0, 1, tmp_path, None)
+
+
+# ------------------------------------------------------------------------------
+# level shifter decks and figures
+# ------------------------------------------------------------------------------
+class Swinging(FakeSpice):
+    """gives each input the charge of 5 fF over the swing of its own deck"""
+
+    def __call__(self, jobs, work):
+        values = super().__call__(jobs, work)
+        for name, deck, *_ in jobs:
+            if not name.startswith("leakage"):
+                ramp = re.search(r"pwl\((.*)\)", deck).group(1).split()
+                values[name]["q_in"] = -5e-15 * max(float(level) for level in ramp[1::2])
+        return values
+
+
+def shifter_edge(out_rise):
+    [arc] = arcs(SHIFTER)
+    return arc.edges[out_rise][0]
+
+
+def test_shifter_arc_is_positive_unate():
+    [arc] = arcs(SHIFTER)
+    assert (arc.pin, arc.output, arc.sense) == ("A", "Y", "positive_unate")
+
+
+@pytest.mark.parametrize("out_rise", [True, False])
+def test_shifter_deck_drives_vdd_and_judges_vddh(typ, tmp_path, out_rise):
+    job  = characterizer(SHIFTER, None, typ, tmp_path)
+    deck = job.transient_job(d.Delay(shifter_edge(out_rise), d.SLEWS[0], d.LOADS[1][0], 1.0))[1]
+    word = "rise" if out_rise else "fall"
+    ramp = re.search(r"^va a 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    assert max(float(level) for level in ramp[1::2]) == typ.vdd
+    assert f"meas tran t_in when v(a)={typ.vdd / 2:g} {word}=1" in deck
+    assert f"meas tran t_out when v(y)={typ.vddh / 2:g} {word}=1" in deck
+    assert f"meas tran t_first when v(y)={typ.vddh * (0.2 if out_rise else 0.8):g} {word}=1" in deck
+    assert "vvdd vdd 0 1.2" in deck and "vvddh vddh 0 3.3" in deck
+
+
+def test_shifter_leakage_state_drives_vdd(typ, tmp_path):
+    job  = characterizer(SHIFTER, None, typ, tmp_path)
+    deck = job.leakage_job(d.Leakage((("A", 1),)))[1]
+    assert "va a 0 1.2" in deck.splitlines()
+
+
+def test_shifter_settles_against_vddh(typ, tmp_path):
+    job   = characterizer(SHIFTER, None, typ, tmp_path)
+    point = d.Delay(shifter_edge(True), d.SLEWS[0], d.LOADS[1][0], 1.0)
+    assert job.settled(point, dict(CROSSED, v_end=typ.vddh * 0.981))
+    assert not job.settled(point, dict(CROSSED, v_end=typ.vdd))
+
+
+def test_shifter_capacitance_is_charge_over_vdd(typ, tmp_path):
+    result = characterizer(SHIFTER, Swinging(typ), typ, tmp_path).characterize()
+    assert result.capacitance["A"] == (pytest.approx(0.005), pytest.approx(0.005))
+
+
+def test_shifter_leakage_adds_both_supplies(typ, tmp_path):
+    job = characterizer(SHIFTER, None, typ, tmp_path)
+    power = job.leakage_power({"i(vvdd)": -1e-11, "i(vvddh)": -2e-12, "i(vvss)": 1.2e-11})
+    assert power == pytest.approx(1.2 * 1e-11 + 3.3 * 2e-12)
+
+
+@pytest.mark.parametrize("out_rise", [True, False])
+def test_shifter_energy_counts_vdd_and_the_load_at_vddh(typ, tmp_path, out_rise):
+    job   = characterizer(SHIFTER, None, typ, tmp_path)
+    load  = d.LOADS[1][2]
+    point = d.Delay(shifter_edge(out_rise), d.SLEWS[0], load, 1.0)
+    charge = {"q_vdd": -2e-15, "q_vddh": -40e-15, "q_vss": 42e-15}
+    supplied = 1.2 * 2e-15 + 3.3 * 40e-15
+    if out_rise:
+        supplied -= load * 1e-12 * 3.3 ** 2
+    assert job.energy(point, charge, 0.0) == pytest.approx(supplied * 1e12)
 
 
 # ------------------------------------------------------------------------------
@@ -312,6 +429,106 @@ def test_liberty_carries_supplies_and_levels(typ, tmp_path):
     assert parsed.get_group("input_voltage", "vddh_input")["vih"] == 3.3
     timing = cell.get_group("pin", "Y").get_group("timing")
     assert timing.get_group("cell_rise").get_array("values").shape == (5, 5)
+
+
+def written(typ, tmp_path, cells):
+    results = [characterizer(cell, FakeSpice(typ), typ, tmp_path / cell.name).characterize() for cell in cells]
+    path = tmp_path / "out.lib"
+    liberty.write(path, typ, results, {cell.name: ["A", "Y", "VDD", "VDDH", "VSS"] for cell in cells}, "a test")
+    return path
+
+
+def pair(group, key):
+    return [float(value) for value in group.get_attributes(key)[0]]
+
+
+def test_shifter_attributes(typ, tmp_path):
+    parsed = parse_liberty(written(typ, tmp_path, [SHIFTER, library.cell("INV_X1")]).read_text())
+    cell   = parsed.get_group("cell", "LSUP_XC_X1")
+    assert cell["is_level_shifter"] == "true"
+    assert cell["level_shifter_type"] == "LH"
+    assert pair(cell, "input_voltage_range") == [1.08, 1.32]
+    assert pair(cell, "output_voltage_range") == [3.0, 3.6]
+    assert pair(cell, "input_voltage_range") == [SUPPLY_MINIMUM["VDD"], SUPPLY_MAXIMUM["VDD"]]
+    assert pair(cell, "output_voltage_range") == [SUPPLY_MINIMUM["VDDH"], SUPPLY_MAXIMUM["VDDH"]]
+
+    data = cell.get_group("pin", "A")
+    assert (data["level_shifter_data_pin"], data["related_power_pin"], data["input_voltage"]) == \
+        ("true", "VDD", "vdd_input")
+    output = cell.get_group("pin", "Y")
+    assert (output["related_power_pin"], output["output_voltage"]) == ("VDDH", "vddh_output")
+
+    rails = {str(pin.args[0]): pin for pin in cell.get_groups("pg_pin")}
+    assert sorted(rails) == ["VDD", "VDDH", "VSS"]
+    assert rails["VDD"]["std_cell_main_rail"] == "true"
+    assert rails["VDDH"].get_attributes("std_cell_main_rail") == []
+    assert rails["VDDH"]["pg_type"] == "primary_power"
+
+
+def test_inverter_has_no_shifter_attributes(typ, tmp_path):
+    text  = written(typ, tmp_path, [SHIFTER, library.cell("INV_X1")]).read_text()
+    start = text.index("cell (INV_X1)")
+    assert not [name for name in SHIFTER_NAMES if name in text[start:]]
+    assert all(name in text[:start] for name in SHIFTER_NAMES)
+
+
+def supply_range(net):
+    return [liberty.number(SUPPLY_MINIMUM[net]), liberty.number(SUPPLY_MAXIMUM[net])]
+
+
+@pytest.mark.parametrize("incoming, outgoing, kind", [("VDD", "VDDH", "LH"), ("VDDH", "VDD", "HL")])
+def test_shifter_direction_follows_the_supplies(incoming, outgoing, kind):
+    cell  = Cell("LS_X1", (Pin("A", "input", incoming), Pin("Y", "output", outgoing, "A")), level_shifter=True)
+    found = dict(liberty.shifter_attributes(cell))
+    assert found["level_shifter_type"] == kind
+    assert found["input_voltage_range"] == supply_range(incoming)
+    assert found["output_voltage_range"] == supply_range(outgoing)
+
+
+@pytest.mark.parametrize("pins, message", [
+    ((Pin("A", "input", "VDDH"), Pin("Y", "output", "VDDH", "A")), "both on VDDH"),
+    ((Pin("A", "input", "VDD"), Pin("B", "input", "VDDH"), Pin("Y", "output", "VDDH", "A&B")),
+     "one input supply, it has VDD, VDDH"),
+    ((Pin("Y", "output", "VDDH", "1"),), "one input supply, it has none"),
+])
+def test_shifter_without_two_supplies_fails(pins, message):
+    with pytest.raises(LibertyError, match=message):
+        liberty.shifter_attributes(Cell("LS_X1", pins, level_shifter=True))
+
+
+def test_shifter_on_one_supply_writes_no_liberty(typ, tmp_path):
+    cell = Cell("LS_X1", (Pin("A", "input", "VDDH"), Pin("Y", "output", "VDDH", "A")), level_shifter=True)
+    with pytest.raises(LibertyError):
+        written(typ, tmp_path, [cell])
+    assert not (tmp_path / "out.lib").exists()
+
+
+def opensta(path, tmp_path, corner):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell {corner.library}/LSUP_XC_X1\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    return run.returncode, run.stdout + run.stderr
+
+
+def test_opensta_reads_the_shifter_without_warning(typ, tmp_path):
+    path = written(typ, tmp_path, [SHIFTER, library.cell("INV_X1")])
+    status, output = opensta(path, tmp_path, typ)
+    assert status == 0
+    assert "Warning" not in output and "Error" not in output
+    assert "Cell LSUP_XC_X1" in output and "A -> Y" in output
+
+
+def test_opensta_warns_of_a_bad_shifter_type(typ, tmp_path):
+    path = written(typ, tmp_path, [SHIFTER])
+    path.write_text(path.read_text().replace("level_shifter_type : LH", "level_shifter_type : UP"))
+    assert "level_shifter_type must be" in opensta(path, tmp_path, typ)[1]
+
+
+def test_yosys_reads_the_shifter(typ, tmp_path):
+    path = written(typ, tmp_path, [SHIFTER, library.cell("INV_X1")])
+    run  = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "Imported 2 cell types" in run.stdout
 
 
 # ------------------------------------------------------------------------------

@@ -18,12 +18,18 @@ TYP      = ROOT / "lib" / "ocels_typ_1p20V_3p30V_25C.lib"
 SLOW     = ROOT / "lib" / "ocels_slow_1p08V_3p00V_125C.lib"
 NUMBER   = re.compile(r"-?\d+\.?\d*(?:e[-+]?\d+)?")
 
+# The level shifter has no layout yet, so its case is checked against the schematic.
+SHIFTER         = "LSUP_XC_X1"
+SHIFTER_LIBERTY = CASES / "level_shifter.lib"
+SHIFTER_NETLIST = ROOT / "cells" / SHIFTER
+DATA_RAIL       = "related_power_pin : VDD;"
+
 
 # ------------------------------------------------------------------------------
 # helpers
 # ------------------------------------------------------------------------------
-def check(tmp_path, *liberty, cells=()):
-    arguments = [str(path) for path in liberty] + ["--netlists", str(NETLISTS), "--work", str(tmp_path / "work")]
+def check(tmp_path, *liberty, cells=(), netlists=NETLISTS):
+    arguments = [str(path) for path in liberty] + ["--netlists", str(netlists), "--work", str(tmp_path / "work")]
     for cell in cells:
         arguments += ["--cell", cell]
     return energy.main(arguments)
@@ -83,8 +89,8 @@ def simulated(tmp_path_factory):
 def test_every_arc_passes_at_both_corners(tmp_path, capsys):
     assert check(tmp_path, TYP, SLOW) == 0
     output = capsys.readouterr().out
-    assert output.count(" pass") == 8
-    assert "8 edges at 20 ps and 1 fF, 0 beyond 10%" in output
+    assert output.count(" pass") == 12
+    assert "12 edges at 20 ps and 1 fF, 0 beyond 10%" in output
     assert "no arcs in TIEHI_X1, TIELO_X1, TAP_X1, FILL1, FILL2" in output
 
 
@@ -237,3 +243,83 @@ def test_window_too_short_to_settle_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(energy, "LAST", 0.01)
     assert check(tmp_path, SLOW, cells=["BUF_X2"]) == 1
     assert "not 3 V" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# level shifter
+# ------------------------------------------------------------------------------
+def shifter_case(tmp_path, text=None):
+    path = tmp_path / SHIFTER_LIBERTY.name
+    path.write_text(SHIFTER_LIBERTY.read_text() if text is None else text)
+    return path
+
+
+def check_shifter(tmp_path, path):
+    return check(tmp_path, path, cells=[SHIFTER], netlists=SHIFTER_NETLIST)
+
+
+def shifter_failure(tmp_path, capsys, path):
+    assert check_shifter(tmp_path, path) == 1
+    return capsys.readouterr().err
+
+
+def with_data_rail(rail):
+    text = SHIFTER_LIBERTY.read_text()
+    assert text.count(DATA_RAIL) == 1
+    return text.replace(DATA_RAIL, rail)
+
+
+@pytest.fixture(scope="module")
+def shifter_simulated(tmp_path_factory):
+    """the check's own energy of each typ edge of the level shifter, in pJ"""
+    edges, _ = energy.library_edges(SHIFTER_LIBERTY, SHIFTER_NETLIST, energy.read_corners(), [SHIFTER], False)
+    results = energy.simulate_all(edges, tmp_path_factory.mktemp("shifter"))
+    return {"rise" if result.edge.out_rise else "fall": result.simulated for result in results}
+
+
+def test_shifter_input_swings_to_vdd_and_output_to_vddh():
+    edges, quiet = energy.library_edges(SHIFTER_LIBERTY, SHIFTER_NETLIST, energy.read_corners(), [SHIFTER], False)
+    assert quiet == []
+    assert sorted((edge.out_rise, edge.in_rise) for edge in edges) == [(False, False), (True, True)]
+    for edge in edges:
+        assert (edge.swing, edge.out_high) == (1.2, 3.3)
+        assert edge.rails == {"VDD": 1.2, "VDDH": 3.3, "VSS": 0.0}
+        ramp = re.search(r"^vinput a 0 pwl\((.*)\)$", energy.deck(edge), re.M).group(1).split()
+        assert max(float(level) for level in ramp[1::2]) == 1.2
+
+
+def test_shifter_case_passes(tmp_path, capsys):
+    assert check_shifter(tmp_path, SHIFTER_LIBERTY) == 0
+    assert verdicts(capsys.readouterr().out) == {(SHIFTER, "rise"): "pass", (SHIFTER, "fall"): "pass"}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("share, verdict", [(0.09, "pass"), (-0.09, "pass"), (0.11, "MISS"), (-0.11, "MISS")])
+def test_shifter_table_off_by_a_share(tmp_path, capsys, shifter_simulated, edge, share, verdict):
+    own  = shifter_simulated[edge]
+    path = shifter_case(tmp_path, edit_first_value(SHIFTER_LIBERTY.read_text(), SHIFTER, f"{edge}_power",
+                                                   own + share * abs(own)))
+    assert check_shifter(tmp_path, path) == (0 if verdict == "pass" else 1)
+    assert verdicts(capsys.readouterr().out)[(SHIFTER, edge)] == verdict
+
+
+def test_shifter_driven_at_vddh_misses(tmp_path, capsys):
+    # A driven to 3.3 V makes the rising edge cheaper by about a fifth.
+    path = shifter_case(tmp_path, with_data_rail("related_power_pin : VDDH;"))
+    assert check_shifter(tmp_path, path) == 1
+    assert verdicts(capsys.readouterr().out)[(SHIFTER, "rise")] == "MISS"
+
+
+@pytest.mark.parametrize("rail, message", [
+    ("related_power_pin : VDDX;", "related_power_pin VDDX is no pg_pin of the cell"),
+    ("related_power_pin : VSS;",  "related_power_pin VSS is at 0 V"),
+    ("",                          "pin A: no related_power_pin"),
+])
+def test_shifter_data_rail_garbled_fails(tmp_path, capsys, rail, message):
+    path = shifter_case(tmp_path, with_data_rail(rail))
+    assert message in shifter_failure(tmp_path, capsys, path)
+
+
+def test_shifter_related_pin_unknown_fails(tmp_path, capsys):
+    path = shifter_case(tmp_path, SHIFTER_LIBERTY.read_text().replace('related_pin : "A"', 'related_pin : "B"'))
+    assert "B is no pin of the cell" in shifter_failure(tmp_path, capsys, path)

@@ -88,7 +88,11 @@ def main(argv=None):
             print(f"characterize: {error}", file=sys.stderr)
             return 1
         path = args.out / f"{corner.library}.lib"
-        liberty.write(path, corner, results, pins, f"the netlists in {args.netlists}")
+        try:
+            liberty.write(path, corner, results, pins, f"the netlists in {args.netlists}")
+        except liberty.LibertyError as error:
+            print(f"characterize: {error}", file=sys.stderr)
+            return 1
         print(f"wrote {path} in {time.monotonic() - started:.1f} s on {workers()} workers")
     return 0
 

@@ -11,8 +11,12 @@ from ocels.characterize import decks as d
 from ocels.characterize.runner import RunError
 from ocels.library import GROUND, POWER
 
-RETRIES = 2
-WIDEN   = 4.0
+RETRIES   = 2
+WIDEN     = 4.0
+CROSSINGS = ("t_out", "t_first", "t_second")
+
+TAIL_SHARE = 0.01
+TAIL_FLOOR = 1e-17
 
 
 class CharacterizeError(Exception):
@@ -123,12 +127,13 @@ class Characterizer:
     # decks
     # --------------------------------------------------------------------------
     def transient_job(self, point):
+        """the deck of a point, whose output crossings are missing where it has not settled"""
         output = self.cell.pin(point.edge.output)
-        wanted = ["t_in", "t_out", "t_first", "t_second", "v_end", "q_in"]
-        wanted += [f"q_{net.lower()}" for net in self.supplies]
+        wanted = ["t_in", "v_end", "q_in"] + [f"{kind}_{net.lower()}" for net in self.supplies
+                                               for kind in ("q", "tail")]
         deck = d.transient(point, self.corner, self.netlist, self.cell.name, self.ports,
                            self.supplies, self.supply_of, output.supply)
-        return point.name, deck, wanted
+        return point.name, deck, wanted, CROSSINGS
 
     def leakage_job(self, point):
         wanted = [f"i(v{net.lower()})" for net in self.supplies]
@@ -137,9 +142,19 @@ class Characterizer:
         return point.name, deck, wanted
 
     def settled(self, point, values):
+        if any(name not in values for name in CROSSINGS):
+            return False
         output = self.cell.pin(point.edge.output)
         target = self.corner.supply(output.supply) if point.edge.out_rise else 0.0
-        return abs(values["v_end"] - target) <= d.SETTLED * self.corner.supply(output.supply)
+        if abs(values["v_end"] - target) > d.SETTLED * self.corner.supply(output.supply):
+            return False
+
+        # An inner node can still be moving after the output has settled, so
+        # the supplies' power at the end, over the whole window, must be small.
+        supplied = -sum(self.corner.supply(net) * values[f"q_{net.lower()}"] for net in self.supplies)
+        tail     = -sum(self.corner.supply(net) * values[f"tail_{net.lower()}"] for net in self.supplies)
+        beyond   = tail / d.LAST * (d.stop_time(point) - d.START)
+        return abs(beyond) <= max(TAIL_SHARE * abs(supplied), TAIL_FLOOR)
 
     def transients(self, points):
         """runs transient points, widening the window of any that has not settled"""

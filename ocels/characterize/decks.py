@@ -23,6 +23,7 @@ NOMINAL = 2
 START      = 0.05
 MAX_STEP   = 0.002
 SETTLE     = 1.0
+LAST       = 0.1
 SETTLE_RC  = 40.0
 OP_OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7"
 
@@ -146,6 +147,8 @@ def transient(point, corner, netlist, cell, ports, supplies, supply_of, output_s
               f"meas tran q_in integ i(v{edge.pin.lower()}) from={START}n to={stop:.6g}n"]
     for net in supplies:
         lines.append(f"meas tran q_{net.lower()} integ i(v{net.lower()}) from={START}n to={stop:.6g}n")
+        lines.append(f"meas tran tail_{net.lower()} integ i(v{net.lower()}) from={stop - LAST:.6g}n "
+                     f"to={stop:.6g}n")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -22,11 +22,12 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
-def measures(text, wanted, where):
+def measures(text, wanted, where, optional=()):
+    """the wanted figures, which must all be there, and those of the optional ones that are"""
     found = {}
     for line in text.splitlines():
         match = MEASURE.match(line)
-        if match and match.group(1) in wanted:
+        if match and (match.group(1) in wanted or match.group(1) in optional):
             found[match.group(1)] = float(match.group(2))
     missing = [name for name in wanted if name not in found]
     if missing:
@@ -34,7 +35,7 @@ def measures(text, wanted, where):
     return found
 
 
-def run_one(folder, deck, wanted):
+def run_one(folder, deck, wanted, optional=()):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -49,21 +50,21 @@ def run_one(folder, deck, wanted):
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(f"{folder}: ngspice exited with {result.returncode}, see ngspice.out")
-    return measures(result.stdout, wanted, folder)
+    return measures(result.stdout, wanted, folder, optional)
 
 
 def run(jobs, work):
-    """runs (name, deck, wanted) jobs and returns their measures by name"""
+    """runs (name, deck, wanted) or (name, deck, wanted, optional) jobs and returns their measures by name"""
     work = Path(work)
     if shutil.which("ngspice") is None:
         raise RunError("ngspice is not on PATH")
 
-    names = [name for name, _, _ in jobs]
+    names = [job[0] for job in jobs]
     if len(set(names)) != len(names):
         raise RunError("two decks share one name")
 
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = {name: pool.submit(run_one, work / name, deck, wanted) for name, deck, wanted in jobs}
+        futures = {job[0]: pool.submit(run_one, work / job[0], *job[1:]) for job in jobs}
         errors  = []
         results = {}
         for name, future in futures.items():

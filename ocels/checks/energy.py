@@ -268,6 +268,16 @@ def rails(cell, corner, where):
     return found
 
 
+def pin_level(pin, supply, where):
+    """the voltage of the pin's related power pin, which sets its swing"""
+    name = attribute(pin, "related_power_pin", where)
+    if name not in supply:
+        raise EnergyError(f"{where}: related_power_pin {name} is no pg_pin of the cell")
+    if supply[name] <= 0:
+        raise EnergyError(f"{where}: related_power_pin {name} is at {supply[name]:g} V, so nothing swings")
+    return supply[name]
+
+
 def cell_edges(library, group, corner, netlists, path):
     cell  = plain(group.args[0])
     where = f"{path.name} {cell}"
@@ -294,14 +304,16 @@ def cell_edges(library, group, corner, netlists, path):
 
         for power, related in zip(powers, powered):
             arc = f"{where} {related} to {output}"
+            if related not in pins:
+                raise EnergyError(f"{arc}: {related} is no pin of the cell")
             if power.get_attributes("when") or len(inputs) != 1:
                 raise EnergyError(f"{arc}: side states are not simulated by this check")
             function = attribute(pin, "function", arc)
             low, high = (evaluate(function, related, level, arc) for level in (0, 1))
             if low == high:
                 raise EnergyError(f"{arc}: {function!r} does not follow {related}")
-            swing    = supply[attribute(pins[related], "related_power_pin", arc)]
-            out_high = supply[attribute(pin, "related_power_pin", arc)]
+            swing    = pin_level(pins[related], supply, f"{arc} pin {related}")
+            out_high = pin_level(pin, supply, f"{arc} pin {output}")
 
             for out_rise in (True, False):
                 kind   = "rise_power" if out_rise else "fall_power"
@@ -450,11 +462,12 @@ def simulate_all(edges, work):
 # report
 # ------------------------------------------------------------------------------
 def report(results):
-    lines = [f"{'library':<36} {'cell':<8} {'arc':<8} {'edge':<5} {'table fJ':>9} "
+    width = max([8] + [len(result.edge.cell) for result in results])
+    lines = [f"{'library':<36} {'cell':<{width}} {'arc':<8} {'edge':<5} {'table fJ':>9} "
              f"{'ngspice fJ':>10} {'error':>7}  verdict"]
     for result in results:
         edge = result.edge
-        lines.append(f"{edge.library:<36} {edge.cell:<8} {edge.pin + '-' + edge.output:<8} "
+        lines.append(f"{edge.library:<36} {edge.cell:<{width}} {edge.pin + '-' + edge.output:<8} "
                      f"{'rise' if edge.out_rise else 'fall':<5} {edge.table * 1e3:9.2f} "
                      f"{result.simulated * 1e3:10.2f} {result.difference * 100:6.1f}%  "
                      f"{'pass' if result.passed else 'MISS'}")

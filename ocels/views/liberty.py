@@ -3,11 +3,19 @@
 # ------------------------------------------------------------------------------
 from liberty.types import Attribute, EscapedString, Group
 
-from ocels.library import GROUND, POWER
+from ocels.library import GROUND, POWER, SUPPLY_MAXIMUM, SUPPLY_MINIMUM
 
 DELAY_TEMPLATE  = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
 VARIABLES       = ("input_net_transition", "total_output_net_capacitance")
+
+# A level shifter names VDD as its main rail, since VDD is the Metal1 rail of
+# every row and VDDH runs on a track of its own.
+MAIN_RAIL = "VDD"
+
+
+class LibertyError(Exception):
+    pass
 
 
 def number(value):
@@ -88,16 +96,19 @@ def table(kind, template, slews, loads, values):
                                     ("values", [row(line) for line in values])])
 
 
-def pg_pins(ports):
+def pg_pins(ports, shifter=False):
     for net in (*POWER, GROUND):
         if net in ports:
             kind = "primary_ground" if net == GROUND else "primary_power"
-            yield group("pg_pin", [net], [("pg_type", kind), ("voltage_name", quoted(net))])
+            attributes = [("pg_type", kind), ("voltage_name", quoted(net))]
+            if shifter and net == MAIN_RAIL:
+                attributes.append(("std_cell_main_rail", "true"))
+            yield group("pg_pin", [net], attributes)
 
 
 def input_pin(pin, result):
     rise, fall = result.capacitance[pin.name]
-    return group("pin", [pin.name], [
+    attributes = [
         ("direction",          "input"),
         ("related_power_pin",  pin.supply),
         ("related_ground_pin", GROUND),
@@ -106,7 +117,10 @@ def input_pin(pin, result):
         ("rise_capacitance",   number(rise)),
         ("fall_capacitance",   number(fall)),
         ("max_transition",     number(max(result.slews))),
-    ])
+    ]
+    if result.cell.level_shifter:
+        attributes.append(("level_shifter_data_pin", "true"))
+    return group("pin", [pin.name], attributes)
 
 
 def output_pin(pin, result):
@@ -133,6 +147,35 @@ def output_pin(pin, result):
     return group("pin", [pin.name], attributes, groups)
 
 
+# ------------------------------------------------------------------------------
+# level shifters
+# ------------------------------------------------------------------------------
+def one_supply(cell, pins, side):
+    supplies = sorted({pin.supply for pin in pins})
+    if len(supplies) != 1:
+        found = ", ".join(supplies) or "none"
+        raise LibertyError(f"{cell.name}: a level shifter needs one {side} supply, it has {found}")
+    return supplies[0]
+
+
+def shifter_attributes(cell):
+    """is_level_shifter and the input and output supply ranges of the cell"""
+    incoming = one_supply(cell, cell.inputs, "input")
+    outgoing = one_supply(cell, cell.outputs, "output")
+    if SUPPLY_MAXIMUM[incoming] == SUPPLY_MAXIMUM[outgoing]:
+        raise LibertyError(f"{cell.name}: input and output are both on {incoming}, so nothing is shifted")
+    kind = "LH" if SUPPLY_MAXIMUM[incoming] < SUPPLY_MAXIMUM[outgoing] else "HL"
+    return [
+        ("is_level_shifter",     "true"),
+        ("level_shifter_type",   kind),
+        ("input_voltage_range",  [number(SUPPLY_MINIMUM[incoming]), number(SUPPLY_MAXIMUM[incoming])]),
+        ("output_voltage_range", [number(SUPPLY_MINIMUM[outgoing]), number(SUPPLY_MAXIMUM[outgoing])]),
+    ]
+
+
+# ------------------------------------------------------------------------------
+# cell group
+# ------------------------------------------------------------------------------
 def cell_group(result, ports):
     cell = result.cell
     mean = sum(value for _, value in result.leakage) / len(result.leakage)
@@ -141,8 +184,10 @@ def cell_group(result, ports):
         attributes += [("dont_touch", "true"), ("dont_use", "true")]
     if cell.filler:
         attributes.append(("is_filler_cell", "true"))
+    if cell.level_shifter:
+        attributes += shifter_attributes(cell)
 
-    groups = list(pg_pins(ports))
+    groups = list(pg_pins(ports, cell.level_shifter))
     if cell.inputs:
         for state, value in result.leakage:
             groups.append(group("leakage_power", [], [("value", number(value)), ("when", quoted(state))]))
