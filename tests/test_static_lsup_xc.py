@@ -1,0 +1,182 @@
+# ------------------------------------------------------------------------------
+# test_static_lsup_xc.py    LSUP_XC_X1 static bench against known netlists
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = ROOT / "tests" / "cases"
+CELL    = ROOT / "cells" / "LSUP_XC_X1" / "LSUP_XC_X1.spice"
+BENCH   = ROOT / "benches" / "static_lsup_xc.py"
+LIMITS  = ROOT / "signoff" / "ocels.limits.toml"
+FIGURE  = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
+
+sys.path.insert(0, str(BENCH.parent))
+import static_lsup_xc as bench  # noqa: E402
+from static_lsup_xc import Point  # noqa: E402
+
+# transient phase and its settled end in s
+PHASE   = 100e-6
+SETTLED = 10e-6
+EDGE    = 1e-9
+
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+def corner(name):
+    with open(LIMITS, "rb") as stream:
+        entries = tomllib.load(stream)["corner"]
+    return next(entry for entry in entries if entry["name"] == name)
+
+
+def environment(tmp_path, netlist, name):
+    """what signoff gives the bench at a corner"""
+    found  = corner(name)
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    header = tmp_path / "header.spice"
+    header.write_text(f"* {name}\n"
+                      f".lib {models / 'cornerMOSlv.lib'} mos_{found['process']}\n"
+                      f".lib {models / 'cornerMOShv.lib'} mos_{found['process']}\n"
+                      f".temp {found['temp']}\n")
+    return dict(os.environ, SIGNOFF_CORNER=name, SIGNOFF_PROCESS=found["process"],
+                SIGNOFF_VDD=str(found["vdd"]), SIGNOFF_TEMP=str(found["temp"]), SIGNOFF_SEED="",
+                SIGNOFF_VDDH=str(found["params"]["vddh"]), SIGNOFF_HEADER=str(header),
+                SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"))
+
+
+def run_bench(environ):
+    run = subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environ, capture_output=True, text=True)
+    return run.returncode, {name: float(value) for name, value in FIGURE.findall(run.stdout)}
+
+
+def ran(environ):
+    code, figures = run_bench(environ)
+    assert code == 0
+    return figures
+
+
+def point(vdd, vddh):
+    return Point({}, {"VDD": vdd, "VDDH": vddh})
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("typical")
+    environ = environment(folder, CELL, "typ")
+    return environ, ran(environ)
+
+
+# ------------------------------------------------------------------------------
+# netlists
+# ------------------------------------------------------------------------------
+def test_cell_holds_with_little_current_at_typ(typical):
+    _, figures = typical
+    assert figures["held"] == 1
+    assert figures["idd_na"] < 10
+
+
+def test_plain_pair_fails_at_skew(tmp_path):
+    figures = ran(environment(tmp_path, CASES / "lsup_plain_pair.spice", "skew"))
+    assert figures["held"] == 0 or figures["idd_na"] > 10
+
+
+def test_path_into_vdd_counts_on_each_supply(tmp_path):
+    # The two currents are equal and opposite, so their sum would pass.
+    figures = ran(environment(tmp_path, CASES / "lsup_vddh_into_vdd.spice", "typ"))
+    assert figures["idd_na"] > 10
+    assert figures["vdd_na"] > 10
+    assert figures["vddh_na"] > 10
+    assert figures["vdd_na"] == pytest.approx(figures["vddh_na"], rel=0.01)
+
+
+def test_missing_netlist_exits_non_zero(tmp_path):
+    code, figures = run_bench(environment(tmp_path, tmp_path / "absent.spice", "typ"))
+    assert code != 0
+    assert not figures
+
+
+def test_garbled_netlist_exits_non_zero(tmp_path):
+    code, figures = run_bench(environment(tmp_path, CASES / "lsup_garbled.spice", "typ"))
+    assert code != 0
+    assert not figures
+
+
+# ------------------------------------------------------------------------------
+# largest current and held level
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("points, expected", [
+    ([point(2e-9, 1e-9), point(1e-9, 1e-9)], (2, 2, 1)),
+    ([point(1e-9, 2e-9), point(1e-9, 1e-9)], (2, 1, 2)),
+    ([point(1e-9, 1e-9), point(-3e-9, 1e-9)], (3, 3, 1)),
+    ([point(-3e-9, 1e-9), point(1e-9, 1e-9)], (3, 3, 1)),
+    ([point(1e-9, 1e-9), point(1e-9, -4e-9)], (4, 1, 4)),
+    ([point(1e-9, -4e-9), point(1e-9, 1e-9)], (4, 1, 4)),
+])
+def test_largest_current(points, expected):
+    found = bench.currents(points)
+    assert (found["idd_na"], found["vdd_na"], found["vddh_na"]) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    (0.099, 0.901, 1),
+    (0.101, 0.901, 0),
+    (0.099, 0.899, 0),
+    (0.101, 0.899, 0),
+])
+def test_held_within_a_tenth_of_vddh(low, high, expected):
+    vddh = 3.6
+    assert bench.held({"low": low * vddh, "high": high * vddh}, vddh) == expected
+
+
+# ------------------------------------------------------------------------------
+# second method
+# ------------------------------------------------------------------------------
+def transient_deck(environ):
+    """the four states in turn, each long enough to settle, with one measure per supply and state"""
+    vdd = float(environ["SIGNOFF_VDD"])
+    vddh = float(environ["SIGNOFF_VDDH"])
+    # A high, VDD off after it, A low with VDD back, VDD off after it
+    supply = [(0, vdd), (2, vdd), (2, 0), (3, 0), (3, vdd), (4, vdd), (4, 0)]
+    data   = [(0, 0), (1, 0), (1, vdd), (2, vdd), (2, 0)]
+
+    def wave(corners):
+        steps = []
+        for index, (phase, volts) in enumerate(corners):
+            shift = EDGE if index and corners[index - 1][1] != volts else 0.0
+            steps.append(f"{phase * PHASE + shift:.9g} {volts:g}")
+        return f"pwl({' '.join(steps)})"
+
+    lines = [f".include {environ['SIGNOFF_HEADER']}",
+             f".include {environ['SIGNOFF_NETLIST']}",
+             "xdut a y vdd vddh 0 LSUP_XC_X1",
+             f"vvdd  vdd  0 {wave(supply)}",
+             f"vvddh vddh 0 {vddh:g}",
+             f"va    a    0 {wave(data)}",
+             ".control",
+             f"tran 10n {5 * PHASE:g} 0 {SETTLED / 10:g}"]
+    for phase in range(5):
+        for source in ("vvdd", "vvddh"):
+            lines.append(f"meas tran {source}_{phase} avg i({source}) "
+                         f"from={(phase + 1) * PHASE - SETTLED:g} to={(phase + 1) * PHASE:g}")
+    lines += ["quit", ".endc", ".end", ""]
+    return "* static_lsup_xc settled transient\n" + "\n".join(lines)
+
+
+def test_current_matches_a_settled_transient(typical, tmp_path):
+    environ, figures = typical
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" +
+                                         "".join(f"osdi '{path}'\n" for path in bench.kit_osdi()))
+    (tmp_path / "transient.sp").write_text(transient_deck(environ))
+    run = subprocess.run(["ngspice", "-b", "transient.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0
+    measured = {name: abs(float(value)) * 1e9 for name, value in FIGURE.findall(run.stdout)
+                if name.startswith("vvdd")}
+    assert len(measured) == 10
+    assert max(measured.values()) == pytest.approx(figures["idd_na"], rel=0.1)
