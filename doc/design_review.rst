@@ -16,13 +16,15 @@ review. Each row gives the failing case, the fix that was taken and the test or
 run that covers it. Where that test does not exist yet, the row names the
 pending row that stands in the sign-off configuration until it does.
 
-The cells being drawn today are the template cells INV_X1, BUF_X2, TIEHI_X1,
+The cells drawn today are the template cells INV_X1, BUF_X2, TIEHI_X1,
 TIELO_X1, TAP_X1, FILL1 and FILL2, all on the thick gate oxide band of the row
-template. Their logic runs on VDDH with thick-oxide devices, and TAP_X1, FILL1
-and FILL2 hold no devices. The exposure check runs on all of them. The
-flip-flops, LSUP_XC_X1, LSUP_LO_X1, ISOLO_X1 and the retention benches are not
-built, so every row that depends on them names a pending row. Section 5 records the random fault draw on
-the template cells and what it changed.
+template, and the level-up shifter LSUP_XC_X1. The template cells run on VDDH
+with thick-oxide devices, and TAP_X1, FILL1 and FILL2 hold no devices.
+LSUP_XC_X1 adds a thin-oxide inverter on VDD. The exposure check runs on all of
+them. The flip-flops, LSUP_LO_X1, ISOLO_X1 and the retention benches are not
+built, so every row that depends on them names a pending row. Section 5
+records the random fault draw on the template cells and what it changed, and
+section 6 the findings of the second review round that LSUP_XC_X1 answers.
 
 2 Plan Review Findings
 ======================
@@ -186,8 +188,9 @@ The second review raised six cases against the plan. Each row below gives the
 case, its status and the rule that the part must follow when it is built. The
 status is one of fixed, already handled, not built yet, still open or wrong.
 Cases 1 to 5 hold for the plan as written. Case 2 is fixed in the exposure
-check, and the parts that cases 1, 3, 4 and 5 concern do not exist yet, so each
-of them stands as a project row in the pending list. Case 6 does
+check. The parts that cases 1, 4 and 5 concern do not exist yet, and case 3 is
+answered only at VDD = 0 V, so each of them stands as a project row in the
+pending list. Case 6 does
 not hold for the long slave pull-up it was argued from, but it holds for a
 short pull-up, as section 4 shows, and the specification now has a skew
 corner for it.
@@ -231,12 +234,14 @@ corner for it.
        both pull-downs are off. The internal node that was low then floats on
        the gate of a cross-coupled pMOS, and no row sets VDD to 0 V for this
        cell.
-     - not built yet
+     - still open
      - LSUP_XC_X1 holds Y at a defined level for VDD from 0 to 1.32 V with A
-       low and with A open, for example through a clamp controlled by ISO at
-       VDDH level. A project row extends the static conditions of LSUP_XC_X1 to
-       that VDD range. It checks that Y stays within 0.1 x VDDH of its defined
-       level and that the supply current stays within 10 nA.
+       low and with A open. A project row extends the static conditions of
+       LSUP_XC_X1 to that VDD range. It checks that Y stays within 0.1 x VDDH
+       of its defined level and that the supply current stays within 10 nA.
+       The cell's full latch keeps Y at VDD = 0 V with A low, which
+       static_lsup_xc judges. The VDD range between and A open have no bench
+       yet.
      - ``plan:review:case3``
    * - 4
      - RSBRFF_X1 has no control that tells restore from save. As VDD rises,
@@ -414,3 +419,68 @@ The tie check judges each tie on its own contacts and leaves the wells out of
 its connectivity, so a second tie of a region that loses its contact is found
 even while another tie still holds the region. Its test removes the contact of
 TAP_X1's substrate tie in band P2, which the VSS strip would otherwise hide.
+
+6 Second Round Findings
+=======================
+
+The findings below keep the numbering and severity of the second review round
+(Ocels Design Review, section 4). Each names the run or test that covers it
+for LSUP_XC_X1. The signoff run cited is `signoff run signoff/ocels.toml` on
+commit 2483637, which ended in SIGNOFF OPEN with every row of LSUP_XC_X1 met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix taken
+     - Covered by
+   * - 13
+     - medium
+     - A shifter sized at ss can stick at sf, because for a pMOS of
+       L = 0.4 um sf gives the least quotient of nMOS over pMOS current
+       (0.113 against 0.135 at ss, 125 °C).
+     - The skew corner (sf, VDD 1.08 V, −40 °C, VDDH 3.6 V) with no Liberty,
+       at which every row holds.
+     - The row lsup_xc_switch meets all nine points of VDDH and temperature at
+       the skew corner in the signoff run. In the sizing study (Ocels
+       Characterisation, section 8) pull-downs at 75% of the chosen width
+       stick first at skew, −40 °C and 3.6 V. The write rows and isolo_switch
+       stay with pending row ``plan:review:case6``.
+   * - 14
+     - high
+     - A plain cross-coupled shifter with VDD at 0 V holds its low node only by
+       off devices, so the node drifts to mid-supply, Y leaves its rail and
+       VDDH draws tens of microamperes. A 1 ms transient shows only 1.1 mV.
+     - LSUP_XC_X1 holds Y in a full latch on VDDH written by core-level
+       pull-downs, and the VDD-off rows are judged at steady state, a DC
+       operating point at VDD = 0 V started from the held state.
+     - The bench static_lsup_xc (benches/static_lsup_xc.py) takes the operating
+       point with VDD up for each value of A, and starts the one at VDD = 0 V
+       from a nodeset of every inner node at those levels. In the signoff run
+       lsup_xc_vdd_off gives held = 1 at all three corners. The review's plain
+       pair is the case tests/cases/lsup_plain_pair.spice, and at the skew
+       corner the bench gives held = 0 and 81 uA for it in
+       tests/test_static_lsup_xc.py. That pair settles at 1.79 V with a
+       different output inverter from the review's, which saw 1.58 V.
+   * - 15
+     - medium
+     - A path from VDDH into the VDD net at VDD = 0 V sums to almost nothing,
+       so a row on the sum of the supply currents passes it.
+     - Every current row bounds the magnitude of each supply's current alone.
+     - The bench prints vdd_na and vddh_na apart and takes idd_na as the larger.
+       The case tests/cases/lsup_vddh_into_vdd.spice adds a thick pMOS from
+       VDDH into VDD, and the bench reports both supplies above 10 nA, equal
+       within 1%. In the signoff run lsup_xc_static gives 0.072 nA at most, at
+       the skew corner, from the VDD source.
+   * - 22
+     - medium
+     - The full latch adds contention, since its nMOS keeps the other node low
+       until the written node passes the trip point.
+     - The sizing study sizes the pull-downs against the fully-on latch pMOS at
+       all three corners over VDDH and temperature.
+     - The sizing study of the Ocels Characterisation, section 8, on the
+       schematic, and lsup_xc_switch on the extracted netlist in the signoff
+       run. The slowest point is slow, 125 °C and 3.6 V in both.

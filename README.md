@@ -12,19 +12,22 @@ The library holds the following cells today. Each cell has its own folder
 under cells/ with its schematic, its layout generator, its Verilog model and
 its LEF abstract. The Liberty files of the typ and slow corners are in lib/.
 
-| Cell     | Function                                        | Supplies       |
-|----------|-------------------------------------------------|----------------|
-| INV_X1   | Y = !A on the always-on domain                  | VDDH, VSS      |
-| BUF_X2   | Y = A on the always-on domain, double drive     | VDDH, VSS      |
-| TIEHI_X1 | Y = 1 at VDDH level                             | VDDH, VSS      |
-| TIELO_X1 | Y = 0                                           | VDDH, VSS      |
-| TAP_X1   | substrate and NWell ties, no logic              | VDD, VDDH, VSS |
-| FILL1    | filler with ties, rails and the VDDH track      | VDD, VDDH, VSS |
-| FILL2    | filler with ties, rails and the VDDH track      | VDD, VDDH, VSS |
+| Cell       | Function                                      | Supplies       |
+|------------|-----------------------------------------------|----------------|
+| INV_X1     | Y = !A on the always-on domain                | VDDH, VSS      |
+| BUF_X2     | Y = A on the always-on domain, double drive   | VDDH, VSS      |
+| TIEHI_X1   | Y = 1 at VDDH level                           | VDDH, VSS      |
+| TIELO_X1   | Y = 0                                         | VDDH, VSS      |
+| TAP_X1     | substrate and NWell ties, no logic            | VDD, VDDH, VSS |
+| FILL1      | filler with ties, rails and the VDDH track    | VDD, VDDH, VSS |
+| FILL2      | filler with ties, rails and the VDDH track    | VDD, VDDH, VSS |
+| LSUP_XC_X1 | Y at VDDH = A at VDD, Y held while VDD is off | VDD, VDDH, VSS |
 
 The always-on cells use thick-oxide devices only, so their inputs must come
-from VDDH circuits. The row template and the rules behind it are described
-in doc/template.md, the characterisation in doc/characterization.md, and the
+from VDDH circuits. LSUP_XC_X1 takes a core signal at VDD level and drives an
+always-on load. Its benches under benches/ run in the sign-off. The row
+template and the rules behind it are described in doc/template.md, the
+characterisation and the shifter's sizing in doc/characterization.md, and the
 state of the sign-off in doc/signoff.md.
 
 ## 2 Tools
@@ -52,7 +55,8 @@ that every failing item is listed with its reason in signoff/pending.
 
 ## 3 Commands
 
-`make all` builds every cell and view under build/. It draws the cells, writes
+`make all` first installs the Python packages of requirements.txt, then builds
+every cell and view under build/. It draws the cells, writes
 their LEF abstracts, extracts them with `signoff extract`, characterises them
 at the typ and slow corners and writes the Verilog models with their specify
 blocks. It then places and routes the test block ocels_block with OpenROAD

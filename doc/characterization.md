@@ -34,6 +34,15 @@ the corner's VDDH. The related supply of each pin is set in ocels/library.py,
 which the exposure check reads too. The area of each cell is its prBoundary in
 the cell GDS.
 
+LSUP_XC_X1 takes its input A at VDD level and drives Y at VDDH level, so A
+names vdd_input and Y vddh_output. The cell carries the level-shifter
+attributes that OpenSTA and OpenROAD read. They are is_level_shifter,
+level_shifter_type LH, an input_voltage_range of 1.08 to 1.32 V and an
+output_voltage_range of 3.0 to 3.6 V, and level_shifter_data_pin on A. Its
+VDD pg_pin is marked std_cell_main_rail, since VDD is the row's Metal1 rail
+and VDDH runs on its own track. The ranges come from the supply limits in
+ocels/library.py.
+
 ## 3 Delay, Slew and Energy Tables
 
 Delay, transition and internal energy tables have 5 x 5 points. The input is
@@ -50,8 +59,13 @@ The grid of each drive strength is given below in ns and pF.
 | output load       | 0.001, 0.005, 0.015, 0.04, 0.1   | 0.001, 0.01, 0.03, 0.08, 0.2    |
 
 Each deck runs 1 ns past the end of the input ramp plus 40 ns per pF of load.
-If the output has not settled within 2% of its rail by then, the point runs
-again with a window four times as long, at most twice, and then fails.
+A point has settled when the output has crossed all its thresholds and ends
+within 2% of its rail, and when the supply power of the last 0.1 ns, taken
+over the whole window, is at most 1% of the edge's energy or 0.01 fJ. The
+second condition catches an inner node that is still moving after the output
+has settled, such as the latch of LSUP_XC_X1 at the largest loads. A point that
+has not settled runs again with a window four times as long, at most twice,
+and then fails.
 
 Where other inputs can sensitise an arc in more than one way, every such side
 state is simulated and the table takes the slowest delay, the slowest
@@ -138,7 +152,82 @@ figure's magnitude.
 | slow   | BUF_X2 | rise        | 40.09        | 40.03         | 0.1%       |
 | slow   | BUF_X2 | fall        | 77.82        | 77.82         | 0.0%       |
 
+The rows below come from the energy check in the `bash .ci/run` on commit
+2483637, where the four rows of each template cell above came out the same. The input of LSUP_XC_X1
+swings to the corner's VDD, which the check takes from the pin's
+related_power_pin.
+
+| Corner | Cell       | Output edge | Liberty (fJ) | Own deck (fJ) | Difference |
+|--------|------------|-------------|--------------|---------------|------------|
+| typ    | LSUP_XC_X1 | rise        | 158.25       | 158.25        | 0.0%       |
+| typ    | LSUP_XC_X1 | fall        | 212.08       | 212.10        | 0.0%       |
+| slow   | LSUP_XC_X1 | rise        | 152.94       | 152.94        | 0.0%       |
+| slow   | LSUP_XC_X1 | fall        | 177.65       | 177.46        | 0.1%       |
+
+Before the supply-power condition of section 3 the slow rise of LSUP_XC_X1
+stood at 123.03 fJ in the file against 152.94 fJ in the check, because the
+latch node that the weak pull-up raises was still drawing current when the
+characteriser's window closed. The check caught it at 19.6%.
+
 The falling output of INV_X1 has a negative energy because VDDH takes back
 charge that the rising input drives into the cell. In the check's typ deck for
 that edge, run once more with the charge of each source measured, the input
 delivers 10.4 fC and VDDH takes in 2.1 fC.
+
+## 8 Sizing of LSUP_XC_X1
+
+LSUP_XC_X1 holds its state in a full latch on VDDH, and a thick-oxide nMOS
+pull-down with its gate at core level writes each latch node. The pull-down
+fights a latch pMOS that stays fully on until the written node falls past the
+trip point of the inverter it drives, so the pull-downs are sized against that
+pMOS. The study ran the switch bench switch_lsup_xc on the schematic with
+`signoff sim`, at the typ, slow and skew corners and at each of VDDH 3.0, 3.3
+and 3.6 V and −40, 25 and 125 °C, which is 27 points a variant. The bench
+drives A with a 50 ps ramp into a load of 10 fF and takes each delay from A at
+half of VDD to Y at 90% or 10% of VDDH.
+
+Each variant was run from a scratch copy of signoff/, benches/ and cells/ of
+commit 2483637, with the schematic edited by sed, as below.
+
+```sh
+cp -r signoff benches cells $scratch/ && cd $scratch
+sed -i "$edit" cells/LSUP_XC_X1/LSUP_XC_X1.spice
+for corner in typ slow skew; do
+  signoff sim signoff/ocels.toml switch_lsup_xc --schematic --corner $corner
+done
+```
+
+The table gives the slowest point of each variant. The pull-downs are XN0 and
+XN1 and the latch devices XN2, XN3, XP2 and XP3, with W and L in um.
+
+| Pull-downs   | Latch pMOS | Latch nMOS | Switches at all 27 points | Slowest rise (ns)         | Slowest fall (ns)         |
+|--------------|------------|------------|---------------------------|---------------------------|---------------------------|
+| 2 x 1.00/0.45 | 0.30/0.80 | 0.30/0.45  | yes                       | 0.976, slow 125 °C 3.6 V  | 1.300, slow 125 °C 3.6 V  |
+| 2 x 0.875/0.45 | 0.30/0.80 | 0.30/0.45 | yes                       | 1.259, slow 25 °C 3.6 V   | 1.431, slow 125 °C 3.6 V  |
+| 2 x 0.80/0.45 | 0.30/0.80 | 0.30/0.45  | yes                       | 1.842, skew −40 °C 3.6 V  | 1.657, slow 25 °C 3.6 V   |
+| 2 x 0.75/0.45 | 0.30/0.80 | 0.30/0.45  | no, first at skew −40 °C 3.6 V |                      |                           |
+| 2 x 1.00/0.45 | 0.30/0.40 | 0.30/0.45  | no, first at slow −40 °C 3.6 V |                      |                           |
+| 2 x 0.75/0.45 | 0.30/1.20 | 0.30/0.45  | yes                       | 1.164, slow 125 °C 3.6 V  | 1.717, slow 125 °C 3.0 V  |
+| 1 x 1.00/0.45 | 0.30/1.40 | 0.30/0.45  | yes                       | 2.588, slow −40 °C 3.6 V  | 2.583, slow 25 °C 3.6 V   |
+| 1 x 0.80/0.45 | 0.30/1.40 | 0.30/0.45  | no, first at slow −40 °C 3.6 V |                      |                           |
+| 2 x 1.00/0.45 | 0.30/0.80 | 0.30/2.00  | yes                       | 1.221, slow 125 °C 3.6 V  | 1.760, slow 125 °C 3.6 V  |
+| 2 x 1.00/0.45 | 0.30/0.80 | 1.00/0.45  | yes                       | 1.216, slow 125 °C 3.6 V  | 1.788, slow 125 °C 3.6 V  |
+
+The cell uses the first row. Its pull-downs still switch at every point at
+80% of their width, and at 75% they stick at the skew corner, as the kit's
+quotients for a short pull-up predict. The shortest pull-up of 0.40 um sticks
+with the same pull-downs at slow and −40 °C. A single pull-down finger needs a
+latch pMOS of 1.40 um and loses the margin, since 80% of its width sticks. The
+two-finger pull-downs take four gate columns in band P1 in either case, so the
+longer pull-up of 1.20 um with pull-downs of 1.50 um saves no area and is
+slower. A weaker latch nMOS does not shorten the contention here. The long
+one of 2.00 um slows both edges about as much as a wider one of 1.00 um,
+because the latch nMOS also completes the flip once the written node has
+passed the trip point.
+
+The slowest point of the chosen sizing on the schematic is slow, 125 °C and
+VDDH 3.6 V, with 0.976 ns on the rising edge and 1.300 ns on the falling one.
+On the extracted netlist, in the signoff run on commit 2483637, the same point
+is the slowest, with 1.244 ns and 1.793 ns. The falling edge is the slower
+one, because the weak latch pMOS raises the node that drives the output
+inverter. Both lie far inside the 25 ns of half a 20 MHz period.

@@ -4,13 +4,15 @@
 
 `signoff run signoff/ocels.toml` ends in SIGNOFF OPEN for the template cells
 INV_X1, BUF_X2, TIEHI_X1, TIELO_X1, TAP_X1, FILL1 and FILL2, all drawn on the
-thick gate oxide band of the row template. The checks lock, drc, abutment, lvs,
-pex, lef, original, liberty, logic, arcs and rebuilt pass for all seven cells
-at the typ and slow corners, and logic also at the skew corner. The exposure
-row of each template cell passes with no thin-oxide device. The check routed
-passes on the block of section 5, which uses all seven cells. Only the
-specification rows of the cells not built yet are open, and signoff/pending
-gives the reason for each of them.
+thick gate oxide band of the row template, and for the level-up shifter
+LSUP_XC_X1. The checks lock, drc, abutment, lvs, pex, lef, original, liberty,
+logic, arcs and rebuilt pass for all eight cells at the typ and slow corners,
+and logic also at the skew corner. The exposure row of each cell passes with
+no thin-oxide device on a VDDH level. The rows lsup_xc_switch, lsup_xc_static
+and lsup_xc_vdd_off pass at all three corners. The check routed passes on the
+block of section 5, which uses all eight cells. Only the specification rows of
+the cells not built yet are open, and signoff/pending gives the reason for
+each of them.
 
 `make check` also runs the project's tie check over every cell, which follows
 each NWell and the substrate to its supply label (doc/template.md, section 2),
@@ -35,7 +37,9 @@ work ran on the machine at the same time, so they are upper bounds.
 The characteriser runs 104 transient decks and 9 operating points at each
 corner for the seven cells, eight decks at a time. In the run of `.ci/run`
 the two corners took 17.9 s and 18.0 s. Before the characteriser, on commit
-9a4d492, `make all` took 17.2 s and signoff 14.1 s.
+9a4d492, `make all` took 17.2 s and signoff 14.1 s. With LSUP_XC_X1, in the
+`bash .ci/run` on commit 2483637, the two corners took 19.1 s and 28.7 s and
+the whole run 183 s, while other simulations ran on the machine.
 
 ## 3 Area
 
@@ -44,17 +48,20 @@ library. The Ocels areas are signoff's figures CELL.area_um2 of the run on
 commit 9a4d492. The kit's cells are thin-oxide 1.2 V cells on a row of 3.78 um,
 while the Ocels cells are thick-oxide 3.3 V cells on a row of 7.56 um.
 
-| Cell     | Sites | Size (um)   | Area (um²) | Kit cell      | Kit size (um) | Kit area (um²) | Ratio |
-|----------|-------|-------------|------------|---------------|---------------|----------------|-------|
-| INV_X1   | 4     | 1.92 x 7.56 | 14.52      | sg13g2_inv_1  | 1.44 x 3.78   | 5.44           | 2.7   |
-| BUF_X2   | 9     | 4.32 x 7.56 | 32.66      | sg13g2_buf_2  | 2.40 x 3.78   | 9.07           | 3.6   |
-| TIEHI_X1 | 4     | 1.92 x 7.56 | 14.52      | sg13g2_tiehi  | 1.92 x 3.78   | 7.26           | 2.0   |
-| TIELO_X1 | 4     | 1.92 x 7.56 | 14.52      | sg13g2_tielo  | 1.92 x 3.78   | 7.26           | 2.0   |
-| TAP_X1   | 2     | 0.96 x 7.56 | 7.26       | none          |               |                |       |
-| FILL1    | 1     | 0.48 x 7.56 | 3.63       | sg13g2_fill_1 | 0.48 x 3.78   | 1.81           | 2.0   |
-| FILL2    | 2     | 0.96 x 7.56 | 7.26       | sg13g2_fill_2 | 0.96 x 3.78   | 3.63           | 2.0   |
+| Cell       | Sites | Size (um)   | Area (um²) | Kit cell      | Kit size (um) | Kit area (um²) | Ratio |
+|------------|-------|-------------|------------|---------------|---------------|----------------|-------|
+| INV_X1     | 4     | 1.92 x 7.56 | 14.52      | sg13g2_inv_1  | 1.44 x 3.78   | 5.44           | 2.7   |
+| BUF_X2     | 9     | 4.32 x 7.56 | 32.66      | sg13g2_buf_2  | 2.40 x 3.78   | 9.07           | 3.6   |
+| TIEHI_X1   | 4     | 1.92 x 7.56 | 14.52      | sg13g2_tiehi  | 1.92 x 3.78   | 7.26           | 2.0   |
+| TIELO_X1   | 4     | 1.92 x 7.56 | 14.52      | sg13g2_tielo  | 1.92 x 3.78   | 7.26           | 2.0   |
+| TAP_X1     | 2     | 0.96 x 7.56 | 7.26       | none          |               |                |       |
+| FILL1      | 1     | 0.48 x 7.56 | 3.63       | sg13g2_fill_1 | 0.48 x 3.78   | 1.81           | 2.0   |
+| FILL2      | 2     | 0.96 x 7.56 | 7.26       | sg13g2_fill_2 | 0.96 x 3.78   | 3.63           | 2.0   |
+| LSUP_XC_X1 | 15    | 7.20 x 7.56 | 54.43      | none          |               |                |       |
 
-The kit has no tap cell, because each of its cells carries its own ties.
+The kit has no tap cell, because each of its cells carries its own ties. Its
+standard-cell library has no level shifter either. The area of LSUP_XC_X1 is
+signoff's figure of the run on commit 2483637.
 
 Before the band each cell drew its own ThickGateOx region 0.43 um inside its
 edges. The run on commit ab1ec2c then gave INV_X1, TIEHI_X1 and TIELO_X1 at six
@@ -98,10 +105,11 @@ the library left unused. The block holds the sections below. The shift
 registers, the isolated outputs and the RESTORE buffer join as sections of
 their own when their cells are drawn.
 
-| Section           | Cells                            | Ports                                 |
-|-------------------|----------------------------------|---------------------------------------|
-| always-on control | BUF_X2 driving INV_X1            | ISO in, ISO_N out, both at VDDH level |
-| identity code     | TIEHI_X1 and TIELO_X1, one a bit | ID[7:0] out, code C5 hex              |
+| Section           | Cells                            | Ports                                    |
+|-------------------|----------------------------------|------------------------------------------|
+| always-on control | BUF_X2 driving INV_X1            | ISO in, ISO_N out, both at VDDH level    |
+| identity code     | TIEHI_X1 and TIELO_X1, one a bit | ID[7:0] out, code C5 hex                 |
+| level-up          | LSUP_XC_X1 driving BUF_X2        | CORE_IN in at VDD, CORE_OUT out at VDDH  |
 
 OpenROAD places and routes the block with the Tcl scripts under block/, run
 with `openroad -exit`. The technology LEF is the kit's, copied under
@@ -119,30 +127,30 @@ to Metal5. KLayout then writes the block GDS from the DEF, taking each cell
 from its own GDS and the layers from the kit's layer map.
 
 The table below gives the size of the block from build/block/report.txt of the
-`bash .ci/run` on commit d405b43, in a clean clone with an empty HOME. The
-`make block` time was taken afterwards in the same clone.
+`bash .ci/run` on commit 2483637, in a clean clone with an empty HOME.
 
 | Figure                                  | Value            |
 |-----------------------------------------|------------------|
-| instances                               | 61               |
-| logic cells                             | 10               |
+| instances                               | 70               |
+| logic cells                             | 12               |
 | TAP_X1 at row ends                      | 6                |
-| FILL1 and FILL2                         | 45               |
-| rows                                    | 3 of 48 sites    |
-| core                                    | 23.04 x 22.68 um |
-| core area                               | 522.55 um²       |
-| routed signal nets                      | 11               |
-| signal wire length                      | 164.11 um        |
-| OpenROAD flow                           | 2.2 s            |
-| `make block` from an empty build/block/ | 4.4 s            |
-| check routed, from the start of signoff | 29 s             |
+| FILL1 and FILL2                         | 52               |
+| rows                                    | 3 of 60 sites    |
+| core                                    | 28.80 x 22.68 um |
+| core area                               | 653.18 um²       |
+| routed signal nets                      | 14               |
+| signal wire length                      | 233.84 um        |
+| OpenROAD flow                           | 3.7 s            |
+| check routed, in the signoff run        | 14 s             |
 
-The core area is three rows of 48 sites of 0.48 x 7.56 um, which gives
-522.55 um². The wire length is the sum of OpenROAD's detailed-route length of
+The core area is three rows of 60 sites of 0.48 x 7.56 um, which gives
+653.18 um². The wire length is the sum of OpenROAD's detailed-route length of
 each signal net. In the test case two_inverters the report must give the sum
 of the two routes' segments, 6.44 um, within 0.01 um. The whole
-`bash .ci/run` of that commit took 141.9 s, and its signoff run ended in
-SIGNOFF OPEN with routed passing.
+`bash .ci/run` of that commit took 183 s, while other simulations ran on the
+machine, and its signoff run ended in SIGNOFF OPEN with routed passing. The
+block with the template cells alone, on commit d405b43, had 61 instances in
+three rows of 48 sites and took 141.9 s in `bash .ci/run`.
 
 The kit's DRC deck and LVS run on the block GDS inside signoff's check routed,
 and that check notes that the block's timing, antennas and density are not

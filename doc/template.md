@@ -125,9 +125,13 @@ below gives the window of each and the rules at its edges.
 | sg13_lv_pmos | N12  | 6.01 to 7.08   | NW.c of 0.31 um                          | pSD.i of 0.30 um and pSD.d1 of 0.03 um to the VDD tie strip |
 
 Under a full-height N33 pMOS, whose pSD reaches 3.99 um, a thin nMOS gate keeps
-pSD.j of 0.30 um and its window starts at 4.29 um. No template cell holds a
-thin-oxide device, so these windows are confirmed with real devices by the
-first cell that mixes the two oxides.
+pSD.j of 0.30 um and its window starts at 4.29 um.
+
+LSUP_XC_X1 is the first cell with thin-oxide devices. Its pMOS of 0.50 um
+starts on the lower edge of the N12 window at 6.01 um, and its nMOS of 0.30 um
+lies from 4.40 to 4.70 um, inside the P2 window. The cell passes the kit's DRC
+in signoff, so the N12 window's lower edge is confirmed. The two edges of the
+P2 window and the upper edge of the N12 window are held by no cell yet.
 
 ## 7 Thick-Oxide pMOS on VDD
 
@@ -145,3 +149,23 @@ The channel keeps TGO.c inside the region and NW.c1 inside the NWell, so it lies
 between 6.01 and 6.79 um and its finger is at most 0.78 um. The region also
 keeps TGO.b of 0.27 um from thin-oxide Activ and TGO.d of 0.34 um from
 thin-oxide gates beside it.
+
+## 8 Shared Diffusion
+
+A cell may place devices of band P1 in a chain on one Activ, each sharing its
+first diffusion column with the last column of the device before it. The
+cell layout places the generated devices so that the contacts of the shared
+column coincide, which puts two gates 0.83 um apart for L = 0.45 um. The
+devices of a chain share one centre line, and their contact rows coincide
+where both have a contact.
+
+Where a chain joins a narrow device to a wide one, the wide Activ begins
+0.04 um from the end cap of the narrow gate, against the 0.07 um of Gat.d. The
+layout then draws the wide Activ back to 0.07 um from that gate outside the
+narrow device's Activ, and removes the wide device's contacts in the shared
+column that would lose their enclosure there. The shared column keeps the
+contact that lies within the narrow Activ.
+
+LSUP_XC_X1 holds two chains in band P1, the latch nMOS and pull-downs of x
+and those of xb with the output nMOS, 0.21 um apart (Act.b). Its seven nMOS
+gates then fit in fifteen sites.
