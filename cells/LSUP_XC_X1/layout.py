@@ -53,6 +53,13 @@ def column_to(column, bottom, top):
     cell.box("Metal1", column.left, bottom, column.right, top)
 
 
+def gate_drop(contact, gate_bar, drop, track):
+    """a contact on a gate bar, brought down between two P1 columns to a Metal2 track"""
+    cell.poly_contact(contact, BAR_Y, gate_bar.left, gate_bar.right)
+    cell.wire("Metal1", [(contact, BAR_Y), (drop, BAR_Y), (drop, track)], WIRE)
+    cell.via1(drop, track, upright=True)
+
+
 # ------------------------------------------------------------------------------
 # devices
 # ------------------------------------------------------------------------------
@@ -106,16 +113,10 @@ cell.box("GatPoly", low.left, low.top - 0.01, high.right, high.bottom + 0.01)
 # ------------------------------------------------------------------------------
 # xb
 # ------------------------------------------------------------------------------
-left_contact = xn3.gates[0].center().x
-cell.poly_contact(left_contact, BAR_Y, left_bar.left, left_bar.right)
-cell.wire("Metal1", [(left_contact, BAR_Y), (left_contact, XB_TRACK)], WIRE)
-cell.via1(left_contact, XB_TRACK, upright=True)
-
-right_contact = right_bar.left + 0.12
-right_drop    = xn4.gates[0].center().x
-cell.poly_contact(right_contact, BAR_Y, right_bar.left, right_bar.right)
-cell.wire("Metal1", [(right_contact, BAR_Y), (right_drop, BAR_Y), (right_drop, XB_TRACK)], WIRE)
-cell.via1(right_drop, XB_TRACK, upright=True)
+left_drop  = xn3.gates[0].center().x
+right_drop = xn4.gates[0].center().x
+gate_drop(left_drop, left_bar, left_drop, XB_TRACK)
+gate_drop(right_bar.left + 0.12, right_bar, right_drop, XB_TRACK)
 
 drain = xn2.columns[1]
 column_to(drain, XB_TRACK - 0.145, xp2.columns[1].top)
@@ -124,7 +125,7 @@ drain = xn0.columns[1]
 column_to(drain, XB_TRACK - 0.145, drain.top)
 cell.via1(drain.center().x, XB_TRACK, upright=True)
 
-cell.wire("Metal2", [(left_contact, XB_TRACK), (right_drop, XB_TRACK)], TRACK)
+cell.wire("Metal2", [(left_drop, XB_TRACK), (right_drop, XB_TRACK)], TRACK)
 
 # ------------------------------------------------------------------------------
 # x
@@ -133,11 +134,8 @@ for drain in (xn3.columns[0], xn1.columns[1]):
     column_to(drain, min(drain.bottom, X_TRACK - 0.30), max(drain.top, X_TRACK + 0.25))
     cell.via1(drain.center().x, X_TRACK, upright=True)
 
-middle_contact = middle_bar.left + 0.175
-middle_drop    = xn2.gates[0].center().x
-cell.poly_contact(middle_contact, BAR_Y, middle_bar.left, middle_bar.right)
-cell.wire("Metal1", [(middle_contact, BAR_Y), (middle_drop, BAR_Y), (middle_drop, X_TRACK)], WIRE)
-cell.via1(middle_drop, X_TRACK, upright=True)
+middle_drop = xn2.gates[0].center().x
+gate_drop(middle_bar.left + 0.175, middle_bar, middle_drop, X_TRACK)
 
 latch_drain = xp3.columns[1]
 column_to(latch_drain, X_VIA - 0.145, latch_drain.top)
