@@ -17,6 +17,11 @@ DRIVEN   = ("a", "vdd", "vddh")
 SUPPLIES = {"VDD": "vvdd#branch", "VDDH": "vvddh#branch"}
 STATES   = {"low": False, "high": True}
 MARGIN   = 0.10
+RAMPED   = ("ramp_vdd_na", "ramp_vddh_na", "ramp_between")
+
+# VDD returns from 0 V to the top of its range with A low, in DC steps.
+RAMP_TOP  = 1.32
+RAMP_STEP = 0.01
 OSDI     = ("psp103.osdi", "psp103_nqs.osdi")
 NUMBER   = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|[-+]?inf"
 PRINTED  = re.compile(rf"^(\S+)\s*=\s*({NUMBER})\s*$", re.I)
@@ -111,7 +116,7 @@ def cell_ports(netlist, cell=CELL):
 # ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
-def deck(run, ports, title, vdd, input_level, nodesets=None):
+def deck(run, ports, title, vdd, input_level, nodesets=None, control=("op", "print all")):
     lines = [f"* static_lsup_xc {run.corner}, {title}",
              f".include {run.header.resolve()}",
              f".include {run.netlist.resolve()}",
@@ -121,8 +126,21 @@ def deck(run, ports, title, vdd, input_level, nodesets=None):
              f"va    a    0 {input_level:.6g}"]
     if nodesets:
         lines += [f".nodeset v({node})={volts:.9g}" for node, volts in sorted(nodesets.items())]
-    lines += [".control", "op", "print all", "quit", ".endc", ".end", ""]
+    lines += [".control", *control, "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def ramp_control(vddh):
+    """a DC sweep of VDD with the peak of each supply's current and any step with Y between its rails"""
+    lower, upper = MARGIN * vddh, (1 - MARGIN) * vddh
+    return (f"dc vvdd 0 {RAMP_TOP:g} {RAMP_STEP:g}",
+            "let vdd_na  = abs(i(vvdd)) * 1e9",
+            "let vddh_na = abs(i(vvddh)) * 1e9",
+            f"let between = (v(y) gt {lower:.6g}) * (v(y) lt {upper:.6g})",
+            "meas dc ramp_vdd_na max vdd_na",
+            "meas dc ramp_vddh_na max vddh_na",
+            "meas dc ramp_between max between",
+            "print ramp_vdd_na ramp_vddh_na ramp_between")
 
 
 def printed(text):
@@ -148,6 +166,20 @@ def point_of(values, where):
 
 
 def simulate(folder, name, text):
+    return point_of(ngspice(folder, name, text), folder / f"{name}.log")
+
+
+def ramp_of(values, where):
+    missing = [name for name in RAMPED if name not in values]
+    if missing:
+        raise BenchError(f"{where}: ngspice gave no {', '.join(missing)}")
+    unusable = [name for name in RAMPED if not math.isfinite(values[name])]
+    if unusable:
+        raise BenchError(f"{where}: ngspice gave {', '.join(unusable)} as {values[unusable[0]]}")
+    return {name: values[name] for name in RAMPED}
+
+
+def ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     try:
         run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
@@ -163,7 +195,7 @@ def simulate(folder, name, text):
     if failure:
         line = output[failure.start():].splitlines()[0].strip()
         raise BenchError(f"{where}: {line}")
-    return point_of(printed(run.stdout), where)
+    return printed(run.stdout)
 
 
 # ------------------------------------------------------------------------------
@@ -183,7 +215,11 @@ def held_state(run, ports, state):
     # The latch has two stable states at VDD = 0 V, so the second operating
     # point starts from the first one's nodes. A powered-down core drives A low.
     off = simulate(folder, "off", deck(run, ports, f"after {state}, VDD off", 0.0, 0.0, on.nodes))
-    return on, off
+
+    # The sweep starts from the same nodes and follows the held state as VDD returns.
+    text = deck(run, ports, f"after {state}, VDD ramp", 0.0, 0.0, on.nodes, ramp_control(run.vddh))
+    ramp = ramp_of(ngspice(folder, "ramp", text), folder / "ramp.log")
+    return on, off, ramp
 
 
 def currents(points):
@@ -205,10 +241,19 @@ def figures(run):
         futures = {state: pool.submit(held_state, run, ports, state) for state in STATES}
     points = {state: future.result() for state, future in futures.items()}
 
-    levels = {state: off.nodes["y"] for state, (_, off) in points.items()}
-    found  = currents([point for pair in points.values() for point in pair])
+    levels = {state: off.nodes["y"] for state, (_, off, _) in points.items()}
+    found  = currents([point for on, off, _ in points.values() for point in (on, off)])
     found.update({f"{state}_ratio": level / run.vddh for state, level in levels.items()})
     found["held"] = held(levels, run.vddh)
+    found.update(ramped([ramp for _, _, ramp in points.values()]))
+    return found
+
+
+def ramped(ramps):
+    """the largest current of each supply over the VDD ramps, of both, and whether Y stayed at a rail"""
+    found = {name: max(ramp[name] for ramp in ramps) for name in ("ramp_vdd_na", "ramp_vddh_na")}
+    found["ramp_na"] = max(found.values())
+    found["ramp_defined"] = int(all(ramp["ramp_between"] == 0 for ramp in ramps))
     return found
 
 

@@ -25,6 +25,7 @@ from static_lsup_xc import Point  # noqa: E402
 PHASE   = 100e-6
 SETTLED = 10e-6
 EDGE    = 1e-9
+RAMP    = 200e-6
 
 
 # ------------------------------------------------------------------------------
@@ -82,6 +83,14 @@ def test_cell_holds_with_little_current_at_typ(typical):
     assert figures["idd_na"] < 10
 
 
+def test_ramp_with_a_low_finds_the_write_against_the_held_high(typical):
+    # The pull-down of x turns on as VDD returns and fights the latch pMOS
+    # until the latch flips, which the row on the ramp lists as unmet.
+    _, figures = typical
+    assert figures["ramp_vddh_na"] > 1000
+    assert figures["ramp_na"] == figures["ramp_vddh_na"]
+
+
 def test_plain_pair_fails_at_skew(tmp_path):
     figures = ran(environment(tmp_path, CASES / "lsup_plain_pair.spice", "skew"))
     assert figures["held"] == 0 or figures["idd_na"] > 10
@@ -135,6 +144,33 @@ def test_held_within_a_tenth_of_vddh(low, high, expected):
     assert bench.held({"low": low * vddh, "high": high * vddh}, vddh) == expected
 
 
+@pytest.mark.parametrize("ramps, expected", [
+    ([{"ramp_vdd_na": 2, "ramp_vddh_na": 1, "ramp_between": 0}, {"ramp_vdd_na": 1, "ramp_vddh_na": 3, "ramp_between": 0}],
+     (3, 2, 3, 1)),
+    ([{"ramp_vdd_na": 1, "ramp_vddh_na": 3, "ramp_between": 0}, {"ramp_vdd_na": 2, "ramp_vddh_na": 1, "ramp_between": 0}],
+     (3, 2, 3, 1)),
+    ([{"ramp_vdd_na": 5, "ramp_vddh_na": 1, "ramp_between": 1}, {"ramp_vdd_na": 1, "ramp_vddh_na": 1, "ramp_between": 0}],
+     (5, 5, 1, 0)),
+    ([{"ramp_vdd_na": 1, "ramp_vddh_na": 1, "ramp_between": 0}, {"ramp_vdd_na": 5, "ramp_vddh_na": 1, "ramp_between": 1}],
+     (5, 5, 1, 0)),
+])
+def test_ramp_largest_current_and_level(ramps, expected):
+    found = bench.ramped(ramps)
+    assert (found["ramp_na"], found["ramp_vdd_na"], found["ramp_vddh_na"], found["ramp_defined"]) == expected
+
+
+@pytest.mark.parametrize("text", ["ramp_vdd_na = 1\nramp_vddh_na = 2\n",
+                                  "ramp_vdd_na = 1\nramp_vddh_na = nan\nramp_between = 0\n"])
+def test_ramp_without_a_figure_fails(tmp_path, text):
+    with pytest.raises(bench.BenchError):
+        bench.ramp_of(bench.printed(text), tmp_path)
+
+
+def test_ramp_level_just_past_a_tenth_of_vddh(tmp_path):
+    control = "\n".join(bench.ramp_control(3.0))
+    assert "(v(y) gt 0.3) * (v(y) lt 2.7)" in control
+
+
 # ------------------------------------------------------------------------------
 # second method
 # ------------------------------------------------------------------------------
@@ -180,3 +216,37 @@ def test_current_matches_a_settled_transient(typical, tmp_path):
                 if name.startswith("vvdd")}
     assert len(measured) == 10
     assert max(measured.values()) == pytest.approx(figures["idd_na"], rel=0.1)
+
+
+def ramp_deck(environ):
+    """A high with VDD up, VDD off with A low, then VDD back over 200 us with A still low
+
+    The peak is taken up to 1 us before Y falls, since the flip itself draws a
+    short current that the DC sweep steps over."""
+    vdd  = float(environ["SIGNOFF_VDD"])
+    vddh = float(environ["SIGNOFF_VDDH"])
+    lines = [f".include {environ['SIGNOFF_HEADER']}",
+             f".include {environ['SIGNOFF_NETLIST']}",
+             "xdut a y vdd vddh 0 LSUP_XC_X1",
+             f"vvdd  vdd  0 pwl(0 {vdd:g} 1u {vdd:g} 1.001u 0 2u 0 {2e-6 + RAMP:g} {bench.RAMP_TOP:g})",
+             f"vvddh vddh 0 {vddh:g}",
+             f"va    a    0 pwl(0 {vdd:g} 1u {vdd:g} 1.001u 0)",
+             ".control",
+             f"tran 20n {2e-6 + RAMP:g}",
+             "let vddh_na = abs(i(vvddh)) * 1e9",
+             f"meas tran flip when v(y)={vddh / 2:g} fall=1",
+             "let before = flip - 1u",
+             "meas tran peak max vddh_na from=2u to=$&before",
+             "quit", ".endc", ".end", ""]
+    return "* static_lsup_xc slow VDD ramp\n" + "\n".join(lines)
+
+
+def test_ramp_current_matches_a_slow_transient_ramp(typical, tmp_path):
+    environ, figures = typical
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" +
+                                         "".join(f"osdi '{path}'\n" for path in bench.kit_osdi()))
+    (tmp_path / "ramp.sp").write_text(ramp_deck(environ))
+    run = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0
+    peak = float(re.search(r"^peak\s+=\s+(\S+)", run.stdout, re.M).group(1))
+    assert peak == pytest.approx(figures["ramp_vddh_na"], rel=0.15)
