@@ -18,8 +18,8 @@ MACRO LSUP_XC_X1
     PORT
       LAYER GatPoly ;
         RECT 5.305 6.510 5.435 6.690 ;
-        RECT 5.305 4.700 5.435 6.010 ;
-        RECT 5.305 4.250 5.435 4.400 ;
+        RECT 5.305 5.390 5.435 6.010 ;
+        RECT 5.305 4.250 5.435 5.090 ;
         RECT 4.915 3.950 5.435 4.250 ;
         RECT 4.440 1.950 5.720 2.250 ;
         RECT 4.440 1.770 4.890 1.950 ;
@@ -75,11 +75,11 @@ MACRO LSUP_XC_X1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 4.585 4.470 5.245 4.630 ;
+        RECT 4.585 5.160 5.245 5.320 ;
         RECT 1.120 0.220 1.380 1.700 ;
         RECT 2.780 0.220 3.040 1.700 ;
         RECT 4.120 0.220 4.380 1.700 ;
-        RECT 4.585 0.220 4.745 4.470 ;
+        RECT 4.585 0.220 4.745 5.160 ;
         RECT 5.780 0.220 6.040 1.700 ;
         RECT 0.000 -0.220 7.200 0.220 ;
     END
@@ -107,11 +107,11 @@ MACRO LSUP_XC_X1
         RECT 2.270 0.600 2.720 0.770 ;
         RECT 1.440 0.410 2.720 0.600 ;
       LAYER Metal1 ;
-        RECT 5.495 5.080 5.755 6.440 ;
-        RECT 2.065 4.920 5.755 5.080 ;
+        RECT 5.495 5.740 5.755 6.440 ;
+        RECT 2.065 5.580 5.755 5.740 ;
         RECT 1.545 2.555 1.805 3.520 ;
-        RECT 2.065 2.600 2.225 4.920 ;
-        RECT 5.495 4.470 5.755 4.920 ;
+        RECT 2.065 2.600 2.225 5.580 ;
+        RECT 5.495 5.160 5.755 5.580 ;
         RECT 3.610 3.360 4.045 3.520 ;
         RECT 2.065 2.440 2.575 2.600 ;
         RECT 2.415 2.180 2.575 2.440 ;

@@ -27,7 +27,7 @@ module LSUP_XC_X1 (A, Y, VDD, VDDH, VSS);
 
   // delays generated from ocels_typ_1p20V_3p30V_25C.lib by ocels.views.verilog
   specify
-    (A => Y) = (0.5166, 0.9871);
+    (A => Y) = (0.5166, 0.9869);
   endspecify
 endmodule
 `endcelldefine

@@ -10,6 +10,7 @@ from ocels.layout import CellLayout, arguments, pmos_implant
 # The band P1 holds two diffusion chains whose columns share contacts, the
 # left one writing x and the right one xb. The latch pMOS sit over the nMOS
 # of their own inverters, shifted right where the pSD must keep off the side.
+# The core nMOS tops the P2 window and the core pMOS starts the N12 window.
 FIRST     = 0.42
 SHARED    = 0.83
 P1_CENTRE = 1.27
@@ -17,7 +18,7 @@ RIGHT     = FIRST + 3.83
 
 LATCH_CENTRE  = 3.44
 OUTPUT_CENTRE = 3.09
-CORE_N_CENTRE = 4.55
+CORE_N_CENTRE = 5.24
 CORE_P_CENTRE = 6.26
 CORE_GATE     = FIRST + 4.95
 
@@ -27,7 +28,7 @@ XB_TRACK  = 0.80
 X_TRACK   = 1.30
 X_VIA     = 2.70
 AN_JOG    = 2.52
-AN_TRACK  = 5.00
+AN_TRACK  = 5.66
 A_CONTACT = 4.10
 WIRE      = 0.16
 TRACK     = 0.20
@@ -106,9 +107,10 @@ cell.box("GatPoly", first.left, BAR_Y - BAR_HALF, second.right, BAR_Y + BAR_HALF
 first, second = xn1.gates
 cell.box("GatPoly", first.left, first.bottom - 0.18, second.right, first.bottom + 0.01)
 
-# core inverter gate column
+# core inverter gate column, down to the A contact below the nMOS
 low, high = xni.gates[0], xpi.gates[0]
 cell.box("GatPoly", low.left, low.top - 0.01, high.right, high.bottom + 0.01)
+cell.box("GatPoly", low.left, A_CONTACT, low.right, low.bottom + 0.01)
 
 # ------------------------------------------------------------------------------
 # xb

@@ -127,10 +127,10 @@ below gives the window of each and the rules at its edges.
 Under a full-height N33 pMOS, whose pSD reaches 3.99 um, a thin nMOS gate keeps
 pSD.j of 0.30 um and its window starts at 4.29 um.
 
-LSUP_XC_X1 is the first cell with thin-oxide devices. Its pMOS of 0.50 um
-starts on the lower edge of the N12 window at 6.01 um, and its nMOS of 0.30 um
-lies from 4.40 to 4.70 um, inside the P2 window. The cell passes the kit's DRC
-in signoff, so the N12 window's lower edge is confirmed. The two edges of the
+LSUP_XC_X1 is the first cell with thin-oxide devices. Its nMOS of 0.30 um
+ends on the upper edge of the P2 window at 5.39 um, and its pMOS of 0.50 um
+starts on the lower edge of the N12 window at 6.01 um. The cell passes the
+kit's DRC in signoff, so these two edges are confirmed. The lower edge of the
 P2 window and the upper edge of the N12 window are held by no cell yet.
 
 ## 7 Thick-Oxide pMOS on VDD
