@@ -188,9 +188,9 @@ The second review raised six cases against the plan. Each row below gives the
 case, its status and the rule that the part must follow when it is built. The
 status is one of fixed, already handled, not built yet, still open or wrong.
 Cases 1 to 5 hold for the plan as written. Case 2 is fixed in the exposure
-check. The parts that cases 1, 4 and 5 concern do not exist yet, and case 3 is
-answered only at VDD = 0 V, so each of them stands as a project row in the
-pending list. Case 6 does
+check. The parts that cases 1, 4 and 5 concern do not exist yet, so each of them
+stands as a project row in the pending list. Case 3 is benched with A low and
+not met, and its row in the pending list gives the figures. Case 6 does
 not hold for the long slave pull-up it was argued from, but it holds for a
 short pull-up, as section 4 shows, and the specification now has a skew
 corner for it.
@@ -239,8 +239,17 @@ corner for it.
        low and with A open. A project row extends the static conditions of
        LSUP_XC_X1 to that VDD range. It checks that Y stays within 0.1 x VDDH
        of its defined level and that the supply current stays within 10 nA.
-       The cell's full latch keeps Y at VDD = 0 V with A low, which
-       static_lsup_xc judges. The VDD range between and A open have no bench
+       The rows lsup_xc_vdd_ramp and lsup_xc_vdd_ramp_level of the project's
+       configuration do so with A low. The bench static_lsup_xc sweeps VDD
+       from 0 to 1.32 V in DC steps of 10 mV from each held value. Y stays at
+       a rail at every step, but with Y held high the pull-down of x fights
+       the latch pMOS until the latch flips near 0.92 V, and VDDH then draws
+       43.8 uA at typ, 28.4 uA at slow and 56.0 uA at skew (signoff sim on
+       the extracted netlist, at 25 °C). tests/test_static_lsup_xc.py finds
+       42.5 uA on the schematic at typ in a transient ramp of 200 us, against
+       43.8 uA from the sweep. Meeting 10 nA needs the writes blocked until
+       VDD is within its range, and the cell has no input for that, so
+       lsup_xc_vdd_ramp stays pending with these figures. A open has no bench
        yet.
      - ``plan:review:case3``
    * - 4
@@ -426,7 +435,8 @@ TAP_X1's substrate tie in band P2, which the VSS strip would otherwise hide.
 The findings below keep the numbering and severity of the second review round
 (Ocels Design Review, section 4). Each names the run or test that covers it
 for LSUP_XC_X1. The signoff run cited is `signoff run signoff/ocels.toml` on
-commit 2483637, which ended in SIGNOFF OPEN with every row of LSUP_XC_X1 met.
+commit 4efd2de, which ended in SIGNOFF OPEN with every row of the
+specification for LSUP_XC_X1 met.
 
 .. list-table::
    :header-rows: 1

@@ -152,20 +152,21 @@ figure's magnitude.
 | slow   | BUF_X2 | rise        | 40.09        | 40.03         | 0.1%       |
 | slow   | BUF_X2 | fall        | 77.82        | 77.82         | 0.0%       |
 
-The rows below come from the energy check in the `bash .ci/run` on commit
-2483637, where the four rows of each template cell above came out the same. The input of LSUP_XC_X1
+The rows below come from `make energy` on commit 4efd2de, where the four
+rows of each template cell above came out the same. The input of LSUP_XC_X1
 swings to the corner's VDD, which the check takes from the pin's
 related_power_pin.
 
 | Corner | Cell       | Output edge | Liberty (fJ) | Own deck (fJ) | Difference |
 |--------|------------|-------------|--------------|---------------|------------|
-| typ    | LSUP_XC_X1 | rise        | 158.25       | 158.25        | 0.0%       |
-| typ    | LSUP_XC_X1 | fall        | 212.08       | 212.10        | 0.0%       |
-| slow   | LSUP_XC_X1 | rise        | 152.94       | 152.94        | 0.0%       |
-| slow   | LSUP_XC_X1 | fall        | 177.65       | 177.46        | 0.1%       |
+| typ    | LSUP_XC_X1 | rise        | 158.21       | 158.21        | 0.0%       |
+| typ    | LSUP_XC_X1 | fall        | 212.04       | 212.05        | 0.0%       |
+| slow   | LSUP_XC_X1 | rise        | 152.90       | 152.90        | 0.0%       |
+| slow   | LSUP_XC_X1 | fall        | 177.60       | 177.41        | 0.1%       |
 
-Before the supply-power condition of section 3 the slow rise of LSUP_XC_X1
-stood at 123.03 fJ in the file against 152.94 fJ in the check, because the
+Before the supply-power condition of section 3, in a run on the first layout
+of LSUP_XC_X1, its slow rise stood at 123.03 fJ in the file against 152.94 fJ
+in the check, because the
 latch node that the weak pull-up raises was still drawing current when the
 characteriser's window closed. The check caught it at 19.6%.
 
@@ -227,7 +228,8 @@ passed the trip point.
 
 The slowest point of the chosen sizing on the schematic is slow, 125 °C and
 VDDH 3.6 V, with 0.976 ns on the rising edge and 1.300 ns on the falling one.
-On the extracted netlist, in the signoff run on commit 2483637, the same point
-is the slowest, with 1.244 ns and 1.793 ns. The falling edge is the slower
+On the extracted netlist, in the signoff run on commit 4efd2de, the same point
+is the slowest, with 1.244 ns and 1.793 ns. At typ, 25 °C and 3.3 V the
+extracted cell takes 0.473 ns and 0.967 ns. The falling edge is the slower
 one, because the weak latch pMOS raises the node that drives the output
 inverter. Both lie far inside the 25 ns of half a 20 MHz period.

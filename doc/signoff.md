@@ -9,7 +9,10 @@ LSUP_XC_X1. The checks lock, drc, abutment, lvs, pex, lef, original, liberty,
 logic, arcs and rebuilt pass for all eight cells at the typ and slow corners,
 and logic also at the skew corner. The exposure row of each cell passes with
 no thin-oxide device on a VDDH level. The rows lsup_xc_switch, lsup_xc_static
-and lsup_xc_vdd_off pass at all three corners. The check routed passes on the
+and lsup_xc_vdd_off pass at all three corners. The project's own rows on a
+VDD that returns with A low come from the review's case 3. Of those,
+lsup_xc_vdd_ramp_level passes and lsup_xc_vdd_ramp is not met, with its
+figures in signoff/pending. The check routed passes on the
 block of section 5, which uses all eight cells. Only the specification rows of
 the cells not built yet are open, and signoff/pending gives the reason for
 each of them.
