@@ -266,12 +266,10 @@ class CellLayout:
             return
         narrow, wide = sorted((left, right), key=lambda device: device.activ.height())
         if narrow is left:
-            edge = narrow.gates[-1].right + GATE_TO_ACTIV
-            cut_left, cut_right = wide.activ.left - 1, edge
+            cut_left, cut_right = wide.activ.left, narrow.gates[-1].right + GATE_TO_ACTIV
             column = wide.columns[0]
         else:
-            edge = narrow.gates[0].left - GATE_TO_ACTIV
-            cut_left, cut_right = edge, wide.activ.right + 1
+            cut_left, cut_right = narrow.gates[0].left - GATE_TO_ACTIV, wide.activ.right
             column = wide.columns[-1]
         dbu = self.layout.dbu
         cuts = db.Region()

@@ -9,7 +9,8 @@ from ocels import devices as devicelib
 from ocels import template as t
 import klayout.db as db
 
-from ocels.layout import LAYERS, CellLayout, LayoutError, hv_inverter
+from ocels.layout import GATE_TO_ACTIV, LAYERS, CellLayout, LayoutError, hv_inverter
+from ocels.template import CONTACT_SIZE
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -29,6 +30,11 @@ def pair(tmp_path_factory):
 @pytest.fixture(scope="module")
 def mixed(tmp_path_factory):
     return generated(tmp_path_factory, "mixed_oxide.spice", "MIXED_OXIDE")
+
+
+@pytest.fixture(scope="module")
+def widths(tmp_path_factory):
+    return generated(tmp_path_factory, "chained_widths.spice", "CHAINED_WIDTHS")
 
 
 def fresh(pair, sites=6):
@@ -198,3 +204,51 @@ def test_thin_pmos_under_vdd_region(mixed, tmp_path):
     cell.place("XP_THIN", 1.44, 6.50)
     with pytest.raises(LayoutError, match="XP_THIN is a thin-oxide device under ThickGateOx"):
         cell.write(tmp_path / "MIXED_OXIDE.gds")
+
+
+# ------------------------------------------------------------------------------
+# diffusion chains
+# ------------------------------------------------------------------------------
+def layer_region(cell, name):
+    return db.Region(cell.cell.shapes(cell.layout.layer(*LAYERS[name]))).merged()
+
+
+def activ_beside(cell, narrow, x_from, x_to):
+    """Activ in a strip beside the narrow device's gate end caps"""
+    dbu    = cell.layout.dbu
+    gate   = narrow.gates[0]
+    strips = db.Region()
+    for bottom, top in ((gate.bottom, narrow.activ.bottom), (narrow.activ.top, gate.top)):
+        strips.insert(db.DBox(min(x_from, x_to), bottom, max(x_from, x_to), top).to_itype(dbu))
+    return layer_region(cell, "Activ") & strips
+
+
+def contacts_whole(cell):
+    size = round(CONTACT_SIZE / cell.layout.dbu)
+    return all(polygon.bbox().width() == size and polygon.bbox().height() == size
+               for polygon in layer_region(cell, "Cont").each())
+
+
+@pytest.mark.parametrize("order", [("XNARROW", "XWIDE"), ("XWIDE", "XNARROW")])
+def test_chain_keeps_gat_d_from_the_narrow_gate(widths, order):
+    cell = fresh(widths, sites=8)
+    placed = dict(zip(order, cell.chain(list(order), 0.60, 1.27)))
+    narrow, wide = placed["XNARROW"], placed["XWIDE"]
+    if order[0] == "XNARROW":
+        gate, reach = narrow.gates[-1].right, GATE_TO_ACTIV
+    else:
+        gate, reach = narrow.gates[0].left, -GATE_TO_ACTIV
+    assert activ_beside(cell, narrow, gate, gate + reach - 0.001 * (1 if reach > 0 else -1)).is_empty()
+    assert not activ_beside(cell, narrow, gate + reach, gate + 2 * reach).is_empty()
+    assert contacts_whole(cell)
+
+
+def test_chain_shares_the_column_contacts(widths):
+    cell = fresh(widths, sites=8)
+    wide, same = cell.chain(["XWIDE", "XSAME"], 0.60, 1.27)
+    assert wide.columns[-1].center().x == pytest.approx(same.columns[0].center().x)
+    # three columns of three contacts and two of three, one column shared
+    inside = [polygon for polygon in layer_region(cell, "Cont").each()
+              if 0.5 < polygon.bbox().center().y * cell.layout.dbu < 2.0]
+    assert len(inside) == 12
+    assert contacts_whole(cell)
