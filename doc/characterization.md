@@ -62,8 +62,11 @@ Each deck runs 1 ns past the end of the input ramp plus 40 ns per pF of load.
 A point has settled when the output has crossed all its thresholds and ends
 within 2% of its rail, and when the supply power of the last 0.1 ns, taken
 over the whole window, is at most 1% of the edge's energy or 0.01 fJ. The
-second condition catches an inner node that is still moving after the output
-has settled, such as the latch of LSUP_XC_X1 at the largest loads. A point that
+second condition catches a supply that still delivers energy after the output
+has settled, such as the latch of LSUP_XC_X1 at the largest loads. When it came
+in, on commit cbf98d2, it also widened the points of INV_X1 at 100 fF at the
+slow corner, and their rise energy went up by 2 to 18%, from 18.6 to 22.0 fJ at
+20 ps. No other table of the template cells changed. A point that
 has not settled runs again with a window four times as long, at most twice,
 and then fails.
 
