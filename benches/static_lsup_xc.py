@@ -152,14 +152,19 @@ def printed(text):
     return found
 
 
-def point_of(values, where):
-    wanted = ["y", *SUPPLIES.values()]
+def finite(values, wanted, where):
+    """refuse a figure that ngspice did not print or printed as no number"""
     missing = [name for name in wanted if name not in values]
     if missing:
         raise BenchError(f"{where}: ngspice gave no {', '.join(missing)}")
     unusable = [name for name in wanted if not math.isfinite(values[name])]
     if unusable:
         raise BenchError(f"{where}: ngspice gave {', '.join(unusable)} as {values[unusable[0]]}")
+
+
+def point_of(values, where):
+    finite(values, ["y", *SUPPLIES.values()], where)
+
     # OSDI internal nodes carry a '#', and the sources drive the rest.
     nodes = {name: volts for name, volts in values.items() if "#" not in name and name not in DRIVEN}
     return Point(nodes, {supply: values[branch] for supply, branch in SUPPLIES.items()})
@@ -170,12 +175,7 @@ def simulate(folder, name, text):
 
 
 def ramp_of(values, where):
-    missing = [name for name in RAMPED if name not in values]
-    if missing:
-        raise BenchError(f"{where}: ngspice gave no {', '.join(missing)}")
-    unusable = [name for name in RAMPED if not math.isfinite(values[name])]
-    if unusable:
-        raise BenchError(f"{where}: ngspice gave {', '.join(unusable)} as {values[unusable[0]]}")
+    finite(values, RAMPED, where)
     return {name: values[name] for name in RAMPED}
 
 

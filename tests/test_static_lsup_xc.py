@@ -205,13 +205,19 @@ def transient_deck(environ):
     return "* static_lsup_xc settled transient\n" + "\n".join(lines)
 
 
+def second_run(folder, name, text):
+    """ngspice on a deck of the test's own, one thread, in its own folder"""
+    (folder / ".spiceinit").write_text("set num_threads=1\n" +
+                                       "".join(f"osdi '{path}'\n" for path in bench.kit_osdi()))
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0
+    return run
+
+
 def test_current_matches_a_settled_transient(typical, tmp_path):
     environ, figures = typical
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" +
-                                         "".join(f"osdi '{path}'\n" for path in bench.kit_osdi()))
-    (tmp_path / "transient.sp").write_text(transient_deck(environ))
-    run = subprocess.run(["ngspice", "-b", "transient.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0
+    run = second_run(tmp_path, "transient", transient_deck(environ))
     measured = {name: abs(float(value)) * 1e9 for name, value in FIGURE.findall(run.stdout)
                 if name.startswith("vvdd")}
     assert len(measured) == 10
@@ -243,10 +249,6 @@ def ramp_deck(environ):
 
 def test_ramp_current_matches_a_slow_transient_ramp(typical, tmp_path):
     environ, figures = typical
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" +
-                                         "".join(f"osdi '{path}'\n" for path in bench.kit_osdi()))
-    (tmp_path / "ramp.sp").write_text(ramp_deck(environ))
-    run = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0
+    run  = second_run(tmp_path, "ramp", ramp_deck(environ))
     peak = float(re.search(r"^peak\s+=\s+(\S+)", run.stdout, re.M).group(1))
     assert peak == pytest.approx(figures["ramp_vddh_na"], rel=0.15)
