@@ -13,7 +13,7 @@ BLOCK   := $(BUILD)/block
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all requirements cells views lef extracted liberty verilog block test ties exposure energy check \
+.PHONY: all requirements cells views lef extracted liberty verilog block test ties exposure levels energy check \
         signoff compare commit-views clean $(CELLS)
 
 # ------------------------------------------------------------------------------
@@ -25,7 +25,7 @@ all: requirements
 requirements:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-check: test ties exposure energy signoff
+check: test ties exposure levels energy signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +41,9 @@ exposure:
 	  echo "$$found" | sed "s/^/$$cell: /"; \
 	  [ "$$(echo "$$found" | tail -n 1)" = "lv_on_vddh = 0" ] || exit 1; \
 	done
+
+levels: $(BLOCK)/ocels_block.v
+	$(PYTHON) -m ocels.checks.levels $< --liberty $(CORNERS:%=lib/ocels_%.lib)
 
 # The committed Liberty files are the ones that signoff and users read.
 energy: extracted

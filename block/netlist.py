@@ -159,14 +159,20 @@ def declarations(ports):
         if "[" in port.name:
             index = int(port.name.split("[")[1].rstrip("]"))
             widths[bus(port.name)] = max(widths.get(bus(port.name), 0), index + 1)
+    supplies = {}
+    for port in ports:
+        supplies.setdefault(bus(port.name), set()).add(port.supply)
     lines, done = [], set()
     for port in ports:
         name = bus(port.name)
         if name in done:
             continue
         done.add(name)
+        if len(supplies[name]) != 1:
+            raise NetlistError(f"bus {name} has bits on {' and '.join(sorted(supplies[name]))}")
         width = f"[{widths[name] - 1}:0] " if name in widths else ""
-        lines.append(f"  {port.direction:<6} {width}{name};")
+        attribute = f'(* supply = "{port.supply}" *)'
+        lines.append(f"  {attribute:<22} {port.direction:<6} {width}{name};")
     return lines
 
 

@@ -53,8 +53,9 @@ def every_cell():
 def test_block_netlist():
     text = netlist.verilog(netlist.build())
     assert "module ocels_block (ISO, ISO_N, ID, CORE_IN, CORE_OUT);" in text
-    assert "  output [7:0] ID;" in text
-    assert "  input  ISO;" in text
+    assert '  (* supply = "VDDH" *)  output [7:0] ID;' in text
+    assert '  (* supply = "VDDH" *)  input  ISO;' in text
+    assert '  (* supply = "VDD" *)   input  CORE_IN;' in text
     assert "BUF_X2     u_iso_buffer (.A(ISO), .Y(iso_buffered));" in text
     assert "LSUP_XC_X1 u_shifter (.A(CORE_IN), .Y(core_shifted));" in text
     for bit in range(netlist.ID_WIDTH):
@@ -159,6 +160,15 @@ def test_port_without_supply():
     section.ports[0] = Port("A", "input", "VCC")
     with pytest.raises(NetlistError, match="port A has no supply"):
         netlist.check([section])
+
+
+def test_bus_on_two_supplies():
+    section = every_cell()
+    section.ports += [Port("B[0]", "output", "VDDH"), Port("B[1]", "output", "VDD")]
+    section.instances += [Instance("u_bit_0", "TIEHI_X1", {"Y": "B[0]"}),
+                          Instance("u_bit_1", "TIELO_X1", {"Y": "B[1]"})]
+    with pytest.raises(NetlistError, match="bus B has bits on VDD and VDDH"):
+        netlist.verilog([section])
 
 
 def test_port_direction():

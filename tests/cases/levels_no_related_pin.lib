@@ -1,0 +1,27 @@
+/* ----------------------------------------------------------------------------
+   levels_no_related_pin.lib    core buffer input with no related power pin
+   ---------------------------------------------------------------------------- */
+library (levels_no_related_pin) {
+  voltage_map (VDD, 1.2);
+  voltage_map (VSS, 0);
+  cell (CORE_BUF_X1) {
+    pg_pin (VDD) {
+      pg_type      : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type      : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (A) {
+      direction          : input;
+      related_ground_pin : VSS;
+    }
+    pin (Y) {
+      direction          : output;
+      function           : "A";
+      related_power_pin  : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+}

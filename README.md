@@ -62,7 +62,8 @@ at the typ and slow corners and writes the Verilog models with their specify
 blocks. It then places and routes the test block ocels_block with OpenROAD
 (`make block`), as described in section 5 of the Ocels Sign-off Record.
 `make check` runs the tests, the project's tie check over every cell, the
-exposure check over every schematic, the energy check of the committed Liberty
+exposure check over every schematic, the level check of the block's netlist
+(section 5 of the Ocels Sign-off Record), the energy check of the committed Liberty
 files (section 7 of the Ocels Characterisation), and then
 `signoff run signoff/ocels.toml`.
 A single cell is rebuilt with `make CELL`, for example `make INV_X1`.

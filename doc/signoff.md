@@ -21,7 +21,8 @@ each of them.
 each NWell and the substrate to its supply label (doc/template.md, section 2),
 and it fails on a floating or mis-tied tie. It then runs the exposure check
 over every schematic, which is the same rule that signoff's exposure benches
-apply to the extracted netlists.
+apply to the extracted netlists, and the level check of section 5 on the
+block's netlist.
 
 ## 2 Run Times
 
@@ -113,6 +114,19 @@ their own when their cells are drawn.
 | always-on control | BUF_X2 driving INV_X1            | ISO in, ISO_N out, both at VDDH level    |
 | identity code     | TIEHI_X1 and TIELO_X1, one a bit | ID[7:0] out, code C5 hex                 |
 | level-up          | LSUP_XC_X1 driving BUF_X2        | CORE_IN in at VDD, CORE_OUT out at VDDH  |
+
+Each port of the block carries its supply as a Verilog attribute, for example
+`(* supply = "VDD" *) input CORE_IN;`, which OpenROAD reads past. The
+project's level check, ocels/checks/levels.py, runs in `make check` on the
+generated netlist. It takes each pin's direction and related power pin from
+both committed Liberty files, which must agree, and compares every load pin
+with the supply of its net's driver. No cell is exempt. LSUP_XC_X1 passes
+because its input A is related to VDD and is driven from the VDD port
+CORE_IN. A load on another supply, a net with no driver or with two, and an
+unconnected input are reported one a line, and the check then exits with
+status 1. A port with no declared supply or on a supply that no cell has, a
+cell or pin missing from the Liberty files, a pin with no related power pin
+and any Verilog statement the check does not read stop it with status 2.
 
 OpenROAD places and routes the block with the Tcl scripts under block/, run
 with `openroad -exit`. The technology LEF is the kit's, copied under
