@@ -27,7 +27,8 @@ requirements:
 
 check: test ties exposure levels energy signoff
 
-test:
+# The comparison bench's tests simulate the extracted LSUP_XC_X1.
+test: extracted
 	$(PYTHON) -m pytest -q tests
 
 ties: cells

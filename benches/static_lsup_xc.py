@@ -25,7 +25,7 @@ RAMP_STEP = 0.01
 OSDI     = ("psp103.osdi", "psp103_nqs.osdi")
 NUMBER   = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|[-+]?inf"
 PRINTED  = re.compile(rf"^(\S+)\s*=\s*({NUMBER})\s*$", re.I)
-FAILED   = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted", re.I | re.M)
+FAILED   = re.compile(r"^[ \t]*(?:error|fatal)\b|simulation\(s\) aborted", re.I | re.M)
 
 
 class BenchError(Exception):

@@ -117,6 +117,15 @@ def test_garbled_netlist_exits_non_zero(tmp_path):
     assert not figures
 
 
+def test_failed_measure_names_itself(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    text = "\n".join(["* a measure that never triggers", "vsource a 0 1", "rload   a 0 1k",
+                      ".control", "tran 1n 10n", "meas tran never when v(a)=5 rise=1",
+                      "quit", ".endc", ".end", ""])
+    with pytest.raises(bench.BenchError, match=r"never\b"):
+        bench.ngspice(tmp_path, "measure", text)
+
+
 # ------------------------------------------------------------------------------
 # largest current and held level
 # ------------------------------------------------------------------------------
