@@ -28,7 +28,8 @@ from VDDH circuits. LSUP_XC_X1 takes a core signal at VDD level and drives an
 always-on load. Its benches under benches/ run in the sign-off. The row
 template and the rules behind it are described in doc/template.md, the
 characterisation and the shifter's sizing in doc/characterization.md, and the
-state of the sign-off in doc/signoff.md.
+state of the sign-off in doc/signoff.md. The datasheet of LSUP_XC_X1, with its
+comparison against the kit's sg13g2_LevelUp, is doc/LSUP_XC_X1.md.
 
 ## 2 Tools
 

@@ -12,10 +12,12 @@ no thin-oxide device on a VDDH level. The rows lsup_xc_switch, lsup_xc_static
 and lsup_xc_vdd_off pass at all three corners. The project's own rows on a
 VDD that returns with A low come from the review's case 3. Of those,
 lsup_xc_vdd_ramp_level passes and lsup_xc_vdd_ramp is not met, with its
-figures in signoff/pending. The check routed passes on the
-block of section 5, which uses all eight cells. Only the specification rows of
-the cells not built yet are open, and signoff/pending gives the reason for
-each of them.
+figures in signoff/pending. The bench compare_levelup runs LSUP_XC_X1 beside
+the kit's sg13g2_LevelUp at all three corners, and its three ratios are
+printed as stretch rows that gate nothing (doc/LSUP_XC_X1.md, section 6).
+The check routed passes on the block of section 5, which uses all eight
+cells. Only the specification rows of the cells not built yet are open, and
+signoff/pending gives the reason for each of them.
 
 `make check` also runs the project's tie check over every cell, which follows
 each NWell and the substrate to its supply label (doc/template.md, section 2),
