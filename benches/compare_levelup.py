@@ -1,21 +1,19 @@
 # ------------------------------------------------------------------------------
 # compare_levelup.py    LSUP_XC_X1 beside the kit's sg13g2_LevelUp
 # ------------------------------------------------------------------------------
-import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+from command_bench import BenchError, cell_ports, finite, kit_root, ngspice, settings
 
 CELL     = "LSUP_XC_X1"
 KIT_CELL = "sg13g2_LevelUp"
 LEF      = Path("cells") / CELL / f"{CELL}.lef"
-OSDI     = ("psp103.osdi", "psp103_nqs.osdi")
 
 # Each cell has its own sources, so every supply current and input charge is its own.
 NETS = {
@@ -44,100 +42,26 @@ SLEW_LOWER      = 0.2
 SLEW_UPPER      = 0.8
 SETTLED         = 0.02
 
-NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|[-+]?inf"
-PRINTED = re.compile(rf"^(\S+)\s*=\s*({NUMBER})(?:\s|$)", re.I)
-FAILED  = re.compile(r"^[ \t]*(?:error|fatal)\b|simulation\(s\) aborted", re.I | re.M)
-SIZE    = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
-
-
-class BenchError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Settings:
-    corner:  str
-    vdd:     float
-    vddh:    float
-    header:  Path
-    netlist: Path
-    folder:  Path
+SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
 
 
 @dataclass(frozen=True)
 class Kit:
-    osdi:    tuple
     netlist: Path
     gds:     Path
 
 
 # ------------------------------------------------------------------------------
-# environment
+# kit cell and areas
 # ------------------------------------------------------------------------------
-def settings(environ):
-    def value(key):
-        text = environ.get(key, "").strip()
-        if not text:
-            raise BenchError(f"{key} is not set")
-        return text
-
-    def volts(key):
-        try:
-            return float(value(key))
-        except ValueError:
-            raise BenchError(f"{key} is {environ[key]!r}, not a number") from None
-
-    found = Settings(corner=value("SIGNOFF_CORNER"), vdd=volts("SIGNOFF_VDD"), vddh=volts("SIGNOFF_VDDH"),
-                     header=Path(value("SIGNOFF_HEADER")), netlist=Path(value("SIGNOFF_NETLIST")),
-                     folder=Path(value("SIGNOFF_DIR")))
-    for path in (found.header, found.netlist):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-    return found
-
-
 def kit_files(environ):
-    root = environ.get("PDK_ROOT", "").strip()
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    base  = Path(root).resolve() / "ihp-sg13g2"
-    found = Kit(osdi=tuple(base / "libs.tech" / "ngspice" / "osdi" / name for name in OSDI),
-                netlist=base / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi",
+    base  = kit_root(environ)
+    found = Kit(netlist=base / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi",
                 gds=base / "libs.ref" / "sg13g2_io" / "gds" / "sg13g2_io.gds")
-    for path in (*found.osdi, found.netlist, found.gds):
+    for path in (found.netlist, found.gds):
         if not path.is_file():
             raise BenchError(f"{path}: no such kit file")
     return found
-
-
-# ------------------------------------------------------------------------------
-# netlists and areas
-# ------------------------------------------------------------------------------
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def cell_ports(netlist, side):
-    """the ports of the side's subcircuit, in order"""
-    cell, nets = NETS[side]
-    try:
-        text = Path(netlist).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{netlist}: cannot read the netlist ({error})") from None
-    for line in logical_lines(text):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].upper() == cell.upper():
-            ports = tuple(word for word in words[2:] if "=" not in word)
-            if sorted(port.upper() for port in ports) != sorted(nets):
-                raise BenchError(f"{netlist}: {cell} has ports {' '.join(ports)}, not {' '.join(nets)}")
-            return ports
-    raise BenchError(f"{netlist}: no subcircuit {cell}")
 
 
 def lef_area(path=LEF):
@@ -243,52 +167,8 @@ def deck(run, kit, ports):
 
 
 # ------------------------------------------------------------------------------
-# simulation
-# ------------------------------------------------------------------------------
-def printed(text):
-    found = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            found[match[1].lower()] = float(match[2])
-    return found
-
-
-def ngspice(run, kit, text, name="compare"):
-    folder = run.folder
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in kit.osdi))
-    (folder / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except OSError as error:
-        raise BenchError(f"ngspice did not start ({error})") from None
-    where  = folder / f"{name}.log"
-    output = result.stdout + result.stderr
-    where.write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"{where}: ngspice exited with {result.returncode}")
-    failure = FAILED.search(output)
-    if failure:
-        line = output[failure.start():].splitlines()[0].strip()
-        raise BenchError(f"{where}: {line}")
-    return printed(result.stdout)
-
-
-# ------------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------------
-def finite(values, names, where):
-    """refuse a value that ngspice did not print or printed as no number"""
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"{where}: ngspice gave no {', '.join(missing)}")
-    unusable = [name for name in names if not math.isfinite(values[name])]
-    if unusable:
-        raise BenchError(f"{where}: ngspice gave {', '.join(unusable)} as {values[unusable[0]]}")
-
-
 def settled(values, vddh, where):
     """each output ends its phase at the rail that the edge drove it to"""
     for side, (cell, _) in NETS.items():
@@ -332,9 +212,9 @@ def figures(values, vdd, vddh, xc_area, kit_area, where="ngspice"):
 
 
 def compare(run, kit):
-    ports = {"xc": cell_ports(run.netlist, "xc"), "kit": cell_ports(kit.netlist, "kit")}
+    ports = {"xc": cell_ports(run.netlist, *NETS["xc"]), "kit": cell_ports(kit.netlist, *NETS["kit"])}
     areas = lef_area(), gds_area(kit.gds)
-    values = ngspice(run, kit, deck(run, kit, ports))
+    values = ngspice(run.folder, "compare", deck(run, kit, ports))
     return figures(values, run.vdd, run.vddh, *areas, where=run.folder / "compare.log")
 
 

@@ -1,15 +1,13 @@
 # ------------------------------------------------------------------------------
 # static_lsup_xc.py    LSUP_XC_X1 supply currents and hold with VDD off
 # ------------------------------------------------------------------------------
-import math
 import os
-import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
+
+from command_bench import BenchError, cell_ports, finite, ngspice, settings
 
 CELL     = "LSUP_XC_X1"
 NETS     = {"A": "a", "Y": "y", "VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
@@ -22,24 +20,6 @@ RAMPED   = ("ramp_vdd_na", "ramp_vddh_na", "ramp_between")
 # VDD returns from 0 V to the top of its range with A low, in DC steps.
 RAMP_TOP  = 1.32
 RAMP_STEP = 0.01
-OSDI     = ("psp103.osdi", "psp103_nqs.osdi")
-NUMBER   = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|[-+]?inf"
-PRINTED  = re.compile(rf"^(\S+)\s*=\s*({NUMBER})\s*$", re.I)
-FAILED   = re.compile(r"^[ \t]*(?:error|fatal)\b|simulation\(s\) aborted", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Settings:
-    corner:  str
-    vdd:     float
-    vddh:    float
-    header:  Path
-    netlist: Path
-    folder:  Path
 
 
 @dataclass(frozen=True)
@@ -47,70 +27,6 @@ class Point:
     """node voltages and supply currents of one operating point"""
     nodes:    dict
     currents: dict
-
-
-# ------------------------------------------------------------------------------
-# environment
-# ------------------------------------------------------------------------------
-def settings(environ):
-    def value(key):
-        text = environ.get(key, "").strip()
-        if not text:
-            raise BenchError(f"{key} is not set")
-        return text
-
-    def volts(key):
-        try:
-            return float(value(key))
-        except ValueError:
-            raise BenchError(f"{key} is {environ[key]!r}, not a number") from None
-
-    found = Settings(corner=value("SIGNOFF_CORNER"), vdd=volts("SIGNOFF_VDD"), vddh=volts("SIGNOFF_VDDH"),
-                     header=Path(value("SIGNOFF_HEADER")), netlist=Path(value("SIGNOFF_NETLIST")),
-                     folder=Path(value("SIGNOFF_DIR")))
-    for path in (found.header, found.netlist):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-    return found
-
-
-def kit_osdi():
-    root = os.environ.get("PDK_ROOT")
-    folder = Path(root or "") / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    missing = [name for name in OSDI if not (folder / name).is_file()]
-    if not root or missing:
-        raise BenchError(f"PDK_ROOT does not hold the kit's {', '.join(missing or OSDI)}")
-    return [folder / name for name in OSDI]
-
-
-# ------------------------------------------------------------------------------
-# netlist
-# ------------------------------------------------------------------------------
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def cell_ports(netlist, cell=CELL):
-    """the ports of the cell's subcircuit, in order"""
-    try:
-        text = Path(netlist).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{netlist}: cannot read the netlist ({error})") from None
-    for line in logical_lines(text):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].upper() == cell:
-            ports = tuple(word for word in words[2:] if "=" not in word)
-            names = sorted(port.upper() for port in ports)
-            if names != sorted(NETS):
-                raise BenchError(f"{netlist}: {cell} has ports {' '.join(ports)}, not {' '.join(NETS)}")
-            return ports
-    raise BenchError(f"{netlist}: no subcircuit {cell}")
 
 
 # ------------------------------------------------------------------------------
@@ -143,25 +59,6 @@ def ramp_control(vddh):
             "print ramp_vdd_na ramp_vddh_na ramp_between")
 
 
-def printed(text):
-    found = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            found[match[1].lower()] = float(match[2])
-    return found
-
-
-def finite(values, wanted, where):
-    """refuse a figure that ngspice did not print or printed as no number"""
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise BenchError(f"{where}: ngspice gave no {', '.join(missing)}")
-    unusable = [name for name in wanted if not math.isfinite(values[name])]
-    if unusable:
-        raise BenchError(f"{where}: ngspice gave {', '.join(unusable)} as {values[unusable[0]]}")
-
-
 def point_of(values, where):
     finite(values, ["y", *SUPPLIES.values()], where)
 
@@ -179,25 +76,6 @@ def ramp_of(values, where):
     return {name: values[name] for name in RAMPED}
 
 
-def ngspice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    try:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                             env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except OSError as error:
-        raise BenchError(f"ngspice did not start ({error})") from None
-    where = folder / f"{name}.log"
-    output = run.stdout + run.stderr
-    where.write_text(output)
-    if run.returncode != 0:
-        raise BenchError(f"{where}: ngspice exited with {run.returncode}")
-    failure = FAILED.search(output)
-    if failure:
-        line = output[failure.start():].splitlines()[0].strip()
-        raise BenchError(f"{where}: {line}")
-    return printed(run.stdout)
-
-
 # ------------------------------------------------------------------------------
 # states
 # ------------------------------------------------------------------------------
@@ -207,7 +85,6 @@ def held_state(run, ports, state):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in kit_osdi()))
 
     level = run.vdd if STATES[state] else 0.0
     on = simulate(folder, "on", deck(run, ports, f"{state}, VDD up", run.vdd, level))
@@ -236,7 +113,7 @@ def held(levels, vddh):
 
 
 def figures(run):
-    ports = cell_ports(run.netlist)
+    ports = cell_ports(run.netlist, CELL, NETS)
     with ThreadPoolExecutor(max_workers=len(STATES)) as pool:
         futures = {state: pool.submit(held_state, run, ports, state) for state in STATES}
     points = {state: future.result() for state, future in futures.items()}

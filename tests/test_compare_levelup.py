@@ -22,6 +22,7 @@ MISSING   = f"make all builds {EXTRACTED.relative_to(ROOT)}, which is missing"
 
 sys.path.insert(0, str(BENCH.parent))
 import compare_levelup as bench  # noqa: E402
+from command_bench import kit_osdi, printed  # noqa: E402
 
 # Liberty point of the bench's input ramp and load, in ns and pF
 SLEW      = 0.03
@@ -184,7 +185,7 @@ def operating_deck(environ, level):
 def operating_currents(folder, environ):
     """magnitude of each supply's current in nA with A low and high, from a deck of the test's own"""
     (folder / ".spiceinit").write_text("set num_threads=1\n" +
-                                       "".join(f"osdi '{path}'\n" for path in bench.kit_files(environ).osdi))
+                                       "".join(f"osdi '{path}'\n" for path in kit_osdi(environ)))
     found = {}
     for state, level in (("a0", 0.0), ("a1", float(environ["SIGNOFF_VDD"]))):
         (folder / f"{state}.sp").write_text(operating_deck(environ, level))
@@ -223,19 +224,6 @@ def test_netlist_without_the_cell_exits_non_zero(tmp_path):
     refused(environment(tmp_path, CASES / "compare_inverter_only.spice", "typ"))
 
 
-def test_failed_measure_fails_the_run(tmp_path):
-    run = bench.Settings(corner="typ", vdd=1.2, vddh=3.3, header=tmp_path, netlist=tmp_path, folder=tmp_path)
-    text = "\n".join(["* a measure that never triggers",
-                      "vsource a 0 1",
-                      "rload   a 0 1k",
-                      ".control",
-                      "tran 1n 10n",
-                      "meas tran never when v(a)=5 rise=1",
-                      "quit", ".endc", ".end", ""])
-    with pytest.raises(bench.BenchError, match="never"):
-        bench.ngspice(run, bench.kit_files(os.environ), text)
-
-
 # ------------------------------------------------------------------------------
 # printed values to figures
 # ------------------------------------------------------------------------------
@@ -270,7 +258,7 @@ DELAYS = {"xc_rise": 0.4, "xc_fall": 0.8, "kit_rise": 0.5, "kit_fall": 0.6}
     ({"xc_rise": 0.6, "xc_fall": 0.4, "kit_rise": 0.3, "kit_fall": 1.2}, 2.0, 1 / 3),
 ])
 def test_ratios_are_xc_over_kit(delays, rise, fall):
-    found = bench.figures(bench.printed(text_of(printed_values(delays))), VDD, VDDH, 50.0, 100.0)
+    found = bench.figures(printed(text_of(printed_values(delays))), VDD, VDDH, 50.0, 100.0)
     assert (found["rise_ratio"], found["fall_ratio"]) == pytest.approx((rise, fall), rel=1e-4)
     assert found["xc_rise_ns"] == pytest.approx(delays["xc_rise"], rel=1e-4)
     assert found["kit_fall_ns"] == pytest.approx(delays["kit_fall"], rel=1e-4)
@@ -291,7 +279,7 @@ def test_charge_and_current_scale():
     assert found["kit_vddh_a1_na"] == pytest.approx(0.02)
 
 
-@pytest.mark.parametrize("name, printed", [
+@pytest.mark.parametrize("name, shown", [
     ("xc_rise_y50",   None),
     ("kit_fall_q",    None),
     ("xc_vddh_a1",    None),
@@ -299,12 +287,12 @@ def test_charge_and_current_scale():
     ("xc_fall_y80",   "nan"),
     ("kit_vdd_a0",    "inf"),
 ])
-def test_missing_or_unusable_value_fails(name, printed):
+def test_missing_or_unusable_value_fails(name, shown):
     lines = [line for line in text_of(printed_values(DELAYS)).splitlines() if not line.startswith(f"{name} ")]
-    if printed is not None:
-        lines.append(f"{name} = {printed}")
+    if shown is not None:
+        lines.append(f"{name} = {shown}")
     with pytest.raises(bench.BenchError, match=name):
-        bench.figures(bench.printed("\n".join(lines)), VDD, VDDH, 50.0, 100.0)
+        bench.figures(printed("\n".join(lines)), VDD, VDDH, 50.0, 100.0)
 
 
 @pytest.mark.parametrize("edge, level", [("rise", 3.0), ("fall", 0.2)])

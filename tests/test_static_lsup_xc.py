@@ -19,6 +19,7 @@ FIGURE  = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
 
 sys.path.insert(0, str(BENCH.parent))
 import static_lsup_xc as bench  # noqa: E402
+from command_bench import kit_osdi, printed  # noqa: E402
 from static_lsup_xc import Point  # noqa: E402
 
 # transient phase and its settled end in s
@@ -117,15 +118,6 @@ def test_garbled_netlist_exits_non_zero(tmp_path):
     assert not figures
 
 
-def test_failed_measure_names_itself(tmp_path):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    text = "\n".join(["* a measure that never triggers", "vsource a 0 1", "rload   a 0 1k",
-                      ".control", "tran 1n 10n", "meas tran never when v(a)=5 rise=1",
-                      "quit", ".endc", ".end", ""])
-    with pytest.raises(bench.BenchError, match=r"never\b"):
-        bench.ngspice(tmp_path, "measure", text)
-
-
 # ------------------------------------------------------------------------------
 # largest current and held level
 # ------------------------------------------------------------------------------
@@ -172,7 +164,7 @@ def test_ramp_largest_current_and_level(ramps, expected):
                                   "ramp_vdd_na = 1\nramp_vddh_na = nan\nramp_between = 0\n"])
 def test_ramp_without_a_figure_fails(tmp_path, text):
     with pytest.raises(bench.BenchError):
-        bench.ramp_of(bench.printed(text), tmp_path)
+        bench.ramp_of(printed(text), tmp_path)
 
 
 def test_ramp_level_just_past_a_tenth_of_vddh(tmp_path):
@@ -217,7 +209,7 @@ def transient_deck(environ):
 def second_run(folder, name, text):
     """ngspice on a deck of the test's own, one thread, in its own folder"""
     (folder / ".spiceinit").write_text("set num_threads=1\n" +
-                                       "".join(f"osdi '{path}'\n" for path in bench.kit_osdi()))
+                                       "".join(f"osdi '{path}'\n" for path in kit_osdi()))
     (folder / f"{name}.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0

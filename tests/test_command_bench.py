@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------------------
+# test_command_bench.py    shared parts of the command benches
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import command_bench as bench  # noqa: E402
+
+NETS = {"A": "a", "Y": "y", "VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
+
+
+def environment(tmp_path, **changes):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    found = {"SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "1.2", "SIGNOFF_VDDH": "3.3",
+             "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header), "SIGNOFF_DIR": str(tmp_path)}
+    found.update(changes)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# environment
+# ------------------------------------------------------------------------------
+def test_settings_read_the_corner(tmp_path):
+    found = bench.settings(environment(tmp_path))
+    assert (found.corner, found.vdd, found.vddh) == ("typ", 1.2, 3.3)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("SIGNOFF_VDDH",    "",           "SIGNOFF_VDDH is not set"),
+    ("SIGNOFF_VDD",     "1.2V",       "SIGNOFF_VDD is '1.2V', not a number"),
+    ("SIGNOFF_NETLIST", "absent.sp",  "absent.sp: no such file"),
+])
+def test_settings_refuse_a_bad_value(tmp_path, key, value, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.settings(environment(tmp_path, **{key: value}))
+
+
+def test_kit_outside_pdk_root_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="PDK_ROOT does not hold ihp-sg13g2"):
+        bench.kit_osdi({"PDK_ROOT": str(tmp_path)})
+
+
+# ------------------------------------------------------------------------------
+# netlist
+# ------------------------------------------------------------------------------
+def test_ports_in_subcircuit_order(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt LSUP_XC_X1 A Y VDD\n+ VDDH VSS\n.ends\n")
+    assert bench.cell_ports(netlist, "LSUP_XC_X1", NETS) == ("A", "Y", "VDD", "VDDH", "VSS")
+
+
+def test_ports_that_differ_fail(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt LSUP_XC_X1 A Y VDD VSS\n.ends\n")
+    with pytest.raises(bench.BenchError, match="LSUP_XC_X1 has ports A Y VDD VSS"):
+        bench.cell_ports(netlist, "LSUP_XC_X1", NETS)
+
+
+def test_netlist_without_the_cell_fails():
+    with pytest.raises(bench.BenchError, match="no subcircuit LSUP_XC_X1"):
+        bench.cell_ports(CASES / "compare_inverter_only.spice", "LSUP_XC_X1", NETS)
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+def test_printed_values():
+    found = bench.printed("Circuit: x\nrise = 1.5e-10\nfall = nan\nnote: no = value\n  y = -2 ")
+    assert found["rise"] == 1.5e-10 and math.isnan(found["fall"]) and found["y"] == -2
+    assert "note:" not in found
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"rise": 1.0},                 "ngspice gave no fall"),
+    ({"rise": 1.0, "fall": math.nan}, "ngspice gave fall as nan"),
+])
+def test_unusable_values_fail(values, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.finite(values, ["rise", "fall"], "deck")
+
+
+def test_failed_measure_names_itself(tmp_path):
+    text = "\n".join(["* a measure that never triggers", "vsource a 0 1", "rload   a 0 1k",
+                      ".control", "tran 1n 10n", "meas tran never when v(a)=5 rise=1",
+                      "quit", ".endc", ".end", ""])
+    with pytest.raises(bench.BenchError, match=r"measure\.log: .*never\b"):
+        bench.ngspice(tmp_path, "measure", text)
