@@ -13,10 +13,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.boolean_functions import parse_boolean_function
-from liberty.parser import parse_liberty
 from sympy import Symbol
 
 from ocels.library import CELLS
+from ocels.views.liberty import parse_file
 
 ROOT   = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ocels.limits.toml"
@@ -148,12 +148,7 @@ def number(text, where):
 
 def read_library(path):
     path = Path(path)
-    try:
-        library = parse_liberty(path.read_text())
-    except (OSError, UnicodeDecodeError) as error:
-        raise EnergyError(f"{path}: cannot read the Liberty file ({error})") from None
-    except Exception as error:
-        raise EnergyError(f"{path}: cannot parse the Liberty file ({error})") from None
+    library = parse_file(path, EnergyError)
 
     for key, needed in UNITS.items():
         found = attribute(library, key, path.name).replace(" ", "")

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from ocels.views.liberty import parse_file
 
 SUPPLY_ATTRIBUTE = "supply"
 DIRECTIONS       = ("input", "output")
@@ -81,12 +81,7 @@ def single(group, key, where):
 def read_liberty(path):
     """each cell's signal pins with direction and related power pin, and the library's power pins"""
     path = Path(path)
-    try:
-        library = parse_liberty(path.read_text())
-    except (OSError, UnicodeDecodeError) as error:
-        raise LevelError(f"{path}: cannot read the Liberty file ({error})") from None
-    except Exception as error:
-        raise LevelError(f"{path}: cannot parse the Liberty file ({error})") from None
+    library = parse_file(path, LevelError)
 
     cells, powers = {}, set()
     for cell in library.get_groups("cell"):

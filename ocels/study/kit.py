@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from ocels.views.liberty import parse_file
 
 ROOT        = Path(__file__).resolve().parents[2]
 OCELS       = ROOT / "lib" / "ocels_typ_1p20V_3p30V_25C.lib"
@@ -56,12 +56,7 @@ def unit(library, key):
 
 def read_library(liberty):
     liberty = Path(liberty)
-    try:
-        library = parse_liberty(liberty.read_text())
-    except (OSError, UnicodeDecodeError) as problem:
-        raise KitError(f"{liberty}: cannot read the Liberty file ({problem})") from None
-    except Exception as problem:
-        raise KitError(f"{liberty}: cannot parse the Liberty file ({problem})") from None
+    library = parse_file(liberty, KitError)
 
     for key, needed in UNITS.items():
         found = unit(library, key)

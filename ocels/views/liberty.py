@@ -1,6 +1,9 @@
 # ------------------------------------------------------------------------------
 # liberty.py    Liberty library from characterisation results
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
+from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from ocels.library import GROUND, POWER, SUPPLY_MAXIMUM, SUPPLY_MINIMUM
@@ -16,6 +19,17 @@ MAIN_RAIL = "VDD"
 
 class LibertyError(Exception):
     pass
+
+
+def parse_file(path, error=LibertyError):
+    """the parsed library, or the caller's error saying why it cannot be had"""
+    path = Path(path)
+    try:
+        return parse_liberty(path.read_text())
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: cannot read the Liberty file ({problem})") from None
+    except Exception as problem:
+        raise error(f"{path}: cannot parse the Liberty file ({problem})") from None
 
 
 def number(value):

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from ocels.views.liberty import parse_file
 
 NANOSECONDS = {"ps": 0.001, "ns": 1.0, "us": 1000.0}
 PATHS       = {"positive_unate": "=>", "negative_unate": "=>", "non_unate": "*>"}
@@ -40,13 +40,7 @@ def numbers(strings, where):
 
 
 def read_library(liberty):
-    liberty = Path(liberty)
-    try:
-        return parse_liberty(liberty.read_text())
-    except (OSError, UnicodeDecodeError) as problem:
-        raise VerilogError(f"{liberty}: cannot read the Liberty file ({problem})") from None
-    except Exception as problem:
-        raise VerilogError(f"{liberty}: cannot parse the Liberty file ({problem})") from None
+    return parse_file(liberty, VerilogError)
 
 
 def middle(library, table, where):
