@@ -1,21 +1,20 @@
 # ------------------------------------------------------------------------------
 # test_compare_levelup.py    LSUP_XC_X1 and kit level shifter side by side
 # ------------------------------------------------------------------------------
-import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
+from signoff_environment import environment
+
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted" / "LSUP_XC_X1.spice"
 BENCH     = ROOT / "benches" / "compare_levelup.py"
-LIMITS    = ROOT / "signoff" / "ocels.limits.toml"
 LIBERTY   = ROOT / "lib" / "ocels_typ_1p20V_3p30V_25C.lib"
 FIGURE    = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
 MISSING   = f"make all builds {EXTRACTED.relative_to(ROOT)}, which is missing"
@@ -43,27 +42,6 @@ FIGURES = ["xc_rise_ns", "xc_fall_ns", "kit_rise_ns", "kit_fall_ns",
 # ------------------------------------------------------------------------------
 # helpers
 # ------------------------------------------------------------------------------
-def corner(name):
-    with open(LIMITS, "rb") as stream:
-        entries = tomllib.load(stream)["corner"]
-    return next(entry for entry in entries if entry["name"] == name)
-
-
-def environment(tmp_path, netlist, name):
-    """what signoff gives the bench at a corner"""
-    found  = corner(name)
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    header = tmp_path / "header.spice"
-    header.write_text(f"* {name}\n"
-                      f".lib {models / 'cornerMOSlv.lib'} mos_{found['process']}\n"
-                      f".lib {models / 'cornerMOShv.lib'} mos_{found['process']}\n"
-                      f".temp {found['temp']}\n")
-    return dict(os.environ, SIGNOFF_CORNER=name, SIGNOFF_PROCESS=found["process"],
-                SIGNOFF_VDD=str(found["vdd"]), SIGNOFF_TEMP=str(found["temp"]), SIGNOFF_SEED="",
-                SIGNOFF_VDDH=str(found["params"]["vddh"]), SIGNOFF_HEADER=str(header),
-                SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"))
-
-
 def run_bench(environ):
     return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environ, capture_output=True, text=True)
 

@@ -1,20 +1,19 @@
 # ------------------------------------------------------------------------------
 # test_static_lsup_xc.py    LSUP_XC_X1 static bench against known netlists
 # ------------------------------------------------------------------------------
-import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from signoff_environment import environment
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
 CELL    = ROOT / "cells" / "LSUP_XC_X1" / "LSUP_XC_X1.spice"
 BENCH   = ROOT / "benches" / "static_lsup_xc.py"
-LIMITS  = ROOT / "signoff" / "ocels.limits.toml"
 FIGURE  = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
 
 sys.path.insert(0, str(BENCH.parent))
@@ -32,27 +31,6 @@ RAMP    = 200e-6
 # ------------------------------------------------------------------------------
 # helpers
 # ------------------------------------------------------------------------------
-def corner(name):
-    with open(LIMITS, "rb") as stream:
-        entries = tomllib.load(stream)["corner"]
-    return next(entry for entry in entries if entry["name"] == name)
-
-
-def environment(tmp_path, netlist, name):
-    """what signoff gives the bench at a corner"""
-    found  = corner(name)
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    header = tmp_path / "header.spice"
-    header.write_text(f"* {name}\n"
-                      f".lib {models / 'cornerMOSlv.lib'} mos_{found['process']}\n"
-                      f".lib {models / 'cornerMOShv.lib'} mos_{found['process']}\n"
-                      f".temp {found['temp']}\n")
-    return dict(os.environ, SIGNOFF_CORNER=name, SIGNOFF_PROCESS=found["process"],
-                SIGNOFF_VDD=str(found["vdd"]), SIGNOFF_TEMP=str(found["temp"]), SIGNOFF_SEED="",
-                SIGNOFF_VDDH=str(found["params"]["vddh"]), SIGNOFF_HEADER=str(header),
-                SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"))
-
-
 def run_bench(environ):
     run = subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environ, capture_output=True, text=True)
     return run.returncode, {name: float(value) for name, value in FIGURE.findall(run.stdout)}
