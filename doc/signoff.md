@@ -45,7 +45,10 @@ corner for the seven cells, eight decks at a time. In the run of `.ci/run`
 the two corners took 17.9 s and 18.0 s. Before the characteriser, on commit
 9a4d492, `make all` took 17.2 s and signoff 14.1 s. With LSUP_XC_X1, in the
 `bash .ci/run` on commit 2483637, the two corners took 19.1 s and 28.7 s and
-the whole run 183 s, while other simulations ran on the machine.
+the whole run 183 s, while other simulations ran on the machine. With the
+level check and the comparison bench compare_levelup, the `bash .ci/run` on
+commit 4609c83 took 207 s, with 19.8 s and 31.6 s for the two corners and
+37 s for the check spec, again beside other work on the machine.
 
 ## 3 Area
 
@@ -146,7 +149,7 @@ to Metal5. KLayout then writes the block GDS from the DEF, taking each cell
 from its own GDS and the layers from the kit's layer map.
 
 The table below gives the size of the block from build/block/report.txt of the
-`bash .ci/run` on commit 2483637, in a clean clone with an empty HOME.
+`bash .ci/run` on commit 4609c83, in a clean clone with an empty HOME.
 
 | Figure                                  | Value            |
 |-----------------------------------------|------------------|
@@ -159,17 +162,19 @@ The table below gives the size of the block from build/block/report.txt of the
 | core area                               | 653.18 um²       |
 | routed signal nets                      | 14               |
 | signal wire length                      | 233.84 um        |
-| OpenROAD flow                           | 3.7 s            |
-| check routed, in the signoff run        | 14 s             |
+| OpenROAD flow                           | 3.0 s            |
+| check routed, in the signoff run        | 19 s             |
 
 The core area is three rows of 60 sites of 0.48 x 7.56 um, which gives
 653.18 um². The wire length is the sum of OpenROAD's detailed-route length of
 each signal net. In the test case two_inverters the report must give the sum
 of the two routes' segments, 6.44 um, within 0.01 um. The whole
-`bash .ci/run` of that commit took 183 s, while other simulations ran on the
-machine, and its signoff run ended in SIGNOFF OPEN with routed passing. The
-block with the template cells alone, on commit d405b43, had 61 instances in
-three rows of 48 sites and took 141.9 s in `bash .ci/run`.
+`bash .ci/run` of that commit took 207 s, while other simulations ran on the
+machine, and its signoff run ended in SIGNOFF OPEN with routed passing. Its
+level check found 14 nets and none off its driver's level. The same block
+size came out of the run on commit 2483637, the first with LSUP_XC_X1, whose
+flow took 3.7 s. The block with the template cells alone, on commit d405b43,
+had 61 instances in three rows of 48 sites and took 141.9 s in `bash .ci/run`.
 
 The kit's DRC deck and LVS run on the block GDS inside signoff's check routed,
 and that check notes that the block's timing, antennas and density are not
