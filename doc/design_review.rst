@@ -485,6 +485,23 @@ specification for LSUP_XC_X1 met.
        VDDH into VDD, and the bench reports both supplies above 10 nA, equal
        within 1%. In the signoff run lsup_xc_static gives 0.072 nA at most, at
        the skew corner, from the VDD source.
+   * - 17
+     - medium
+     - The exposure check reads one cell at a time, so a block netlist that
+       puts a VDDH-level signal on a thin-oxide input passes every cell's row
+       and the routed LVS, which compares the layout with the same netlist.
+     - The project's level check, ocels/checks/levels.py, compares every load
+       pin of the block netlist with its driver's supply, from each pin's
+       related power pin in Liberty and a declared supply on each port.
+     - ``make check`` runs it on the generated block, and in the
+       ``bash .ci/run`` on commit 4609c83 it read 14 nets with none off its
+       driver's level. tests/test_levels.py flags a VDDH output on the input
+       of LSUP_XC_X1, a core output and a core port on the input of INV_X1,
+       and two bad nets in either order, passes the crossing through
+       LSUP_XC_X1, and stops on a port with no supply, a pin missing from
+       Liberty and a garbled netlist. The fault that swaps RESTORE and CLK
+       on an RSBRFF_X1 instance waits for that cell, in pending row
+       ``plan:fault:restore_clk_swapped``.
    * - 22
      - medium
      - The full latch adds contention, since its nMOS keeps the other node low
