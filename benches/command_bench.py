@@ -4,7 +4,9 @@
 import math
 import os
 import re
+import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -145,3 +147,21 @@ def ngspice(folder, name, text):
         line = output[failure.start():].splitlines()[0].strip()
         raise BenchError(f"{where}: {line}")
     return printed(run.stdout)
+
+
+# ------------------------------------------------------------------------------
+# command
+# ------------------------------------------------------------------------------
+def report(measure, environ=None):
+    """prints the figures that measure takes from the environment, or the error and status 1"""
+    environ = os.environ if environ is None else environ
+    try:
+        if shutil.which("ngspice") is None:
+            raise BenchError("ngspice is not on PATH")
+        found = measure(environ)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,15 +1,13 @@
 # ------------------------------------------------------------------------------
 # compare_levelup.py    LSUP_XC_X1 beside the kit's sg13g2_LevelUp
 # ------------------------------------------------------------------------------
-import os
 import re
-import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
-from command_bench import BenchError, cell_ports, finite, kit_root, ngspice, settings
+from command_bench import BenchError, cell_ports, finite, kit_root, ngspice, report, settings
 
 CELL     = "LSUP_XC_X1"
 KIT_CELL = "sg13g2_LevelUp"
@@ -222,17 +220,7 @@ def compare(run, kit):
 # main
 # ------------------------------------------------------------------------------
 def main(environ=None):
-    environ = os.environ if environ is None else environ
-    try:
-        if shutil.which("ngspice") is None:
-            raise BenchError("ngspice is not on PATH")
-        found = compare(settings(environ), kit_files(environ))
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda found: compare(settings(found), kit_files(found)), environ)
 
 
 if __name__ == "__main__":

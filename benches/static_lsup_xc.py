@@ -1,13 +1,12 @@
 # ------------------------------------------------------------------------------
 # static_lsup_xc.py    LSUP_XC_X1 supply currents and hold with VDD off
 # ------------------------------------------------------------------------------
-import os
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from command_bench import BenchError, cell_ports, finite, ngspice, settings
+from command_bench import cell_ports, finite, ngspice, report, settings
 
 CELL     = "LSUP_XC_X1"
 NETS     = {"A": "a", "Y": "y", "VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
@@ -138,17 +137,7 @@ def ramped(ramps):
 # main
 # ------------------------------------------------------------------------------
 def main(environ=None):
-    environ = os.environ if environ is None else environ
-    try:
-        if shutil.which("ngspice") is None:
-            raise BenchError("ngspice is not on PATH")
-        found = figures(settings(environ))
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda found: figures(settings(found)), environ)
 
 
 if __name__ == "__main__":

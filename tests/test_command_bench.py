@@ -93,3 +93,20 @@ def test_failed_measure_names_itself(tmp_path):
                       "quit", ".endc", ".end", ""])
     with pytest.raises(bench.BenchError, match=r"measure\.log: .*never\b"):
         bench.ngspice(tmp_path, "measure", text)
+
+
+# ------------------------------------------------------------------------------
+# command
+# ------------------------------------------------------------------------------
+def test_report_prints_each_figure(capsys):
+    assert bench.report(lambda environ: {"rise_ns": 0.35867, "held": 1}, {}) == 0
+    assert capsys.readouterr().out == "rise_ns = 0.35867\nheld = 1\n"
+
+
+def test_report_of_an_error_prints_no_figure(capsys):
+    def fails(environ):
+        raise bench.BenchError("SIGNOFF_VDD is not set")
+
+    assert bench.report(fails, {}) == 1
+    found = capsys.readouterr()
+    assert (found.out, found.err) == ("", "error: SIGNOFF_VDD is not set\n")

@@ -18,7 +18,7 @@ FIGURE  = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
 
 sys.path.insert(0, str(BENCH.parent))
 import static_lsup_xc as bench  # noqa: E402
-from command_bench import kit_osdi, printed  # noqa: E402
+from command_bench import BenchError, kit_osdi, printed  # noqa: E402
 from static_lsup_xc import Point  # noqa: E402
 
 # transient phase and its settled end in s
@@ -141,7 +141,7 @@ def test_ramp_largest_current_and_level(ramps, expected):
 @pytest.mark.parametrize("text", ["ramp_vdd_na = 1\nramp_vddh_na = 2\n",
                                   "ramp_vdd_na = 1\nramp_vddh_na = nan\nramp_between = 0\n"])
 def test_ramp_without_a_figure_fails(tmp_path, text):
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(BenchError):
         bench.ramp_of(printed(text), tmp_path)
 
 
