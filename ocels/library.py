@@ -32,12 +32,22 @@ class Pin:
 
 
 @dataclass(frozen=True)
+class Latch:
+    """a level-sensitive state element as Liberty's latch group names it"""
+    enable:  str
+    data_in: str
+    state:   str = "IQ"
+    inverse: str = "IQN"
+
+
+@dataclass(frozen=True)
 class Cell:
     name:          str
     pins:          tuple = field(default_factory=tuple)
     physical:      bool = False
     filler:        bool = False
     level_shifter: bool = False
+    latch:         Latch = None
 
     @property
     def inputs(self):
@@ -77,6 +87,8 @@ CELLS = {cell.name: cell for cell in (
     Cell("FILL1",      physical=True, filler=True),
     Cell("FILL2",      physical=True, filler=True),
     Cell("LSUP_XC_X1", (Pin("A", "input", "VDD"), Pin("Y", "output", "VDDH", "A")), level_shifter=True),
+    Cell("LSUP_LO_X1", (Pin("D", "input", "VDD"), Pin("CLK", "input", "VDD"), Pin("Q", "output", "VDDH", "IQ")),
+         level_shifter=True, latch=Latch(enable="CLK", data_in="D")),
 )}
 
 
