@@ -74,9 +74,20 @@ def level_up():
     return section
 
 
+def level_up_latch():
+    """a core bit latched onto an always-on output while the core clock is high"""
+    section = Section("level-up latch")
+    section.ports += [Port("LATCH_D", "input", "VDD"), Port("LATCH_CLK", "input", "VDD"),
+                      Port("LATCH_Q", "output", "VDDH")]
+    section.instances += [
+        Instance("u_latch", "LSUP_LO_X1", {"D": "LATCH_D", "CLK": "LATCH_CLK", "Q": "LATCH_Q"}),
+    ]
+    return section
+
+
 # The shift registers of the two flip-flops and their isolated outputs join
 # this list as sections of their own when their cells are drawn.
-SECTIONS = (control, identity, level_up)
+SECTIONS = (control, identity, level_up, level_up_latch)
 
 
 # ------------------------------------------------------------------------------

@@ -39,25 +39,28 @@ def every_cell():
     section = Section("all cells")
     section.ports += [Port("A", "input", "VDDH"), Port("Y", "output", "VDDH"),
                       Port("HI", "output", "VDDH"), Port("LO", "output", "VDDH"),
-                      Port("C", "input", "VDD"), Port("CH", "output", "VDDH")]
+                      Port("C", "input", "VDD"), Port("CH", "output", "VDDH"),
+                      Port("G", "input", "VDD"), Port("CL", "output", "VDDH")]
     section.instances += [
         Instance("u_buffer",   "BUF_X2",     {"A": "A", "Y": "middle"}),
         Instance("u_inverter", "INV_X1",     {"A": "middle", "Y": "Y"}),
         Instance("u_high",     "TIEHI_X1",   {"Y": "HI"}),
         Instance("u_low",      "TIELO_X1",   {"Y": "LO"}),
         Instance("u_shifter",  "LSUP_XC_X1", {"A": "C", "Y": "CH"}),
+        Instance("u_latch",    "LSUP_LO_X1", {"D": "C", "CLK": "G", "Q": "CL"}),
     ]
     return section
 
 
 def test_block_netlist():
     text = netlist.verilog(netlist.build())
-    assert "module ocels_block (ISO, ISO_N, ID, CORE_IN, CORE_OUT);" in text
+    assert "module ocels_block (ISO, ISO_N, ID, CORE_IN, CORE_OUT, LATCH_D, LATCH_CLK, LATCH_Q);" in text
     assert '  (* supply = "VDDH" *)  output [7:0] ID;' in text
     assert '  (* supply = "VDDH" *)  input  ISO;' in text
     assert '  (* supply = "VDD" *)   input  CORE_IN;' in text
     assert "BUF_X2     u_iso_buffer (.A(ISO), .Y(iso_buffered));" in text
     assert "LSUP_XC_X1 u_shifter (.A(CORE_IN), .Y(core_shifted));" in text
+    assert "LSUP_LO_X1 u_latch (.D(LATCH_D), .CLK(LATCH_CLK), .Q(LATCH_Q));" in text
     for bit in range(netlist.ID_WIDTH):
         tie = "TIEHI_X1" if netlist.BLOCK_ID >> bit & 1 else "TIELO_X1"
         assert f"{tie:<10} u_id_{bit} (.Y(ID[{bit}]));" in text
