@@ -1,13 +1,13 @@
 * ------------------------------------------------------------------------------
 * LSUP_LO_X1.spice    low-only pass-transistor level-up latch
 * ------------------------------------------------------------------------------
-* Two thin-oxide inverters on VDD give dn and d from D. They stand for the
+* Two thin-oxide inverters on VDD give xn and x from D. They stand for the
 * master latch nodes of LCRFF_X1 and sink the write current, so their nMOS are
 * sized for it. Each slave node has a stack of two thick-oxide nMOS. The upper
 * device, at the slave node, is gated by CLK. The lower one is gated by one of
-* d and dn and has its source on the other, so it conducts only while its
+* x and xn and has its source on the other, so it conducts only while its
 * source is low, and only a low reaches the slave. The stack on sl is gated by
-* d with its source on dn, so D = 1 pulls sl low and Q, driven from sl by the
+* x with its source on xn, so D = 1 pulls sl low and Q, driven from sl by the
 * output inverter, follows D while CLK is high.
 *
 * The slave inverters have two pMOS and two nMOS in series each, as in the
@@ -17,30 +17,30 @@
 .subckt LSUP_LO_X1 D CLK Q VDD VDDH VSS
 
 * data and complement on VDD
-XN0 dn D  VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
-XP0 dn D  VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XN1 d  dn VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
-XP1 d  dn VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN0  xn D   VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2
+XP0  xn D   VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN1  x  xn  VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u ng=2
+XP1  x  xn  VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u ng=1
 
 * pass stacks, CLK above and data below
-XN2 sl CLK ml VSS sg13_hv_nmos w=3.90u l=0.45u ng=4
-XN3 ml d   dn VSS sg13_hv_nmos w=3.90u l=0.45u ng=4
-XN4 sr CLK mr VSS sg13_hv_nmos w=3.90u l=0.45u ng=4
-XN5 mr dn  d  VSS sg13_hv_nmos w=3.90u l=0.45u ng=4
+XN2  sl CLK ml   VSS  sg13_hv_nmos w=3.90u l=0.45u ng=4
+XN3  ml x   xn   VSS  sg13_hv_nmos w=3.90u l=0.45u ng=4
+XN4  sr CLK mr   VSS  sg13_hv_nmos w=3.90u l=0.45u ng=4
+XN5  mr xn  x    VSS  sg13_hv_nmos w=3.90u l=0.45u ng=4
 
 * slave inverter driving sl
-XP6 pl sr VDDH VDDH sg13_hv_pmos w=0.30u l=4.00u ng=1
-XP7 sl sr pl   VDDH sg13_hv_pmos w=0.30u l=4.00u ng=1
-XN6 sl sr nl   VSS  sg13_hv_nmos w=0.30u l=0.45u ng=1
-XN7 nl sr VSS  VSS  sg13_hv_nmos w=0.30u l=0.45u ng=1
+XP6  pl sr  VDDH VDDH sg13_hv_pmos w=0.30u l=4.00u ng=1
+XP7  sl sr  pl   VDDH sg13_hv_pmos w=0.30u l=4.00u ng=1
+XN6  sl sr  nl   VSS  sg13_hv_nmos w=0.30u l=0.45u ng=1
+XN7  nl sr  VSS  VSS  sg13_hv_nmos w=0.30u l=0.45u ng=1
 
 * slave inverter driving sr
-XP8 pr sl VDDH VDDH sg13_hv_pmos w=0.30u l=4.00u ng=1
-XP9 sr sl pr   VDDH sg13_hv_pmos w=0.30u l=4.00u ng=1
-XN8 sr sl nr   VSS  sg13_hv_nmos w=0.30u l=0.45u ng=1
-XN9 nr sl VSS  VSS  sg13_hv_nmos w=0.30u l=0.45u ng=1
+XP8  pr sl  VDDH VDDH sg13_hv_pmos w=0.30u l=4.00u ng=1
+XP9  sr sl  pr   VDDH sg13_hv_pmos w=0.30u l=4.00u ng=1
+XN8  sr sl  nr   VSS  sg13_hv_nmos w=0.30u l=0.45u ng=1
+XN9  nr sl  VSS  VSS  sg13_hv_nmos w=0.30u l=0.45u ng=1
 
 * output inverter
-XN10 Q sl VSS  VSS  sg13_hv_nmos w=0.60u l=0.45u ng=1
-XP10 Q sl VDDH VDDH sg13_hv_pmos w=1.00u l=0.40u ng=1
+XN10 Q  sl  VSS  VSS  sg13_hv_nmos w=0.60u l=0.45u ng=1
+XP10 Q  sl  VDDH VDDH sg13_hv_pmos w=1.00u l=0.40u ng=1
 .ends LSUP_LO_X1
