@@ -6,15 +6,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from command_bench import BenchError, cell_ports, finite, ngspice, report, settings
-from static_lsup_xc import STATES, SUPPLIES, Point, currents, held
+from static_lsup_xc import MARGIN, STATES, SUPPLIES, Point, currents, held
 
 CELL   = "LSUP_LO_X1"
 NETS   = {"D": "d", "CLK": "clk", "Q": "q", "VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
 STEPS  = 100
 
 # Operating points along the path, by segment. CLK falls with D at the written
-# value, D moves to the other value, D returns low and VDD falls to 0 V.
-POINTS = {"open": 0, "closed_same": 1, "closed_other": 2, "hold": 4}
+# value, VDD falls to 0 V, D takes the other value and VDD returns. D follows
+# VDD throughout, as a core driver does, so it is at 0 V in the hold.
+POINTS = {"open": 0, "closed_same": 1, "hold": 2, "closed_other": 4}
 LAST   = 4 * STEPS
 READ   = {"q": "v(q)", "vdd": "i(vvdd)", "vddh": "i(vvddh)"}
 
@@ -36,8 +37,8 @@ def deck(run, ports, state):
              f"xdut {' '.join(NETS[port.upper()] for port in ports)} {CELL}",
              "vt    t      0 0",
              f"bclk  clk    0 v = {run.vdd:.6g} * (1 - {segment(0)})",
-             f"bd    d      0 v = {written:.6g} + {other - written:.6g} * {segment(1)} - {other:.6g} * {segment(2)}",
-             f"bvdd  supply 0 v = {run.vdd:.6g} * (1 - {segment(3)})",
+             f"bvdd  supply 0 v = {run.vdd:.6g} * (1 - {segment(1)} + {segment(3)})",
+             f"bd    d      0 v = v(supply) / {run.vdd:.6g} * ({written:.6g} + {other - written:.6g} * {segment(2)})",
              "vvdd  vdd    supply 0",
              f"vvddh vddh   0 {run.vddh:.6g}",
              ".control",
@@ -71,12 +72,26 @@ def held_state(run, ports, state):
 
     An operating point started from the written nodes through .nodeset lets go
     of the floating nodes between the pass devices and can flip the latch, so
-    each point follows the last along one DC sweep from the CLK-high point."""
+    each point follows the last along one DC sweep from the CLK-high point.
+    D changes only while VDD is off. Swept with VDD up, the D stage switched
+    within a few millivolts of D, and the Newton iteration then overshot a
+    stack node and flipped the slave, which no transient run of the same path
+    does."""
     folder = run.folder / state
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    return points_of(ngspice(folder, "path", deck(run, ports, state)), folder / "path.log")
+    found = points_of(ngspice(folder, "path", deck(run, ports, state)), folder / "path.log")
+    kept(found, state, run.vddh, folder / "path.log")
+    return found
+
+
+def kept(found, state, vddh, where):
+    """refuse a path along which Q left the value written with VDD up"""
+    target = vddh if STATES[state] else 0.0
+    lost = [point for point in POINTS if point != "hold" and abs(found[point].nodes["q"] - target) > MARGIN * vddh]
+    if lost:
+        raise BenchError(f"{where}: Q left the written {state} value at {', '.join(lost)}")
 
 
 def figures(run):

@@ -95,7 +95,7 @@ def test_larger_supply_current_in_both_orders(tmp_path, typical, name, core, hig
 
 
 def test_keeper_on_vdd_loses_the_held_low(tmp_path):
-    assert case(tmp_path, "lsup_lo_broken_keeper.spice")["held"] == 0
+    refused(environment(tmp_path, CASES / "lsup_lo_broken_keeper.spice", "typ"), "Q left the written low value")
 
 
 # ------------------------------------------------------------------------------
@@ -163,16 +163,17 @@ def test_path_reads_each_point(tmp_path):
 
 
 @pytest.mark.parametrize("state, data", [
-    ("low",  "v = 0 + 1.2 * min(max(v(t) - 100, 0), 100) / 100 - 1.2 * min(max(v(t) - 200, 0), 100) / 100"),
-    ("high", "v = 1.2 + -1.2 * min(max(v(t) - 100, 0), 100) / 100 - 0 * min(max(v(t) - 200, 0), 100) / 100"),
+    ("low",  "v = v(supply) / 1.2 * (0 + 1.2 * min(max(v(t) - 200, 0), 100) / 100)"),
+    ("high", "v = v(supply) / 1.2 * (1.2 + -1.2 * min(max(v(t) - 200, 0), 100) / 100)"),
 ])
-def test_deck_moves_clk_then_d_then_vdd(state, data):
+def test_deck_moves_clk_then_vdd_then_d(state, data):
     run  = Settings(corner="typ", vdd=VDD, vddh=VDDH, header=Path("h"), netlist=Path("n"), folder=Path("f"))
     text = bench.deck(run, ("Q", "D", "CLK", "VDD", "VDDH", "VSS"), state)
     assert "xdut q d clk vdd vddh 0 LSUP_LO_X1" in text
     assert "bclk  clk    0 v = 1.2 * (1 - min(max(v(t) - 0, 0), 100) / 100)" in text
+    assert ("bvdd  supply 0 v = 1.2 * (1 - min(max(v(t) - 100, 0), 100) / 100 "
+            "+ min(max(v(t) - 300, 0), 100) / 100)") in text
     assert f"bd    d      0 {data}" in text
-    assert "bvdd  supply 0 v = 1.2 * (1 - min(max(v(t) - 300, 0), 100) / 100)" in text
 
 
 # ------------------------------------------------------------------------------
