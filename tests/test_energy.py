@@ -24,6 +24,12 @@ SHIFTER_LIBERTY = CASES / "level_shifter.lib"
 SHIFTER_NETLIST = ROOT / "cells" / SHIFTER
 DATA_RAIL       = "related_power_pin : VDD;"
 
+# The latch's layout is being drawn, so its case is checked against the schematic too.
+LATCH         = "LSUP_LO_X1"
+LATCH_LIBERTY = CASES / "lsup_lo_energy.lib"
+LATCH_NETLIST = ROOT / "cells" / LATCH
+TEMPLATES     = ["INV_X1", "BUF_X2"]
+
 
 # ------------------------------------------------------------------------------
 # helpers
@@ -67,10 +73,21 @@ def verdicts(output):
 
 def made_edge(out_rise=True, out_high=3.0):
     corner = energy.Corner("slow", "ss", 125.0, {"VDD": 1.08, "VDDH": 3.0, "VSS": 0.0})
+    first  = 0.0 if out_rise else 3.0
     return Edge(library="made.lib", corner=corner, cell="INV_X1", ports=("A", "Y", "VDD", "VDDH", "VSS"),
                 netlist=Path("INV_X1.spice"), pin="A", output="Y", out_rise=out_rise,
-                in_rise=not out_rise, ramp=0.0333, swing=3.0, out_high=out_high,
-                rails={"VDD": 1.08, "VDDH": 3.0, "VSS": 0.0}, table=0.0)
+                in_rise=not out_rise, swing=3.0, out_high=out_high,
+                rails={"VDD": 1.08, "VDDH": 3.0, "VSS": 0.0}, table=0.0,
+                stimulus=(("A", ((0.0, 3.0 - first), (0.2, 3.0 - first), (0.2333, first))),),
+                start=energy.QUIET, window=energy.WINDOW, step=energy.STEP)
+
+
+def settled(out_rise=True, **changed):
+    """ngspice figures of a rising or falling edge that has settled at both ends"""
+    values = {"energy": 49.0e-15, "before": 1e-10, "after": 1e-10, "tail": 5e-20,
+              "initial": 0.0 if out_rise else 3.0, "final": 3.0 if out_rise else 0.0}
+    values.update(changed)
+    return values
 
 
 @pytest.fixture(scope="module")
@@ -89,32 +106,54 @@ def simulated(tmp_path_factory):
 def test_every_arc_passes_at_both_corners(tmp_path, capsys):
     assert check(tmp_path, TYP, SLOW) == 0
     output = capsys.readouterr().out
-    assert output.count(" pass") == 12
-    assert "12 edges at 20 ps and 1 fF, 0 beyond 10%" in output
+    assert output.count(" pass") == 20
+    assert "20 edges at 20 ps and 1 fF, 0 beyond 10%" in output
     assert "no arcs in TIEHI_X1, TIELO_X1, TAP_X1, FILL1, FILL2" in output
 
 
 def test_rising_output_leaves_the_load_out():
-    values = {"energy": 49.0e-15, "before": 1e-10, "after": 1e-10, "tail": 5e-20, "final": 3.0}
-    rise = energy.energy(made_edge(out_rise=True), values)
+    rise = energy.energy(made_edge(out_rise=True), settled())
     assert rise == pytest.approx((49.0e-15 - 1e-10 * energy.WINDOW * 1e-9 - 1e-15 * 9.0) * 1e12)
 
 
 def test_falling_output_keeps_the_whole_supply_energy():
-    values = {"energy": -6.9e-15, "before": 0.0, "after": 0.0, "tail": 0.0, "final": 0.0}
+    values = settled(out_rise=False, energy=-6.9e-15, before=0.0, after=0.0, tail=0.0)
     assert energy.energy(made_edge(out_rise=False), values) == pytest.approx(-6.9e-3)
 
 
 def test_output_short_of_its_rail_fails():
-    values = {"energy": 49.0e-15, "before": 0.0, "after": 0.0, "tail": 0.0, "final": 2.9}
     with pytest.raises(EnergyError, match="ends at 2.9 V, not 3 V"):
-        energy.energy(made_edge(out_rise=True), values)
+        energy.energy(made_edge(out_rise=True), settled(final=2.9))
+
+
+@pytest.mark.parametrize("out_rise, initial, message", [
+    (True,  0.1, "starts at 0.1 V, not 0 V"),
+    (False, 2.9, "starts at 2.9 V, not 3 V"),
+])
+def test_output_away_from_the_opposite_rail_at_the_start_fails(out_rise, initial, message):
+    with pytest.raises(EnergyError, match=message):
+        energy.energy(made_edge(out_rise=out_rise), settled(out_rise, initial=initial))
 
 
 def test_supply_still_delivering_at_the_end_fails():
-    values = {"energy": 49.0e-15, "before": 0.0, "after": 0.0, "tail": 1e-15, "final": 3.0}
-    with pytest.raises(EnergyError, match="still deliver energy"):
-        energy.energy(made_edge(out_rise=True), values)
+    with pytest.raises(EnergyError, match="still deliver energy at the end"):
+        energy.energy(made_edge(out_rise=True), settled(tail=1e-15))
+
+
+@pytest.mark.parametrize("end", ["before", "after"])
+@pytest.mark.parametrize("share, passed", [(0.009, True), (0.011, False)])
+def test_power_left_at_either_end_is_held_to_a_share_of_the_edge(end, share, passed):
+    # 1% of the 40 fJ that remain, taken over the 4 ns window, is 100 nW.
+    power  = share * 40e-15 / (energy.WINDOW * 1e-9)
+    values = settled(energy=40e-15 + power * energy.WINDOW * 1e-9 / 2 + 9e-15, before=0.0, after=0.0,
+                     tail=power * energy.TAIL * 1e-9 if end == "after" else 0.0)
+    values[end] = power
+    if passed:
+        assert energy.energy(made_edge(), values) == pytest.approx(40e-3)
+        return
+    side = "start" if end == "before" else "end"
+    with pytest.raises(EnergyError, match=f"still deliver energy at the {side} of the window"):
+        energy.energy(made_edge(), values)
 
 
 # ------------------------------------------------------------------------------
@@ -147,7 +186,7 @@ def test_doubled_rise_patch_fails(tmp_path, capsys):
     applied = subprocess.run(["git", "apply", str(CASES / "energy_doubled_rise.patch")], cwd=tmp_path,
                              capture_output=True, text=True)
     assert applied.returncode == 0, applied.stderr
-    assert check(tmp_path, tmp_path / "lib" / SLOW.name) == 1
+    assert check(tmp_path, tmp_path / "lib" / SLOW.name, cells=TEMPLATES) == 1
     found = verdicts(capsys.readouterr().out)
     assert found[("BUF_X2", "rise")] == "MISS"
     assert found[("BUF_X2", "fall")] == "pass"
@@ -192,14 +231,14 @@ def test_garbled_table_entry_fails(tmp_path, capsys):
     text = SLOW.read_text()
     start, end = values_span(text, "BUF_X2", "rise_power")
     path = copy_slow(tmp_path, text[:start] + text[start:end].replace("0.0400924", "0.04o0924") + text[end:])
-    assert "'0.04o0924' is not a number" in failure(tmp_path, capsys, path)
+    assert "'0.04o0924' is not a number" in failure(tmp_path, capsys, path, TEMPLATES)
 
 
 def test_short_table_row_fails(tmp_path, capsys):
     text = SLOW.read_text()
     start, end = values_span(text, "BUF_X2", "fall_power")
     path = copy_slow(tmp_path, text[:start] + text[start:end].replace("0.077817, ", "") + text[end:])
-    assert "24 values for an index of 5 x 5" in failure(tmp_path, capsys, path)
+    assert "24 values for an index of 5 x 5" in failure(tmp_path, capsys, path, TEMPLATES)
 
 
 def test_point_off_the_grid_fails(tmp_path, capsys):
@@ -231,7 +270,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
 
 
 def test_ngspice_output_without_a_figure_fails():
-    text = "energy = 4.9e-14 from= 2e-10 to= 4.2e-09\nbefore = 1e-10\nafter = 1e-10\nfinal = 3\n"
+    text = "energy = 4.9e-14 from= 2e-10 to= 4.2e-09\nbefore = 1e-10\nafter = 1e-10\ninitial = 0\nfinal = 3\n"
     with pytest.raises(EnergyError, match="ngspice gave no tail"):
         energy.results_of(text, "deck")
     assert energy.results_of(text + "tail = 5e-20\n", "deck")["energy"] == 4.9e-14
@@ -323,3 +362,185 @@ def test_shifter_data_rail_garbled_fails(tmp_path, capsys, rail, message):
 def test_shifter_related_pin_unknown_fails(tmp_path, capsys):
     path = shifter_case(tmp_path, SHIFTER_LIBERTY.read_text().replace('related_pin : "A"', 'related_pin : "B"'))
     assert "B is no pin of the cell" in shifter_failure(tmp_path, capsys, path)
+
+
+# ------------------------------------------------------------------------------
+# level-up latch
+# ------------------------------------------------------------------------------
+def latch_case(tmp_path, text=None):
+    path = tmp_path / LATCH_LIBERTY.name
+    path.write_text(LATCH_LIBERTY.read_text() if text is None else text)
+    return path
+
+
+def check_latch(tmp_path, path):
+    return check(tmp_path, path, cells=[LATCH], netlists=LATCH_NETLIST)
+
+
+def latch_failure(tmp_path, capsys, path):
+    assert check_latch(tmp_path, path) == 1
+    return capsys.readouterr().err
+
+
+def latch_verdicts(output):
+    """verdict of each (arc, edge) of the latch in the check's report"""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 8 and words[1] == LATCH and words[-1] in ("pass", "MISS"):
+            found[(words[2], words[3])] = words[-1]
+    return found
+
+
+def latch_edited(old, new):
+    text = LATCH_LIBERTY.read_text()
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+def power_group(text, related):
+    """start and end of the latch's internal_power group of one related pin"""
+    start = text.index(f'internal_power () {{\n        related_pin : "{related}";')
+    return start, text.index("\n      }", start)
+
+
+def with_arc_value(related, kind, value):
+    text = LATCH_LIBERTY.read_text()
+    start, end = power_group(text, related)
+    table = text.index("values (", text.index(f"{kind} (", start))
+    block = NUMBER.sub(lambda found: f"{value:.6g}", text[table:end], count=1)
+    return text[:table] + block + text[end:]
+
+
+def latch_edges():
+    edges, quiet = energy.library_edges(LATCH_LIBERTY, LATCH_NETLIST, energy.read_corners(), [LATCH], False)
+    assert quiet == []
+    return {(edge.pin, "rise" if edge.out_rise else "fall"): edge for edge in edges}
+
+
+@pytest.fixture(scope="module")
+def latch_simulated(tmp_path_factory):
+    """the check's own energy of each typ edge of the latch, in pJ"""
+    results = energy.simulate_all(latch_edges().values(), tmp_path_factory.mktemp("latch"))
+    return {(result.edge.pin, "rise" if result.edge.out_rise else "fall"): result.simulated
+            for result in results}
+
+
+def test_latch_arcs_read_from_the_case():
+    edges = latch_edges()
+    assert sorted(edges) == [("CLK", "fall"), ("CLK", "rise"), ("D", "fall"), ("D", "rise")]
+    assert [edges[arc].in_rise for arc in sorted(edges)] == [True, True, False, True]
+    assert [edges[arc].table for arc in sorted(edges)] == [1.2109, 0.367, 1.2609, 0.4032]
+    for edge in edges.values():
+        assert (edge.swing, edge.out_high, edge.window) == (1.2, 3.3, energy.LATCH_WINDOW)
+
+
+@pytest.mark.parametrize("edge, data", [("rise", (0.0, 1.2)), ("fall", (1.2, 0.0))])
+def test_latch_data_arc_moves_d_while_clk_holds_it_open(edge, data):
+    found = latch_edges()[("D", edge)]
+    waves = dict(found.stimulus)
+    assert waves["CLK"] == ((0.0, 1.2),)
+    assert [volts for _, volts in waves["D"]] == [data[0], data[0], data[1]]
+    assert found.start == waves["D"][1][0] == energy.QUIET
+    assert "vstate_clk clk 0 1.2\n" in energy.deck(found)
+
+
+@pytest.mark.parametrize("edge, data", [("rise", (0.0, 1.2)), ("fall", (1.2, 0.0))])
+def test_latch_enable_arc_opens_on_the_opposite_state(edge, data):
+    # CLK high with D opposite writes the state that the measured rise of CLK overturns.
+    found = latch_edges()[("CLK", edge)]
+    waves = dict(found.stimulus)
+    clock = waves["CLK"]
+    assert [volts for _, volts in clock] == [1.2, 1.2, 0.0, 0.0, 1.2]
+    assert [volts for _, volts in waves["D"]] == [data[0], data[0], data[1]]
+    closed, moved, opened = clock[1][0], waves["D"][1][0], clock[3][0]
+    assert closed < clock[2][0] < moved < waves["D"][2][0] < opened == found.start
+    assert (moved - closed, opened - closed) == (energy.HOLD, energy.CLOSED)
+    assert f"meas tran initial find v(q) at={found.start:g}n" in energy.deck(found)
+
+
+def test_latch_case_passes(tmp_path, capsys):
+    assert check_latch(tmp_path, LATCH_LIBERTY) == 0
+    assert latch_verdicts(capsys.readouterr().out) == {
+        ("D-Q", "rise"): "pass", ("D-Q", "fall"): "pass", ("CLK-Q", "rise"): "pass", ("CLK-Q", "fall"): "pass"}
+
+
+@pytest.mark.parametrize("related, edge", [("CLK", "rise"), ("D", "fall")])
+@pytest.mark.parametrize("share, verdict", [(0.09, "pass"), (-0.09, "pass"), (0.11, "MISS"), (-0.11, "MISS")])
+def test_latch_table_off_by_a_share(tmp_path, capsys, latch_simulated, related, edge, share, verdict):
+    own  = latch_simulated[(related, edge)]
+    path = latch_case(tmp_path, with_arc_value(related, f"{edge}_power", own + share * abs(own)))
+    assert check_latch(tmp_path, path) == (0 if verdict == "pass" else 1)
+    assert latch_verdicts(capsys.readouterr().out)[(f"{related}-Q", edge)] == verdict
+
+
+def test_latch_rise_and_fall_swapped_on_the_enable_arc_fails(tmp_path, capsys):
+    text = LATCH_LIBERTY.read_text()
+    start, end = power_group(text, "CLK")
+    block = text[start:end].replace("rise_power (", "swap (").replace("fall_power (", "rise_power (")
+    path  = latch_case(tmp_path, text[:start] + block.replace("swap (", "fall_power (") + text[end:])
+    assert check_latch(tmp_path, path) == 1
+    assert latch_verdicts(capsys.readouterr().out) == {
+        ("D-Q", "rise"): "pass", ("D-Q", "fall"): "pass", ("CLK-Q", "rise"): "MISS", ("CLK-Q", "fall"): "MISS"}
+
+
+@pytest.mark.parametrize("window, message", [
+    (8.0,  "Q ends at"),
+    (30.0, "still deliver energy at the end of the window"),
+])
+def test_latch_window_too_short_to_settle_fails(tmp_path, capsys, monkeypatch, window, message):
+    # Q falls about 12 ns after CLK, and the held node reaches its rail some 25 ns later.
+    monkeypatch.setattr(energy, "LATCH_WINDOW", window)
+    assert message in latch_failure(tmp_path, capsys, LATCH_LIBERTY)
+
+
+def test_latch_opened_before_it_has_settled_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(energy, "CLOSED", 3.0)
+    assert "still deliver energy at the start of the window" in latch_failure(tmp_path, capsys, LATCH_LIBERTY)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('    latch (IQ, IQN) {\n      enable : "CLK";\n      data_in : "D";\n    }\n', "",
+     "no latch group, though ocels/library.py gives LSUP_LO_X1 one"),
+    ('enable : "CLK";', 'enable : "CLKB";', "latch enable 'CLKB' names no single input pin of the cell"),
+    ('data_in : "D";', 'data_in : "E";', "latch data_in 'E' names no input pin of the cell"),
+    ('enable : "CLK";\n      data_in : "D";', 'enable : "D";\n      data_in : "CLK";',
+     "is not the latch of ocels/library.py"),
+    ('enable : "CLK";\n', "", "LSUP_LO_X1 latch: no enable"),
+    ("latch (IQ, IQN)", "latch (IQ)", "the latch group needs two state names, not 1"),
+    ('function : "IQ";', 'function : "D";', "function 'D' depends on more than IQ, IQN"),
+    ("timing_type : rising_edge;", "timing_type : falling_edge;",
+     "timing_type falling_edge from CLK to Q is not understood"),
+    ("timing_type : setup_falling;", "timing_type : min_pulse_width;",
+     "timing_type min_pulse_width from CLK to D is not understood"),
+    ('internal_power () {\n        related_pin : "CLK";', 'internal_power_gone () {\n        related_pin : "CLK";',
+     "the arc CLK to Q has no internal_power"),
+    ('        related_pin : "CLK";\n        timing_sense : non_unate;', '        related_pin : "D";\n'
+     '        timing_sense : non_unate;', "timing_type rising_edge from D to Q is not understood"),
+    ('related_pin : "CLK";\n        rise_power', 'related_pin : "CLK";\n        when : "!D";\n        rise_power',
+     "side states are not simulated by this check"),
+    ("      clock : true;\n", '      clock : true;\n      internal_power () { rise_power (energy_2x2) '
+     '{ values ("0, 0", "0, 0"); } }\n', "internal_power on input pin CLK is not simulated"),
+    ('values ("0.3670, 0.3620", "0.3673, 0.3623")', 'values ("0.3670, 0.3620", "0.3673")',
+     "3 values for an index of 2 x 2"),
+    ('values ("1.2109, 1.1952"', 'values ("1.21o9, 1.1952"', "'1.21o9' is not a number"),
+])
+def test_latch_case_garbled_fails(tmp_path, capsys, old, new, message):
+    assert message in latch_failure(tmp_path, capsys, latch_case(tmp_path, latch_edited(old, new)))
+
+
+def test_latch_without_both_arcs_fails(tmp_path, capsys):
+    # Dropping the CLK arc's delay and energy together must not leave the D arc checked alone.
+    text  = LATCH_LIBERTY.read_text()
+    start, end = power_group(text, "CLK")
+    text  = text[:start] + text[end + len("\n      }"):]
+    timed = text.index('      timing () {\n        related_pin : "CLK";\n        timing_sense')
+    text  = text[:timed] + text[text.index("      }\n", timed) + len("      }\n"):]
+    assert "the arc CLK to Q has no internal_power" in latch_failure(tmp_path, capsys, latch_case(tmp_path, text))
+
+
+def test_latch_netlist_missing_fails(tmp_path, capsys):
+    arguments = [str(LATCH_LIBERTY), "--netlists", str(tmp_path), "--work", str(tmp_path / "work"),
+                 "--cell", LATCH]
+    assert energy.main(arguments) == 1
+    assert "cannot read the netlist" in capsys.readouterr().err

@@ -35,12 +35,23 @@ STEP      = 0.001
 SETTLED   = 0.01
 VOLTS     = 0.001
 
-UNITS  = {"time_unit": "1ns", "voltage_unit": "1V", "capacitive_load_unit": "1pf"}
-AXES   = ("input_net_transition", "total_output_net_capacitance")
-OSDI   = ("psp103.osdi", "psp103_nqs.osdi")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-RESULT = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)")
-WANTED = ("energy", "before", "after", "tail", "final")
+# Latch timing in ns. Q falls up to 20 ns after CLK at the slow corner, and the
+# weak pull-up then takes about 50 ns more to bring the held node to its rail.
+# Closing the latch couples that node down by 0.1 V, so the enable arc's edge
+# waits until the pull-up has restored it. A step of 5 ps moves the latch's
+# figures by less than 0.01% against 1 ps.
+LATCH_WINDOW = 80.0
+LATCH_STEP   = 0.005
+HOLD         = 1.0
+CLOSED       = 40.0
+
+UNITS       = {"time_unit": "1ns", "voltage_unit": "1V", "capacitive_load_unit": "1pf"}
+AXES        = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINTS = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
+OSDI        = ("psp103.osdi", "psp103_nqs.osdi")
+NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RESULT      = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)")
+WANTED      = ("energy", "before", "after", "tail", "initial", "final")
 
 
 class EnergyError(Exception):
@@ -56,6 +67,15 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class Latch:
+    state:   str
+    inverse: str
+    data:    str
+    enable:  str
+    opens:   bool
+
+
+@dataclass(frozen=True)
 class Edge:
     library:  str
     corner:   Corner
@@ -66,11 +86,14 @@ class Edge:
     output:   str
     out_rise: bool
     in_rise:  bool
-    ramp:     float
     swing:    float
     out_high: float
     rails:    dict
     table:    float
+    stimulus: tuple
+    start:    float
+    window:   float
+    step:     float
 
     @property
     def name(self):
@@ -224,16 +247,16 @@ def point(library, table, where):
 
 
 # ------------------------------------------------------------------------------
-# arcs of a cell
+# pins and supplies
 # ------------------------------------------------------------------------------
-def evaluate(function, pin, level, where):
+def evaluate(function, levels, where):
     try:
         expression = parse_boolean_function(function)
     except Exception as error:
         raise EnergyError(f"{where}: function {function!r} is not Liberty ({error})") from None
-    value = expression.subs({Symbol(pin): bool(level)})
+    value = expression.subs({Symbol(name): bool(level) for name, level in levels.items()})
     if value not in (True, False):
-        raise EnergyError(f"{where}: function {function!r} depends on more than {pin}")
+        raise EnergyError(f"{where}: function {function!r} depends on more than {', '.join(levels)}")
     return bool(value)
 
 
@@ -273,19 +296,129 @@ def pin_level(pin, supply, where):
     return supply[name]
 
 
+# ------------------------------------------------------------------------------
+# latch
+# ------------------------------------------------------------------------------
+def enable_level(enable, inputs, where):
+    """the enable's pin and the level of that pin which makes the latch transparent"""
+    try:
+        names = sorted(str(symbol) for symbol in parse_boolean_function(enable).free_symbols)
+    except Exception as error:
+        raise EnergyError(f"{where}: latch enable {enable!r} is not Liberty ({error})") from None
+    if len(names) != 1 or names[0] not in inputs:
+        raise EnergyError(f"{where}: latch enable {enable!r} names no single input pin of the cell")
+    low, high = (evaluate(enable, {names[0]: level}, f"{where} latch") for level in (0, 1))
+    if low == high:
+        raise EnergyError(f"{where}: latch enable {enable!r} does not follow {names[0]}")
+    return names[0], high
+
+
+def cell_latch(group, cell, inputs, where):
+    """the cell's latch group, or None for a cell without one"""
+    groups = group.get_groups("latch")
+    listed = CELLS[cell].latch if cell in CELLS else None
+    if not groups:
+        if listed:
+            raise EnergyError(f"{where}: no latch group, though ocels/library.py gives {cell} one")
+        return None
+    if len(groups) > 1:
+        raise EnergyError(f"{where}: {len(groups)} latch groups")
+    if cell in CELLS and not listed:
+        raise EnergyError(f"{where}: a latch group, though ocels/library.py gives {cell} none")
+
+    latch = groups[0]
+    names = [plain(name) for name in latch.args]
+    if len(names) != 2 or not all(names):
+        raise EnergyError(f"{where}: the latch group needs two state names, not {len(names)}")
+    enable = attribute(latch, "enable", f"{where} latch")
+    data   = attribute(latch, "data_in", f"{where} latch")
+    pin, opens = enable_level(enable, inputs, where)
+    if data not in inputs or data == pin:
+        raise EnergyError(f"{where}: latch data_in {data!r} names no input pin of the cell beside the enable")
+    others = [name for name in inputs if name not in (pin, data)]
+    if others:
+        raise EnergyError(f"{where}: input {others[0]} is a side state, which this check does not simulate")
+    if listed and (listed.state, listed.inverse, listed.enable, listed.data_in) != (*names, enable, data):
+        raise EnergyError(f"{where}: latch ({', '.join(names)}) with enable {enable} and data_in {data} "
+                          f"is not the latch of ocels/library.py")
+    return Latch(state=names[0], inverse=names[1], data=data, enable=pin, opens=opens)
+
+
+# ------------------------------------------------------------------------------
+# arcs of a cell
+# ------------------------------------------------------------------------------
+def arc_type(latch, related):
+    """the timing_type of a delay arc that this check can give an energy"""
+    if latch is None or related == latch.data:
+        return "combinational"
+    if related == latch.enable:
+        return "rising_edge" if latch.opens else "falling_edge"
+    return None
+
+
+def timed_pins(pin, name, direction, latch, where):
+    """related pins of the pin's delay arcs, each of a kind this check knows"""
+    timed = set()
+    for arc in pin.get_groups("timing"):
+        related = attribute(arc, "related_pin", where)
+        kind    = attribute(arc, "timing_type", where, "combinational")
+        if direction == "input" and kind in CONSTRAINTS:
+            continue
+        if direction != "output" or kind != arc_type(latch, related):
+            raise EnergyError(f"{where}: timing_type {kind} from {related} to {name} is not understood "
+                              f"by this check")
+        timed.add(related)
+    return timed
+
+
+def transition(library, swing, rising, at, where):
+    """one input edge that starts at the given time, as (ns, V) points"""
+    first, last = (0.0, swing) if rising else (swing, 0.0)
+    return (0.0, first), (at, first), (at + ramp(library, rising, where), last)
+
+
+def combinational_stimulus(library, related, swing, in_rise, where):
+    return ((related, transition(library, swing, in_rise, QUIET, where)),), QUIET
+
+
+def latch_stimulus(library, latch, related, levels, state, where):
+    """the input waveforms of a latch edge that ends in the given state, and the edge's start"""
+    data, enable = levels[latch.data], levels[latch.enable]
+    if related == latch.data:
+        held = ((0.0, enable if latch.opens else 0.0),)
+        return ((latch.data, transition(library, data, state, QUIET, where)), (latch.enable, held)), QUIET
+
+    # The opposite state is written in an open phase before the enable closes and
+    # the data input moves, since a closed latch has three operating points and
+    # an extraction need not keep the names of the slave nodes.
+    start   = QUIET + CLOSED
+    closing = transition(library, enable, not latch.opens, QUIET, where)
+    opening = transition(library, enable, latch.opens, start, where)
+    return ((latch.enable, closing + opening[1:]),
+            (latch.data, transition(library, data, state, QUIET + HOLD, where))), start
+
+
 def cell_edges(library, group, corner, netlists, path):
-    cell  = plain(group.args[0])
-    where = f"{path.name} {cell}"
-    pins  = {plain(pin.args[0]): pin for pin in group.get_groups("pin")}
+    cell   = plain(group.args[0])
+    where  = f"{path.name} {cell}"
+    pins   = {plain(pin.args[0]): pin for pin in group.get_groups("pin")}
     inputs = [name for name, pin in pins.items() if attribute(pin, "direction", where) == "input"]
     supply = rails(group, corner, where)
+    latch  = cell_latch(group, cell, inputs, where)
 
     edges = []
     for output, pin in pins.items():
-        timed = {attribute(arc, "related_pin", where) for arc in pin.get_groups("timing")}
-        powers = pin.get_groups("internal_power")
+        direction = attribute(pin, "direction", where)
+        timed     = timed_pins(pin, output, direction, latch, where)
+        powers    = pin.get_groups("internal_power")
+        if powers and direction != "output":
+            raise EnergyError(f"{where}: internal_power on {direction} pin {output} is not simulated "
+                              f"by this check")
         powered = [attribute(power, "related_pin", where) for power in powers]
-        missing = sorted(timed - set(powered))
+        needed  = set(timed)
+        if latch and direction == "output":
+            needed |= {latch.data, latch.enable}
+        missing = sorted(needed - set(powered))
         if missing:
             raise EnergyError(f"{where}: the arc {missing[0]} to {output} has no internal_power")
         if not powers:
@@ -301,10 +434,18 @@ def cell_edges(library, group, corner, netlists, path):
             arc = f"{where} {related} to {output}"
             if related not in pins:
                 raise EnergyError(f"{arc}: {related} is no pin of the cell")
-            if power.get_attributes("when") or len(inputs) != 1:
+            if power.get_attributes("when") or (latch is None and len(inputs) != 1):
                 raise EnergyError(f"{arc}: side states are not simulated by this check")
+            if latch and related not in (latch.data, latch.enable):
+                raise EnergyError(f"{arc}: {related} is neither the latch's data_in nor its enable")
+
             function = attribute(pin, "function", arc)
-            low, high = (evaluate(function, related, level, arc) for level in (0, 1))
+            if latch:
+                levels = {name: pin_level(pins[name], supply, f"{arc} pin {name}") for name in inputs}
+                low, high = (evaluate(function, {latch.state: level, latch.inverse: not level}, arc)
+                             for level in (0, 1))
+            else:
+                low, high = (evaluate(function, {related: level}, arc) for level in (0, 1))
             if low == high:
                 raise EnergyError(f"{arc}: {function!r} does not follow {related}")
             swing    = pin_level(pins[related], supply, f"{arc} pin {related}")
@@ -315,12 +456,20 @@ def cell_edges(library, group, corner, netlists, path):
                 tables = power.get_groups(kind)
                 if len(tables) != 1:
                     raise EnergyError(f"{arc}: {len(tables)} {kind} tables")
-                in_rise = out_rise == high
+                state = out_rise == high
+                if latch:
+                    stimulus, start = latch_stimulus(library, latch, related, levels, state, arc)
+                    in_rise = state if related == latch.data else latch.opens
+                    window, step = LATCH_WINDOW, LATCH_STEP
+                else:
+                    stimulus, start = combinational_stimulus(library, related, swing, state, arc)
+                    in_rise = state
+                    window, step = WINDOW, STEP
                 edges.append(Edge(library=path.name, corner=corner, cell=cell, ports=ports,
                                   netlist=netlist, pin=related, output=output, out_rise=out_rise,
-                                  in_rise=in_rise, ramp=ramp(library, in_rise, arc), swing=swing,
-                                  out_high=out_high, rails=supply,
-                                  table=point(library, tables[0], f"{arc} {kind}")))
+                                  in_rise=in_rise, swing=swing, out_high=out_high, rails=supply,
+                                  table=point(library, tables[0], f"{arc} {kind}"),
+                                  stimulus=stimulus, start=start, window=window, step=step))
     return edges
 
 
@@ -357,10 +506,18 @@ def kit():
     return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
+def source(points):
+    """an ngspice source value of (ns, V) points, the first at time 0"""
+    if len(points) == 1:
+        return f"{points[0][1]:g}"
+    steps = [f"0 {points[0][1]:g}"] + [f"{time:.6g}n {volts:g}" for time, volts in points[1:]]
+    return f"pwl({' '.join(steps)})"
+
+
 def deck(edge):
     models = kit() / "models"
-    stop   = QUIET + WINDOW
-    first, last = (0.0, edge.swing) if edge.in_rise else (edge.swing, 0.0)
+    stop   = edge.start + edge.window
+    output = edge.output.lower()
     supplied = " + ".join(f"v({net.lower()})*i(v{net.lower()})" for net in edge.rails)
 
     lines = [f"* energy of {edge.name}",
@@ -371,17 +528,20 @@ def deck(edge):
              f"xcell {' '.join(port.lower() for port in edge.ports)} {edge.cell}"]
     for net, volts in edge.rails.items():
         lines.append(f"v{net.lower()} {net.lower()} 0 {volts:g}")
-    lines += [f"vinput {edge.pin.lower()} 0 pwl(0 {first:g} {QUIET:g}n {first:g} "
-              f"{QUIET + edge.ramp:.6g}n {last:g})",
-              f"cload {edge.output.lower()} 0 {LOAD:g}p",
+    for pin, points in edge.stimulus:
+        name = "vinput" if pin == edge.pin else f"vstate_{pin.lower()}"
+        lines.append(f"{name} {pin.lower()} 0 {source(points)}")
+    lines += [f"cload {output} 0 {LOAD:g}p",
               ".control",
-              f"tran {STEP:g}n {stop:g}n 0 {STEP:g}n",
+              f"tran {edge.step:g}n {stop:g}n 0 {edge.step:g}n",
               f"let supplied = -({supplied})",
-              f"meas tran energy integ supplied from={QUIET:g}n to={stop:g}n",
-              f"meas tran before avg supplied from={STEP * 10:g}n to={QUIET:g}n",
+              f"meas tran energy integ supplied from={edge.start:g}n to={stop:g}n",
+              f"meas tran before avg supplied from={edge.start - QUIET + edge.step * 10:g}n "
+              f"to={edge.start:g}n",
               f"meas tran after avg supplied from={stop - LAST:g}n to={stop:g}n",
               f"meas tran tail integ supplied from={stop - TAIL:g}n to={stop:g}n",
-              f"meas tran final find v({edge.output.lower()}) at={stop - STEP:g}n",
+              f"meas tran initial find v({output}) at={edge.start:g}n",
+              f"meas tran final find v({output}) at={stop - edge.step:g}n",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -389,15 +549,25 @@ def deck(edge):
 def energy(edge, values):
     """supply energy of the edge in pJ, beyond leakage and the load's charge"""
     leakage = (values["before"] + values["after"]) / 2
-    beyond  = values["energy"] - leakage * WINDOW * 1e-9
+    beyond  = values["energy"] - leakage * edge.window * 1e-9
     if edge.out_rise:
         beyond -= LOAD * 1e-12 * edge.out_high ** 2
-    target = edge.out_high if edge.out_rise else 0.0
+
+    origin, target = (0.0, edge.out_high) if edge.out_rise else (edge.out_high, 0.0)
+    if abs(values["initial"] - origin) > SETTLED * edge.out_high:
+        raise EnergyError(f"{edge.name}: {edge.output} starts at {values['initial']:.4g} V, not {origin:g} V")
     if abs(values["final"] - target) > SETTLED * edge.out_high:
         raise EnergyError(f"{edge.name}: {edge.output} ends at {values['final']:.4g} V, not {target:g} V")
-    # The tail's energy is judged against the power of its own last part, since
-    # against its own mean it would always agree.
-    if abs(values["tail"] - values["after"] * TAIL * 1e-9) > SETTLED * abs(beyond):
+
+    # The power at either end is taken off over the whole window as leakage, so
+    # it must stay below a share of the edge's energy. The tail's energy is
+    # judged against the power of its own last part, since against its own mean
+    # it would always agree.
+    share = SETTLED * abs(beyond)
+    if abs(values["before"]) * edge.window * 1e-9 > share:
+        raise EnergyError(f"{edge.name}: the supplies still deliver energy at the start of the window")
+    if (abs(values["after"]) * edge.window * 1e-9 > share
+            or abs(values["tail"] - values["after"] * TAIL * 1e-9) > share):
         raise EnergyError(f"{edge.name}: the supplies still deliver energy at the end of the window")
     return beyond * 1e12
 

@@ -1,0 +1,93 @@
+/* ------------------------------------------------------------------------------
+   lsup_lo_energy.lib    small typ library holding the level-up latch
+   ------------------------------------------------------------------------------ */
+library (ocels_typ_1p20V_3p30V_25C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  voltage_map (VDD, 1.2);
+  voltage_map (VDDH, 3.3);
+  voltage_map (VSS, 0);
+
+  power_lut_template (energy_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.08");
+    index_2 ("0.001, 0.005");
+  }
+
+  cell (LSUP_LO_X1) {
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDD)  { pg_type : primary_power;  voltage_name : "VDD"; std_cell_main_rail : true; }
+    pg_pin (VDDH) { pg_type : primary_power;  voltage_name : "VDDH"; }
+    pg_pin (VSS)  { pg_type : primary_ground; voltage_name : "VSS"; }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      level_shifter_data_pin : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_2x2) { values ("0.4032, 0.3983", "0.4023, 0.3974"); }
+        fall_power (energy_2x2) { values ("1.2609, 1.2453", "1.2608, 1.2452"); }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_2x2) { values ("0.3670, 0.3620", "0.3673, 0.3623"); }
+        fall_power (energy_2x2) { values ("1.2109, 1.1952", "1.2113, 1.1957"); }
+      }
+    }
+    latch (IQ, IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+  }
+}

@@ -178,6 +178,23 @@ charge that the rising input drives into the cell. In the check's typ deck for
 that edge, run once more with the charge of each source measured, the input
 delivers 10.4 fC and VDDH takes in 2.1 fC.
 
+The latch LSUP_LO_X1 has two arcs to Q. For the arc from D the check holds
+CLK high and moves D from the operating point of the open latch. For the arc
+from CLK it first writes the opposite state through the cell's ports. The
+operating point has CLK high and D at the level opposite to its final one,
+CLK falls at 0.2 ns, D moves 1 ns later, and CLK rises 40 ns after it fell.
+The state is written rather than set on the slave nodes, because a closed
+latch has three operating points and an extracted netlist need not keep the
+names of those nodes. The wait before CLK rises is long because closing the
+latch pulls the held slave node down by 0.1 V and the weak pull-up takes some
+30 ns to restore it. Both arcs have a window of 80 ns at a time step of 5 ps,
+since Q falls up to 20 ns after its input at the slow corner and the held node
+reaches its rail about 50 ns later. The setup and hold groups of D carry no
+energy and are not simulated. For every cell the output must start the window
+at the opposite rail, and the supply power at each end of the window, taken
+over the whole window, must stay within 1% of the edge's energy, or the deck
+fails.
+
 ## 8 Sizing of LSUP_XC_X1
 
 LSUP_XC_X1 holds its state in a full latch on VDDH, and a thick-oxide nMOS
