@@ -13,7 +13,7 @@ from ocels import library
 from ocels.characterize import __main__ as characterize
 from ocels.characterize import constraint, corners
 from ocels.characterize import decks as d
-from ocels.characterize.cells import CharacterizeError, Characterizer, arcs, evaluate
+from ocels.characterize.cells import CharacterizeError, Characterizer, arcs, evaluate, latch_states, when
 from ocels.characterize.runner import RunError, measures, run
 from ocels.devices import read_schematic
 from ocels.layout import LAYERS
@@ -179,7 +179,8 @@ def test_rising_output_energy_leaves_out_the_load(typ, tmp_path):
     result = characterizer(library.cell("INV_X1"), FakeSpice(typ), typ, tmp_path).characterize()
     [tables] = result.tables
     leakage  = 1e-12 * (typ.vdd + typ.vddh + 0.0)
-    window   = (d.stop_time(d.Delay(None, d.SLEWS[0], d.LOADS[1][4], d.SETTLE + d.SETTLE_RC * d.LOADS[1][4]))
+    edge     = arcs(library.cell("INV_X1"))[0].edges[True][0]
+    window   = (d.stop_time(d.Delay(edge, d.SLEWS[0], d.LOADS[1][4], d.SETTLE + d.SETTLE_RC * d.LOADS[1][4]))
                 - d.START) * 1e-9
     assert tables.tables["rise_power"][0][4] == pytest.approx(-leakage * window * 1e12, abs=1e-9)
 
@@ -602,3 +603,431 @@ def test_slow_leakage_matches_off_currents(cell, state):
     assert states[state] == pytest.approx(hand_leakage(cell, state, slow.vddh), rel=0.15)
     mean = sum(hand_leakage(cell, when, slow.vddh) for when in ("A", "!A")) / 2
     assert float(group["cell_leakage_power"]) == pytest.approx(mean, rel=0.15)
+
+
+# ------------------------------------------------------------------------------
+# latch arcs and states
+# ------------------------------------------------------------------------------
+LATCH       = library.cell("LSUP_LO_X1")
+LATCH_PORTS = ["D", "CLK", "Q", "VDD", "VDDH", "VSS"]
+KEPT        = re.compile(r"leakage_D(\d)_CLK(\d)_IQ(\d)$")
+TRIAL       = re.compile(r"(setup|hold)_D_(rise|fall)_([\d.]+)_([\d.]+)_([-+][\d.]+)$")
+
+
+def latch_job(typ, tmp_path, spice=None):
+    return Characterizer(LATCH, typ, tmp_path / "LSUP_LO_X1.spice", LATCH_PORTS, 145.152, 1, tmp_path, spice)
+
+
+def latch_cell(function="IQ", enable="CLK", data="D"):
+    pins = (Pin("D", "input", "VDD"), Pin("CLK", "input", "VDD"), Pin("Q", "output", "VDDH", function))
+    return Cell("LATCH_X1", pins, latch=library.Latch(enable=enable, data_in=data))
+
+
+def test_latch_transparent_arc():
+    transparent, _ = arcs(LATCH)
+    assert (transparent.pin, transparent.sense, transparent.kind) == ("D", "positive_unate", "combinational")
+    [rise], [fall] = transparent.edges[True], transparent.edges[False]
+    assert (rise.rising, rise.side, rise.prelude) == (True, (("CLK", 1),), ())
+    assert (fall.rising, fall.side) == (False, (("CLK", 1),))
+
+
+def test_latch_clock_arc_writes_over_the_old_value():
+    _, clocked = arcs(LATCH)
+    assert (clocked.pin, clocked.sense, clocked.kind) == ("CLK", "non_unate", "rising_edge")
+    [rise] = clocked.edges[True]
+    assert (rise.rising, rise.side) == (True, (("D", 1),))
+    assert rise.prelude == ((("D", 0), ("CLK", 1)), (("D", 0), ("CLK", 0)), (("D", 1), ("CLK", 0)))
+    [fall] = clocked.edges[False]
+    assert fall.prelude[0] == (("D", 1), ("CLK", 1)) and fall.side == (("D", 0),)
+
+
+def test_inverted_latch_output_and_low_enable():
+    transparent, clocked = arcs(latch_cell(function="IQN", enable="!CLK"))
+    assert transparent.sense == "negative_unate"
+    assert transparent.edges[True][0].rising is False
+    assert transparent.edges[True][0].side == (("CLK", 0),)
+    assert clocked.kind == "falling_edge"
+    assert clocked.edges[True][0].rising is False
+
+
+@pytest.mark.parametrize("cell, message", [
+    (latch_cell(enable="CLK&D"), "must name one input"),
+    (latch_cell(enable="G"), "must name one input"),
+    (latch_cell(data="CLK"), "must be another input"),
+    (latch_cell(function="D"), "is no latch state"),
+    (latch_cell(enable="CLK &|"), "is not Liberty"),
+    (latch_cell(enable="CLK | !CLK"), "is open at 2 levels of CLK"),
+])
+def test_unusable_latch_fails(cell, message):
+    with pytest.raises(CharacterizeError, match=message):
+        arcs(cell)
+
+
+def test_latch_states_hold_either_value_only_while_closed():
+    found = [when(state + held) for state, held in latch_states(LATCH)]
+    assert found == ["!D&!CLK&!IQ", "!D&!CLK&IQ", "!D&CLK&!IQ", "D&!CLK&!IQ", "D&!CLK&IQ", "D&CLK&IQ"]
+
+
+# ------------------------------------------------------------------------------
+# latch decks
+# ------------------------------------------------------------------------------
+def pwl_points(deck, source):
+    """time and volts of each point of a source, flattened"""
+    words = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    return [float(word.rstrip("n")) for word in words]
+
+
+def test_clock_deck_walks_to_the_held_state(typ, tmp_path):
+    job   = latch_job(typ, tmp_path)
+    edge  = arcs(LATCH)[1].edges[True][0]
+    point = d.Delay(edge, d.SLEWS[0], d.LOADS[1][0], 1.0)
+    deck  = job.transient_job(point)[1]
+    start = d.START + d.PRELUDE + d.RESTORE
+    quick = d.ramp_time(d.SLEWS[0])
+    assert pwl_points(deck, "vclk") == pytest.approx([0, 1.2, d.START, 1.2, d.START + quick, 0,
+                                                      start, 0, start + quick, 1.2], abs=1e-4)
+    assert pwl_points(deck, "vd") == pytest.approx([0, 0, d.START + d.PRELUDE, 0,
+                                                    d.START + d.PRELUDE + quick, 1.2], abs=1e-6)
+    assert f"meas tran t_in when v(clk)=0.6 rise=1 td={start:.6g}n" in deck
+    assert f"q_vddh integ i(vvddh) from={start:.6g}n" in deck
+    assert d.stop_time(point) == pytest.approx(start + quick + 1.0)
+    assert f"tran {d.LATCH_STEP}n" in deck and "trtol=0.15" in deck
+
+
+def constraint_point(kind, rising, skew, level):
+    return d.Constraint(kind, "D", "CLK", rising, True, "Q", level, 0.25, 2.0, skew, 10.0, 0.001)
+
+
+@pytest.mark.parametrize("kind, skew", [("setup", 3.0), ("setup", -0.5), ("hold", 1.5), ("hold", -4.0)])
+def test_constraint_deck_places_the_skew(kind, skew):
+    point = constraint_point(kind, True, skew, 1)
+    data, clock = d.constraint_times(point)
+    assert (clock - data if kind == "setup" else data - clock) == pytest.approx(skew)
+    first = min(data - d.ramp_time(0.25) / 2, clock - d.ramp_time(2.0) / 2)
+    assert first == pytest.approx(d.START)
+    assert d.constraint_end(point) == pytest.approx(max(data + d.ramp_time(0.25) / 2,
+                                                        clock + d.ramp_time(2.0) / 2) + 10.0)
+
+
+@pytest.mark.parametrize("kind, level, stop", [
+    ("setup", 1, "stop when time > {closed}n when v(q) < 1.65"),
+    ("setup", 0, "stop when v(q) < 0.33"),
+    ("hold",  1, "stop when v(q) < 2.97"),
+    ("hold",  0, "stop when v(q) > 0.33"),
+])
+def test_constraint_deck_stops_once_decided(typ, tmp_path, kind, level, stop):
+    point = constraint_point(kind, bool(level), 2.0, level)
+    deck  = latch_job(typ, tmp_path).constraint_job(point)[1]
+    closed = d.constraint_times(point)[1] + d.ramp_time(2.0) / 2
+    assert [line for line in deck.splitlines() if line.startswith("stop")] == [stop.format(closed=f"{closed:.6g}")]
+    assert pwl_points(deck, "vclk")[:2] == [0, 1.2] and pwl_points(deck, "vclk")[-1] == 0
+    assert pwl_points(deck, "vd")[1] == (0 if level else 1.2)
+
+
+# Q levels just inside and just outside a tenth of the swing from each rail
+INSIDE, OUTSIDE = 0.099 * 3.3, 0.101 * 3.3
+
+
+@pytest.mark.parametrize("kind, level, values, met", [
+    ("setup", 1, {"q_last": 3.3 - INSIDE}, True),
+    ("setup", 1, {"q_last": 3.3 - OUTSIDE}, False),
+    ("setup", 0, {"q_last": INSIDE}, True),
+    ("setup", 0, {"q_last": OUTSIDE}, False),
+    ("hold", 1, {"q_last": 3.3, "q_low": 3.3 - INSIDE, "q_high": 3.3}, True),
+    ("hold", 1, {"q_last": 3.3, "q_low": 3.3 - OUTSIDE, "q_high": 3.3}, False),
+    ("hold", 1, {"q_last": 3.3 - OUTSIDE, "q_low": 3.3 - INSIDE, "q_high": 3.3}, False),
+    ("hold", 0, {"q_last": 0.0, "q_low": 0.0, "q_high": INSIDE}, True),
+    ("hold", 0, {"q_last": 0.0, "q_low": 0.0, "q_high": OUTSIDE}, False),
+])
+def test_constraint_criterion_limits(kind, level, values, met):
+    values = {"q_low": values["q_last"], "q_high": values["q_last"], **values}
+    assert d.constraint_met(constraint_point(kind, True, 0.0, level), values, 3.3) is met
+
+
+def test_held_state_deck_writes_then_holds(typ, tmp_path):
+    point   = d.Leakage((("D", 1), ("CLK", 0)), (("IQ", 0),))
+    prelude = ((("D", 0), ("CLK", 1)), (("D", 0), ("CLK", 0)), (("D", 1), ("CLK", 0)))
+    name, deck, wanted = latch_job(typ, tmp_path).held_job(point, prelude)
+    assert name == "leakage_D1_CLK0_IQ0"
+    assert wanted == ["i_vdd", "i_vddh", "i_vss", "v_q"]
+    assert pwl_points(deck, "vd")[-1] == 1.2 and pwl_points(deck, "vclk")[-1] == 0
+    assert f"tran {d.LATCH_STEP}n {d.HOLD:g}n 0 {d.HOLD_STEP:g}n" in deck
+    assert f"meas tran i_vddh avg i(vvddh) from={0.9 * d.HOLD:g}n to={d.HOLD:g}n" in deck
+
+
+# ------------------------------------------------------------------------------
+# latch tables with a stand-in for ngspice
+# ------------------------------------------------------------------------------
+def boundary(kind, edge, constrained, clocked):
+    """a made-up least passing skew of each trial"""
+    base = {("setup", "rise"): 4.0, ("setup", "fall"): 6.0, ("hold", "rise"): -0.5, ("hold", "fall"): -6.0}
+    return base[kind, edge] + 0.2 * constrained + 0.3 * clocked
+
+
+class LatchSpice(FakeSpice):
+    """adds held states, charges and setup and hold trials to the stand-in"""
+
+    def __init__(self, corner, delay=None, lost=()):
+        super().__init__(corner, delay)
+        self.lost   = set(lost)
+        self.trials = []
+
+    def __call__(self, jobs, work):
+        values = {}
+        rest   = []
+        for job in jobs:
+            name, deck = job[:2]
+            kept  = KEPT.match(name)
+            trial = TRIAL.match(name)
+            if kept and Path(work).name == "held":
+                held = int(kept.group(3)) != (name in self.lost)
+                values[name] = {"i_vdd": -1e-10, "i_vddh": -2e-12, "i_vss": 1e-10, "v_q": self.corner.vddh * held}
+            elif kept:
+                held = int(kept.group(3)) != (name in self.lost)
+                values[name] = {"i(vvdd)": -1e-10, "i(vvddh)": -1e-12, "i(vvss)": 1e-10,
+                                "v(q)": self.corner.vddh * held}
+            elif name.startswith("charge"):
+                values[name] = {"t_in": 1e-10, "q_in": -6e-15 * self.corner.vdd}
+            elif trial:
+                kind, edge = trial.group(1), trial.group(2)
+                level = int(edge == "rise") if kind == "setup" else int(edge == "fall")
+                passed = float(trial.group(5)) >= boundary(kind, edge, float(trial.group(3)), float(trial.group(4)))
+                self.trials.append((name, deck))
+                high, low = self.corner.vddh * level, self.corner.vddh * (1 - level)
+                if kind == "setup":
+                    values[name] = {"q_last": high if passed else low, "q_low": 0.0, "q_high": self.corner.vddh}
+                else:
+                    values[name] = {"q_last": high, "q_low": high if passed or not level else 0.0,
+                                    "q_high": high if passed or level else self.corner.vddh}
+            else:
+                rest.append(job)
+        if rest:
+            values.update(super().__call__(rest, work))
+        return values
+
+
+def latch_result(typ, tmp_path, spice=None):
+    job = latch_job(typ, tmp_path, spice or LatchSpice(typ))
+    return job, job.characterize()
+
+
+def test_latch_tables_and_kinds(typ, tmp_path):
+    _, result = latch_result(typ, tmp_path)
+    assert [(tables.pin, tables.sense, tables.kind) for tables in result.tables] == \
+        [("D", "positive_unate", "combinational"), ("CLK", "non_unate", "rising_edge")]
+    assert sorted(result.tables[1].tables) == ["cell_fall", "cell_rise", "fall_power", "fall_transition",
+                                               "rise_power", "rise_transition"]
+
+
+def test_latch_constraints_find_each_boundary(typ, tmp_path):
+    _, result = latch_result(typ, tmp_path)
+    assert [(found.pin, found.related, found.kind) for found in result.constraints] == \
+        [("D", "CLK", "setup_falling"), ("D", "CLK", "hold_falling")]
+    for found in result.constraints:
+        kind = found.kind.split("_")[0]
+        for edge in ("rise", "fall"):
+            values = found.tables[f"{edge}_constraint"]
+            for row, constrained in enumerate(d.CONSTRAINT_SLEWS):
+                for column, clocked in enumerate(d.CONSTRAINT_SLEWS):
+                    expected = boundary(kind, edge, constrained, clocked)
+                    assert expected <= values[row][column] <= expected + 2 * constraint.FIRST_WIDTH / 2 ** 8
+
+
+@pytest.mark.parametrize("rise, fall", [(0.6, 12.0), (13.0, 0.5)])
+def test_latch_window_follows_the_slower_transparent_edge(typ, tmp_path, rise, fall):
+    spice = LatchSpice(typ, lambda name, slew, load: rise if "_rise" in name else fall)
+    latch_result(typ, tmp_path, spice)
+    name, deck = spice.trials[0]
+    kind, edge, constrained, clocked, skew = TRIAL.match(name).groups()
+    point = d.Constraint(kind, "D", "CLK", edge == "rise", True, "Q", 1, float(constrained), float(clocked),
+                         float(skew), constraint.WINDOW * max(rise, fall), d.LOADS[1][0])
+    stop = float(re.search(rf"tran {d.LATCH_STEP}n (\S+)n", deck).group(1))
+    assert stop == pytest.approx(d.constraint_end(point), abs=1e-4)
+
+
+def test_latch_leakage_of_held_and_open_states(typ, tmp_path):
+    _, result = latch_result(typ, tmp_path)
+    held   = 1.2 * 1e-10 + 3.3 * 2e-12
+    opened = 1.2 * 1e-10 + 3.3 * 1e-12
+    assert result.leakage == [("!D&!CLK&!IQ", pytest.approx(held * 1e12)), ("!D&!CLK&IQ", pytest.approx(held * 1e12)),
+                              ("!D&CLK&!IQ", pytest.approx(opened * 1e12)), ("D&!CLK&!IQ", pytest.approx(held * 1e12)),
+                              ("D&!CLK&IQ", pytest.approx(held * 1e12)), ("D&CLK&IQ", pytest.approx(opened * 1e12))]
+
+
+def test_latch_capacitance_is_charge_over_vdd(typ, tmp_path):
+    _, result = latch_result(typ, tmp_path)
+    assert result.capacitance == {"D": (pytest.approx(0.006), pytest.approx(0.006)),
+                                  "CLK": (pytest.approx(0.006), pytest.approx(0.006))}
+
+
+def test_latch_charge_probes_run_the_whole_write(typ, tmp_path):
+    class Watching(LatchSpice):
+        def __call__(self, jobs, work):
+            if Path(work).name == "charge":
+                self.charged = {name: deck for name, deck, *_ in jobs}
+            return super().__call__(jobs, work)
+
+    spice = Watching(typ)
+    latch_result(typ, tmp_path, spice)
+    assert sorted(spice.charged) == ["charge_CLK_fall", "charge_CLK_rise", "charge_D_fall", "charge_D_rise"]
+    window = d.LATCH_SETTLE + d.SETTLE_RC * d.LOADS[1][d.NOMINAL] + d.ramp_time(d.SLEWS[d.NOMINAL])
+    assert f"to={d.START + d.PRELUDE + d.RESTORE + window:.6g}n" in spice.charged["charge_CLK_rise"]
+    assert f"q_in integ i(vd) from={d.START:.6g}n to={d.START + window:.6g}n" in spice.charged["charge_D_rise"]
+    closing = spice.charged["charge_CLK_fall"]
+    assert "vd d 0 1.2" in closing and pwl_points(closing, "vclk")[1::2] == [1.2, 1.2, 0]
+
+
+def test_latch_deck_counts(typ, tmp_path):
+    job, _ = latch_result(typ, tmp_path)
+    assert (job.decks["leakage"], job.decks["delay"], job.decks["charge"]) == (6, 4 * 25, 4)
+    assert job.decks["constraint"] >= 4 * 9 * (2 + constraint.STEPS)
+
+
+@pytest.mark.parametrize("lost", ["leakage_D1_CLK0_IQ0", "leakage_D0_CLK1_IQ0"])
+def test_lost_state_fails(typ, tmp_path, lost):
+    with pytest.raises(CharacterizeError, match=f"{lost} lost its held state"):
+        latch_result(typ, tmp_path, LatchSpice(typ, lost=[lost]))
+
+
+def test_held_state_without_figures_fails(typ, tmp_path):
+    class Quiet(LatchSpice):
+        def __call__(self, jobs, work):
+            if Path(work).name == "held":
+                raise RunError(f"{work}: ngspice gave no value for i_vddh")
+            return super().__call__(jobs, work)
+
+    with pytest.raises(RunError, match="i_vddh"):
+        latch_result(typ, tmp_path, Quiet(typ))
+
+
+def test_latch_liberty_groups(typ, tmp_path):
+    _, result = latch_result(typ, tmp_path)
+    path = tmp_path / "latch.lib"
+    liberty.write(path, typ, [result], {"LSUP_LO_X1": LATCH_PORTS}, "a test")
+    parsed = parse_liberty(path.read_text())
+    template = parsed.get_group("lu_table_template", "constraint_3x3")
+    assert (template["variable_1"], template["variable_2"]) == ("constrained_pin_transition", "related_pin_transition")
+    assert template.get_array("index_1").tolist() == [list(d.CONSTRAINT_SLEWS)]
+    assert template.get_array("index_2").tolist() == [list(d.CONSTRAINT_SLEWS)]
+
+    cell  = parsed.get_group("cell", "LSUP_LO_X1")
+    latch = cell.get_group("latch")
+    assert [str(name) for name in latch.args] == ["IQ", "IQN"]
+    assert (latch["enable"], latch["data_in"]) == ("CLK", "D")
+    assert cell.get_group("pin", "CLK")["clock"] == "true"
+    assert cell.get_group("pin", "CLK").get_attributes("level_shifter_data_pin") == []
+    assert cell.get_group("pin", "D")["level_shifter_data_pin"] == "true"
+    assert cell["is_level_shifter"] == "true"
+    assert [str(group["when"]).strip('"') for group in cell.get_groups("leakage_power")] == \
+        ["!D&!CLK&!IQ", "!D&!CLK&IQ", "!D&CLK&!IQ", "D&!CLK&!IQ", "D&!CLK&IQ", "D&CLK&IQ"]
+
+    checks = cell.get_group("pin", "D").get_groups("timing")
+    assert [(group["related_pin"], group["timing_type"]) for group in checks] == \
+        [("CLK", "setup_falling"), ("CLK", "hold_falling")]
+    for group in checks:
+        assert [table.group_name for table in group.groups] == ["rise_constraint", "fall_constraint"]
+        assert group.get_group("rise_constraint").get_array("values").shape == (3, 3)
+
+    output = cell.get_group("pin", "Q")
+    assert output["function"] == "IQ"
+    assert [(group["related_pin"], group["timing_sense"], group["timing_type"])
+            for group in output.get_groups("timing")] == \
+        [("D", "positive_unate", "combinational"), ("CLK", "non_unate", "rising_edge")]
+    assert [group["related_pin"] for group in output.get_groups("internal_power")] == ["D", "CLK"]
+
+
+def test_two_constraint_grids_write_no_liberty(typ, tmp_path):
+    _, result = latch_result(typ, tmp_path)
+    other = type(result.constraints[0])("D", "CLK", "setup_falling", (0.1, 0.2, 0.3), d.CONSTRAINT_SLEWS,
+                                        result.constraints[0].tables)
+    result.constraints.append(other)
+    with pytest.raises(LibertyError, match="2 different grids"):
+        liberty.write(tmp_path / "latch.lib", typ, [result], {"LSUP_LO_X1": LATCH_PORTS}, "a test")
+    assert not (tmp_path / "latch.lib").exists()
+
+
+def test_combinational_library_has_no_constraint_template(typ, tmp_path):
+    assert "constraint_3x3" not in written(typ, tmp_path, [library.cell("INV_X1")]).read_text()
+
+
+def latch_library(typ, tmp_path):
+    _, result = latch_result(typ, tmp_path / "latch")
+    inverter  = characterizer(library.cell("INV_X1"), FakeSpice(typ), typ, tmp_path / "inverter").characterize()
+    path = tmp_path / "latch.lib"
+    liberty.write(path, typ, [result, inverter],
+                  {"LSUP_LO_X1": LATCH_PORTS, "INV_X1": ["A", "Y", "VDD", "VDDH", "VSS"]}, "a test")
+    return path
+
+
+def test_opensta_reads_the_latch_without_warning(typ, tmp_path):
+    path   = latch_library(typ, tmp_path)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell {typ.library}/LSUP_LO_X1\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0
+    assert "Warning" not in output and "Error" not in output
+    for arc in ("setup", "hold", "Latch D to Q", "Latch En to Q"):
+        assert arc in output
+
+
+def test_yosys_reads_the_latch(typ, tmp_path):
+    path = latch_library(typ, tmp_path)
+    run  = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "Imported 2 cell types" in run.stdout
+
+
+# ------------------------------------------------------------------------------
+# latch trials in ngspice
+# ------------------------------------------------------------------------------
+# The schematic at typ, with slews of 0.25 ns, has a setup of about 6.1 ns for a
+# falling D and a hold of about -0.6 ns for a rising D; each trial is 2 ns away.
+@pytest.mark.parametrize("kind, rising, level, skew, met", [
+    ("setup", False, 0, 8.0, True),
+    ("setup", False, 0, 4.0, False),
+    ("hold",  True,  0, 1.4, True),
+    ("hold",  True,  0, -2.6, False),
+])
+def test_schematic_trials(typ, tmp_path, kind, rising, level, skew, met):
+    netlist = ROOT / "cells" / "LSUP_LO_X1" / "LSUP_LO_X1.spice"
+    job   = Characterizer(LATCH, typ, netlist, LATCH_PORTS, 1.0, 1, tmp_path, run)
+    point = d.Constraint(kind, "D", "CLK", rising, True, "Q", level, 0.25, 0.25, skew, 18.0, d.LOADS[1][0])
+    name, deck, wanted = job.constraint_job(point)
+    values = run([(name, deck, wanted)], tmp_path)[name]
+    assert d.constraint_met(point, values, typ.vddh) is met
+
+
+# ------------------------------------------------------------------------------
+# searches side by side
+# ------------------------------------------------------------------------------
+def boundaries(index, row, column):
+    return 0.1 * index + 0.05 * row + 0.03 * column
+
+
+def test_tables_side_by_side_match_one_at_a_time():
+    alone = [constraint.table(lambda row, column, skew, index=index: skew >= boundaries(index, row, column),
+                              3, 3, 0.0, 0.1) for index in range(3)]
+    found = constraint.tables(lambda index, row, column, skew: skew >= boundaries(index, row, column),
+                              3, 3, 3, 0.0, 0.1, workers=4)
+    assert found == alone
+
+
+def test_first_bracket_alone_is_wide():
+    calls = []
+
+    def passes_at(index, row, column, skew):
+        calls.append((row, column, skew))
+        return skew >= 3.0
+
+    [values] = constraint.tables(passes_at, 1, 2, 2, 0.0, 0.1, first_width=1.0)
+    first = [skew for row, column, skew in calls if (row, column) == (0, 0)]
+    later = [skew for row, column, skew in calls if (row, column) == (0, 1)]
+    assert first[:4] == [1.0, 2.0, 4.0, 2.0]
+    assert later[0] == pytest.approx(values[0][0] + 0.1)
+
+
+def test_failed_point_stops_the_tables():
+    with pytest.raises(CharacterizeError, match="no passing skew"):
+        constraint.tables(lambda index, row, column, skew: skew >= 0 and (index, row) != (1, 1), 2, 3, 3, 0.0, 0.1,
+                          workers=2)

@@ -15,6 +15,8 @@ CASES    = ROOT / "tests" / "cases"
 LIBERTY  = CASES / "two_arcs.lib"
 INVERTER = ROOT / "cells" / "INV_X1" / "INV_X1.v"
 TIE      = ROOT / "cells" / "TIEHI_X1" / "TIEHI_X1.v"
+LATCH    = CASES / "lsup_lo_x1.lib"
+LATCH_V  = ROOT / "cells" / "LSUP_LO_X1" / "LSUP_LO_X1.v"
 
 ONE_TABLE = """library (one_table) {
   time_unit : "1ns";
@@ -37,6 +39,18 @@ def specify_lines(text):
     return [line.strip() for line in text.splitlines() if "=>" in line or "*>" in line]
 
 
+def check_lines(text):
+    return [line.strip() for line in text.splitlines() if line.strip().startswith("$")]
+
+
+def latch_variant(tmp_path, old, new):
+    text = LATCH.read_text()
+    assert old in text
+    path = tmp_path / "lsup_lo_x1_variant.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
 # ------------------------------------------------------------------------------
 # delays
 # ------------------------------------------------------------------------------
@@ -57,6 +71,74 @@ def test_label_names_the_file_only():
 def test_block_before_endmodule():
     lines = verilog.generate("INV_X1", LIBERTY, INVERTER).splitlines()
     assert lines.index("  endspecify") == lines.index("endmodule") - 1
+
+
+# ------------------------------------------------------------------------------
+# latch
+# ------------------------------------------------------------------------------
+def test_latch_paths():
+    text = verilog.generate("LSUP_LO_X1", LATCH, LATCH_V)
+    assert specify_lines(text) == ["(D => Q) = (0.8841, 14.13);", "(posedge CLK => (Q +: D)) = (0.6581, 13.25);"]
+
+
+def test_latch_checks_take_the_middle_of_the_greater_edge():
+    text = verilog.generate("LSUP_LO_X1", LATCH, LATCH_V)
+    assert check_lines(text) == ["$setup(D, negedge CLK, 6.473);", "$hold(negedge CLK, D, -0.746);"]
+
+
+@pytest.mark.parametrize("rise, fall, limit", [("6.9", "6.473", 6.9), ("-6.472", "-0.5", -0.5)])
+def test_check_limit_is_the_greater_in_either_order(tmp_path, rise, fall, limit):
+    path = latch_variant(tmp_path, '"4.33, 4.807, 5.39"', f'"4.33, {rise}, 5.39"')
+    path.write_text(path.read_text().replace('"5.99, 6.473, 6.86"', f'"5.99, {fall}, 6.86"'))
+    [(task, data, clock, found)] = [check for check in verilog.checks(verilog.read_library(path), "LSUP_LO_X1")
+                                    if check[0] == "$setup"]
+    assert (task, data, clock) == ("$setup", "D", "negedge CLK")
+    assert found == pytest.approx(limit)
+
+
+def test_inverted_latch_output_is_a_negative_edge_path(tmp_path):
+    path = latch_variant(tmp_path, 'function : "IQ";', 'function : "IQN";')
+    found = verilog.arcs(verilog.read_library(path), "LSUP_LO_X1")
+    assert found[1][:3] == ("posedge CLK", "=>", "(Q -: D)")
+
+
+def test_rising_setup_of_a_scalar_table():
+    assert verilog.checks(verilog.read_library(LIBERTY), "LATCH_X1") == [("$setup", "D", "posedge G", 0.05)]
+
+
+def test_latch_model_compiles(tmp_path):
+    model = verilog.write("LSUP_LO_X1", LATCH, LATCH_V, tmp_path / "LSUP_LO_X1.v")
+    run = subprocess.run(["iverilog", "-o", "/dev/null", str(model)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+
+
+def test_latch_block_is_replaced(tmp_path):
+    first = verilog.write("LSUP_LO_X1", LATCH, LATCH_V, tmp_path / "first" / "LSUP_LO_X1.v")
+    second = verilog.write("LSUP_LO_X1", LATCH, first, tmp_path / "second" / "LSUP_LO_X1.v")
+    assert second.read_text() == first.read_text()
+    assert second.read_text().count("specify") == 2
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : hold_falling;", "timing_type : recovery_falling;", "timing_type recovery_falling is not handled"),
+    ("    latch (IQ, IQN) {\n      enable : \"CLK\";\n      data_in : \"D\";\n    }\n", "",
+     "an edge arc needs one latch group, the cell has 0"),
+    ('function : "IQ";', 'function : "D";', "function 'D' is not a state of the latch"),
+    ('      data_in : "D";\n', "", "the latch group needs two state names and data_in"),
+    ("        fall_constraint (constraint_3x3) {\n          values (\"5.92", "        fall_power (constraint_3x3) {\n"
+     "          values (\"5.92", "0 fall_constraint tables, one is needed"),
+    ('"5.99, 6.473, 6.86"', '"5.99, 6.473"', "8 values for an index of 3 x 3"),
+    ('"5.99, 6.473, 6.86"', '"5.99, 6.4x3, 6.86"', "a table entry is not a number"),
+])
+def test_refused_latches(tmp_path, old, new, message):
+    with pytest.raises(VerilogError, match=message):
+        verilog.generate("LSUP_LO_X1", latch_variant(tmp_path, old, new), LATCH_V)
+
+
+def test_repeated_check_is_refused(tmp_path):
+    path = latch_variant(tmp_path, "timing_type : hold_falling;", "timing_type : setup_falling;")
+    with pytest.raises(VerilogError, match="more than one setup_falling check against CLK"):
+        verilog.generate("LSUP_LO_X1", path, LATCH_V)
 
 
 # ------------------------------------------------------------------------------
@@ -89,7 +171,6 @@ def test_iverilog_compiles(tmp_path):
 # refusals
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("cell, message", [
-    ("LATCH_X1", "LATCH_X1 pin D: timing_type setup_rising is not handled"),
     ("NAND2_X1", "NAND2_X1: not in the Liberty file"),
     ("SHORT_X1", "14 values for an index of 5 x 5"),
 ])
@@ -133,6 +214,6 @@ def test_command_writes(tmp_path):
 
 
 def test_command_error_line(tmp_path):
-    run = command(tmp_path, "LATCH_X1")
+    run = command(tmp_path, "SHORT_X1")
     assert run.returncode == 1
-    assert run.stderr.count("\n") == 1 and "setup_rising" in run.stderr
+    assert run.stderr.count("\n") == 1 and "14 values" in run.stderr

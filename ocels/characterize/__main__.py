@@ -12,7 +12,7 @@ import klayout.db as db
 from ocels import library
 from ocels.characterize import corners
 from ocels.characterize.decks import KitError
-from ocels.characterize.cells import CharacterizeError, Characterizer
+from ocels.characterize.cells import DECKS, CharacterizeError, Characterizer
 from ocels.characterize.runner import RunError, run, workers
 from ocels.devices import SchematicError, logical_lines
 from ocels.layout import LAYERS
@@ -59,12 +59,15 @@ def characterize(corner, names, netlists, gds, work):
     results = []
     pins    = {}
     for name in names:
+        started = time.monotonic()
         cell    = library.cell(name)
         netlist = (netlists / f"{name}.spice").resolve()
         pins[name] = ports(netlist, name)
         job = Characterizer(cell, corner, netlist, pins[name], area(gds / f"{name}.gds", name),
                             drive(cell), work / corner.name / name, run)
         results.append(job.characterize())
+        counts = ", ".join(f"{job.decks[kind]} {kind}" for kind in DECKS if job.decks[kind])
+        print(f"{name} at {corner.name}: {counts} decks in {time.monotonic() - started:.1f} s")
     return results, pins
 
 

@@ -2,18 +2,22 @@
 # cells.py    arcs, states and tables of one cell
 # ------------------------------------------------------------------------------
 import itertools
+import threading
+from collections import Counter
 from dataclasses import dataclass, field
 
 from liberty.boolean_functions import parse_boolean_function
 from sympy import Symbol
 
+from ocels.characterize import constraint
 from ocels.characterize import decks as d
-from ocels.characterize.runner import RunError
+from ocels.characterize.runner import RunError, workers
 from ocels.library import GROUND, POWER
 
 RETRIES   = 2
 WIDEN     = 4.0
 CROSSINGS = ("t_out", "t_first", "t_second")
+DECKS     = ("leakage", "delay", "charge", "constraint")
 
 TAIL_SHARE = 0.01
 TAIL_FLOOR = 1e-17
@@ -26,12 +30,15 @@ class CharacterizeError(Exception):
 # ------------------------------------------------------------------------------
 # logic
 # ------------------------------------------------------------------------------
-def evaluate(function, state):
+def parse(function):
     try:
-        expression = parse_boolean_function(function)
+        return parse_boolean_function(function)
     except Exception as error:
         raise CharacterizeError(f"function {function!r} is not Liberty: {error}") from None
-    value = expression.subs({Symbol(pin): bool(level) for pin, level in state.items()})
+
+
+def evaluate(function, state):
+    value = parse(function).subs({Symbol(pin): bool(level) for pin, level in state.items()})
     if value not in (True, False):
         raise CharacterizeError(f"function {function!r} depends on pins beyond {sorted(state)}")
     return bool(value)
@@ -52,9 +59,12 @@ class Arc:
     output: str
     sense:  str
     edges:  dict = field(default_factory=dict)
+    kind:   str = "combinational"
 
 
 def arcs(cell):
+    if cell.latch:
+        return latch_arcs(cell)
     inputs = [pin.name for pin in cell.inputs]
     found  = []
     for output in cell.outputs:
@@ -80,6 +90,86 @@ def arcs(cell):
 
 
 # ------------------------------------------------------------------------------
+# latches
+# ------------------------------------------------------------------------------
+def enable_pin(cell):
+    """the enable input of a latch and the level at which it is transparent"""
+    enable = cell.latch.enable
+    names  = sorted(str(symbol) for symbol in parse(enable).free_symbols)
+    inputs = [pin.name for pin in cell.inputs]
+    if len(names) != 1 or names[0] not in inputs:
+        raise CharacterizeError(f"{cell.name}: latch enable {enable!r} must name one input")
+    if cell.latch.data_in not in inputs or cell.latch.data_in == names[0]:
+        raise CharacterizeError(f"{cell.name}: latch data_in {cell.latch.data_in!r} must be another input")
+    if len(inputs) != 2:
+        raise CharacterizeError(f"{cell.name}: a latch with inputs beyond enable and data is not handled")
+    opened = [level for level in (0, 1) if evaluate(enable, {names[0]: level})]
+    if len(opened) != 1:
+        raise CharacterizeError(f"{cell.name}: latch enable {enable!r} is open at {len(opened)} levels "
+                                f"of {names[0]}")
+    return names[0], opened[0]
+
+
+def follows(cell, output):
+    """whether an output shows the latch's state as it is, rather than inverted"""
+    latch    = cell.latch
+    function = output.function.replace(" ", "")
+    if function in (latch.state, f"!{latch.inverse}"):
+        return True
+    if function in (latch.inverse, f"!{latch.state}"):
+        return False
+    raise CharacterizeError(f"{cell.name}: output {output.name} function {output.function!r} is no latch state")
+
+
+def ordered(cell, levels):
+    return tuple((pin.name, levels[pin.name]) for pin in cell.inputs)
+
+
+def latch_arcs(cell):
+    """the transparent arc from data and the arc from the opening edge of the enable, for each output"""
+    enable, opened = enable_pin(cell)
+    data  = cell.latch.data_in
+    found = []
+    for output in cell.outputs:
+        positive = follows(cell, output)
+
+        transparent = Arc(data, output.name, "positive_unate" if positive else "negative_unate")
+        for rising in (True, False):
+            out_rise = rising == positive
+            transparent.edges[out_rise] = [d.Edge(data, output.name, rising, out_rise, ((enable, opened),))]
+
+        # The enable closes, data moves to the new value, and the opening edge writes it over the old one.
+        clocked = Arc(enable, output.name, "non_unate", kind="rising_edge" if opened else "falling_edge")
+        for value in (1, 0):
+            out_rise = bool(value) == positive
+            prelude  = tuple(ordered(cell, {data: level, enable: gate})
+                             for level, gate in ((1 - value, opened), (1 - value, 1 - opened), (value, 1 - opened)))
+            clocked.edges[out_rise] = [d.Edge(enable, output.name, bool(opened), out_rise, ((data, value),),
+                                              prelude)]
+        found += [transparent, clocked]
+    return found
+
+
+def closing_edge(cell):
+    """the closing edge of the enable, with data high, which moves no output"""
+    enable, opened = enable_pin(cell)
+    output = cell.outputs[0]
+    return d.Edge(enable, output.name, not opened, follows(cell, output), ((cell.latch.data_in, 1),))
+
+
+def latch_states(cell):
+    """(input state, held state) of each leakage state, the held state free only while the latch is closed"""
+    enable, opened = enable_pin(cell)
+    data  = cell.latch.data_in
+    found = []
+    for state in states([pin.name for pin in cell.inputs]):
+        levels = dict(state)
+        held   = [levels[data]] if levels[enable] == opened else [0, 1]
+        found += [(state, ((cell.latch.state, value),)) for value in held]
+    return found
+
+
+# ------------------------------------------------------------------------------
 # results
 # ------------------------------------------------------------------------------
 @dataclass
@@ -91,6 +181,7 @@ class CellResult:
     leakage:     list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
     tables:      list = field(default_factory=list)
+    constraints: list = field(default_factory=list)
 
 
 @dataclass
@@ -99,6 +190,17 @@ class ArcTables:
     output: str
     sense:  str
     tables: dict = field(default_factory=dict)
+    kind:   str = "combinational"
+
+
+@dataclass
+class ConstraintTables:
+    pin:         str
+    related:     str
+    kind:        str
+    constrained: tuple
+    clocked:     tuple
+    tables:      dict = field(default_factory=dict)
 
 
 # ------------------------------------------------------------------------------
@@ -113,15 +215,27 @@ class Characterizer:
         self.area    = area
         self.loads   = d.LOADS[drive]
         self.work    = work
-        self.run     = run
+        self.runner  = run
         self.supply_of = {pin.name: pin.supply for pin in cell.pins}
         self.supplies  = [net for net in (*POWER, GROUND) if net in ports]
+        self.decks     = Counter()
+        self.counting  = threading.Lock()
         missing = [pin.name for pin in cell.pins if pin.name not in ports]
         if missing:
             raise CharacterizeError(f"{cell.name}: netlist has no port {', '.join(missing)}")
 
+    def run(self, jobs, folder, kind="delay"):
+        with self.counting:
+            self.decks[kind] += len(jobs)
+        return self.runner(jobs, folder)
+
     def settle(self, load):
-        return d.SETTLE + d.SETTLE_RC * load
+        return (d.LATCH_SETTLE if self.cell.latch else d.SETTLE) + d.SETTLE_RC * load
+
+    @property
+    def stepping(self):
+        """the maximum step and options of the cell's transient decks"""
+        return (d.LATCH_STEP, d.LATCH_OPTIONS) if self.cell.latch else (d.MAX_STEP, d.OP_OPTIONS)
 
     # --------------------------------------------------------------------------
     # decks
@@ -132,14 +246,34 @@ class Characterizer:
         wanted = ["t_in", "v_end", "q_in"] + [f"{kind}_{net.lower()}" for net in self.supplies
                                                for kind in ("q", "tail")]
         deck = d.transient(point, self.corner, self.netlist, self.cell.name, self.ports,
-                           self.supplies, self.supply_of, output.supply)
+                           self.supplies, self.supply_of, output.supply, *self.stepping)
         return point.name, deck, wanted, CROSSINGS
 
     def leakage_job(self, point):
-        wanted = [f"i(v{net.lower()})" for net in self.supplies]
+        wanted  = [f"i(v{net.lower()})" for net in self.supplies]
+        outputs = [pin.name for pin in self.cell.outputs] if point.held else []
         deck = d.operating_point(point, self.corner, self.netlist, self.cell.name, self.ports,
-                                 self.supplies, self.supply_of)
+                                 self.supplies, self.supply_of, outputs)
+        return point.name, deck, wanted + [f"v({pin.lower()})" for pin in outputs]
+
+    def held_job(self, point, prelude):
+        outputs = [pin.name for pin in self.cell.outputs]
+        deck = d.held_state(point, prelude, self.corner, self.netlist, self.cell.name, self.ports,
+                            self.supplies, self.supply_of, outputs)
+        wanted = [f"i_{net.lower()}" for net in self.supplies] + [f"v_{pin.lower()}" for pin in outputs]
         return point.name, deck, wanted
+
+    def charge_job(self, point):
+        output = self.cell.pin(point.edge.output)
+        deck = d.transient(point, self.corner, self.netlist, self.cell.name, self.ports,
+                           self.supplies, self.supply_of, output.supply, *self.stepping)
+        return point.name, deck, ["t_in", "q_in"]
+
+    def constraint_job(self, point):
+        output = self.cell.pin(point.output)
+        deck = d.constraint(point, self.corner, self.netlist, self.cell.name, self.ports,
+                            self.supplies, self.supply_of, output.supply)
+        return point.name, deck, ["q_last", "q_low", "q_high"]
 
     def settled(self, point, values):
         if any(name not in values for name in CROSSINGS):
@@ -153,7 +287,7 @@ class Characterizer:
         # the supplies' power at the end, over the whole window, must be small.
         supplied = -sum(self.corner.supply(net) * values[f"q_{net.lower()}"] for net in self.supplies)
         tail     = -sum(self.corner.supply(net) * values[f"tail_{net.lower()}"] for net in self.supplies)
-        beyond   = tail / d.LAST * (d.stop_time(point) - d.START)
+        beyond   = tail / d.LAST * (d.stop_time(point) - d.edge_start(point))
         return abs(beyond) <= max(TAIL_SHARE * abs(supplied), TAIL_FLOOR)
 
     def transients(self, points):
@@ -183,7 +317,7 @@ class Characterizer:
         output   = self.cell.pin(point.edge.output)
         if point.edge.out_rise:
             supplied -= point.load * 1e-12 * self.corner.supply(output.supply) ** 2
-        supplied -= leakage * (d.stop_time(point) - d.START) * 1e-9
+        supplied -= leakage * (d.stop_time(point) - d.edge_start(point)) * 1e-9
         return supplied * 1e12
 
     def delay(self, values):
@@ -192,20 +326,127 @@ class Characterizer:
     def slew(self, values):
         return abs(values["t_second"] - values["t_first"]) * 1e9
 
-    def leakage_power(self, values):
-        return -sum(self.corner.supply(net) * values[f"i(v{net.lower()})"] for net in self.supplies)
+    def leakage_power(self, values, name="i(v{})"):
+        return -sum(self.corner.supply(net) * values[name.format(net.lower())] for net in self.supplies)
+
+    # --------------------------------------------------------------------------
+    # states and probes
+    # --------------------------------------------------------------------------
+    def leakage(self):
+        """(when, pW) of each input state, and of each held state of a latch"""
+        inputs = [pin.name for pin in self.cell.inputs]
+        if not self.cell.latch:
+            points = [d.Leakage(state) for state in states(inputs)]
+            powers = self.run([self.leakage_job(point) for point in points], self.work / "leakage", "leakage")
+            return [(when(point.state), self.leakage_power(powers[point.name]) * 1e12) for point in points]
+
+        enable, opened = enable_pin(self.cell)
+        data   = self.cell.latch.data_in
+        points = [d.Leakage(state, held) for state, held in latch_states(self.cell)]
+        closed = [point for point in points if dict(point.state)[enable] != opened]
+        jobs   = []
+        for point in closed:
+            value   = point.held[0][1]
+            prelude = tuple(ordered(self.cell, {data: level, enable: gate}) for level, gate in
+                            ((value, opened), (value, 1 - opened), (dict(point.state)[data], 1 - opened)))
+            jobs.append(self.held_job(point, prelude))
+        values = self.run(jobs, self.work / "held", "leakage")
+        values.update(self.run([self.leakage_job(point) for point in points if point not in closed],
+                               self.work / "leakage", "leakage"))
+
+        found = []
+        for point in points:
+            current, voltage = ("i_{}", "v_{}") if point in closed else ("i(v{})", "v({})")
+            for output in self.cell.outputs:
+                level = point.held[0][1] == follows(self.cell, output)
+                swing = self.corner.supply(output.supply)
+                volts = values[point.name][voltage.format(output.name.lower())]
+                if abs(volts - swing * level) > d.NEAR_RAIL * swing:
+                    raise CharacterizeError(f"{self.cell.name}: {point.name} lost its held state, "
+                                            f"{output.name} is at {volts:.3g} V")
+            found.append((when(point.state + point.held), self.leakage_power(values[point.name], current) * 1e12))
+        return found
+
+    def charges(self, found):
+        """charge probes of a latch, whose closing enable edge moves no output"""
+        # A write draws charge through the enable's gate overlap as one slave node falls and gives
+        # it back as the other rises, so each probe runs as long as a delay deck.
+        load   = self.loads[d.NOMINAL]
+        probes = {}
+        for pin in self.cell.inputs:
+            edges = [edge for arc in found if arc.pin == pin.name for edge in arc.edges[True] + arc.edges[False]]
+            for rising in (True, False):
+                edge = next((edge for edge in edges if edge.rising == rising), None)
+                if edge is None:
+                    edge = closing_edge(self.cell)
+                    if (edge.pin, edge.rising) != (pin.name, rising):
+                        raise CharacterizeError(f"{self.cell.name}: input {pin.name} switches no output")
+                probes[pin.name, rising] = d.Charge(edge, d.SLEWS[d.NOMINAL], load, self.settle(load))
+        values = self.run([self.charge_job(probe) for probe in probes.values()], self.work / "charge", "charge")
+        return {key: values[probe.name] for key, probe in probes.items()}
+
+    def probes(self, found):
+        probes = {}
+        for pin in [pin.name for pin in self.cell.inputs]:
+            edges = [edge for arc in found if arc.pin == pin for edge in arc.edges[True] + arc.edges[False]]
+            for rising in (True, False):
+                edge = next((edge for edge in edges if edge.rising == rising), None)
+                if edge is None:
+                    raise CharacterizeError(f"{self.cell.name}: input {pin} switches no output")
+                load = self.loads[d.NOMINAL]
+                probes[pin, rising] = d.Capacitance(edge, d.SLEWS[d.NOMINAL], load, self.settle(load))
+        return probes
+
+    # --------------------------------------------------------------------------
+    # setup and hold
+    # --------------------------------------------------------------------------
+    def constraints(self, transparent):
+        """setup and hold tables of a latch's data against the closing edge of its enable"""
+        enable, opened = enable_pin(self.cell)
+        data   = self.cell.latch.data_in
+        output = self.cell.outputs[0]
+        vout   = self.corner.supply(output.supply)
+        delays = transparent.tables
+        window = constraint.WINDOW * max(delays["cell_rise"][0][0], delays["cell_fall"][0][0])
+        edge   = "falling" if opened else "rising"
+        slews  = d.CONSTRAINT_SLEWS
+
+        searched = []
+        for kind in ("setup", "hold"):
+            for rising in (True, False):
+                written = int(rising) if kind == "setup" else int(not rising)
+                level   = written if follows(self.cell, output) else 1 - written
+                searched.append((kind, rising, level))
+
+        def passes_at(index, row, column, skew):
+            kind, rising, level = searched[index]
+            point = d.Constraint(kind, data, enable, rising, bool(opened), output.name, level, slews[row],
+                                 slews[column], skew, window, self.loads[0])
+            name, deck, wanted = self.constraint_job(point)
+            values = self.run([(name, deck, wanted)], self.work / "constraint", "constraint")
+            return d.constraint_met(point, values[name], vout)
+
+        try:
+            found = constraint.tables(passes_at, len(searched), len(slews), len(slews), constraint.SEED,
+                                      constraint.WIDTH, first_width=constraint.FIRST_WIDTH, workers=workers())
+        except CharacterizeError as error:
+            raise CharacterizeError(f"{self.cell.name}: {error}") from None
+
+        results = []
+        for kind in ("setup", "hold"):
+            tables = ConstraintTables(data, enable, f"{kind}_{edge}", slews, slews)
+            for (searched_kind, rising, _), values in zip(searched, found):
+                if searched_kind == kind:
+                    tables.tables["rise_constraint" if rising else "fall_constraint"] = values
+            results.append(tables)
+        return results
 
     # --------------------------------------------------------------------------
     # whole cell
     # --------------------------------------------------------------------------
     def characterize(self):
         result = CellResult(self.cell, self.area, d.SLEWS, self.loads)
-
-        inputs  = [pin.name for pin in self.cell.inputs]
-        leakage = [d.Leakage(state) for state in states(inputs)]
-        powers  = self.run([self.leakage_job(point) for point in leakage], self.work / "leakage")
-        for point in leakage:
-            result.leakage.append((when(point.state), self.leakage_power(powers[point.name]) * 1e12))
+        result.leakage = self.leakage()
         mean_leakage = sum(value for _, value in result.leakage) / len(result.leakage) * 1e-12
 
         found  = arcs(self.cell)
@@ -215,24 +456,20 @@ class Characterizer:
                 for edge in edges:
                     points += [d.Delay(edge, slew, load, self.settle(load))
                                for slew in d.SLEWS for load in self.loads]
-        probes = {}
-        for pin in inputs:
-            edges = [edge for arc in found if arc.pin == pin for edge in arc.edges[True] + arc.edges[False]]
-            for rising in (True, False):
-                edge = next((edge for edge in edges if edge.rising == rising), None)
-                if edge is None:
-                    raise CharacterizeError(f"{self.cell.name}: input {pin} switches no output")
-                load = self.loads[d.NOMINAL]
-                probes[pin, rising] = d.Capacitance(edge, d.SLEWS[d.NOMINAL], load, self.settle(load))
+        probes = {} if self.cell.latch else self.probes(found)
         values = self.transients(points + list(probes.values()))
+        if self.cell.latch:
+            charges = self.charges(found)
+        else:
+            charges = {key: values[probe][1] for key, probe in probes.items()}
 
-        for (pin, rising), probe in probes.items():
-            charge = abs(values[probe][1]["q_in"]) / self.corner.supply(self.supply_of[pin]) * 1e12
+        for (pin, rising), charge in charges.items():
+            farads = abs(charge["q_in"]) / self.corner.supply(self.supply_of[pin]) * 1e12
             rise, fall = result.capacitance.get(pin, (None, None))
-            result.capacitance[pin] = (charge, fall) if rising else (rise, charge)
+            result.capacitance[pin] = (farads, fall) if rising else (rise, farads)
 
         for arc in found:
-            tables = ArcTables(arc.pin, arc.output, arc.sense)
+            tables = ArcTables(arc.pin, arc.output, arc.sense, kind=arc.kind)
             for out_rise, edges in arc.edges.items():
                 def worst(figure):
                     return [[max(figure(*values[d.Delay(edge, slew, load, self.settle(load))]) for edge in edges)
@@ -243,4 +480,8 @@ class Characterizer:
                 tables.tables[f"{word}_transition"] = worst(lambda point, run: self.slew(run))
                 tables.tables[f"{word}_power"]      = worst(lambda point, run: self.energy(point, run, mean_leakage))
             result.tables.append(tables)
+
+        if self.cell.latch:
+            transparent = next(tables for tables in result.tables if tables.kind == "combinational")
+            result.constraints = self.constraints(transparent)
         return result

@@ -1,11 +1,20 @@
 # ------------------------------------------------------------------------------
 # constraint.py    setup and hold search by seeded bisection
 # ------------------------------------------------------------------------------
-from ocels.characterize.cells import CharacterizeError
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+
+from ocels.characterize import cells
 
 POINTS  = 3
 STEPS   = 8
 WIDENS  = 4
+
+# Latch trials: first bracket, later brackets and the watch after the last edge,
+# in ns and in units of the slowest transparent delay.
+SEED        = 0.0
+FIRST_WIDTH = 1.0
+WIDTH       = 0.25
+WINDOW      = 1.5
 
 
 def bracket(passes, seed, width):
@@ -17,13 +26,13 @@ def bracket(passes, seed, width):
         failing, passing = passing, passing + width
         width *= 2
     else:
-        raise CharacterizeError(f"no passing skew up to {passing:.6g} ns")
+        raise cells.CharacterizeError(f"no passing skew up to {passing:.6g} ns")
     for _ in range(WIDENS + 1):
         if not passes(failing):
             return failing, passing
         passing, failing = failing, failing - width
         width *= 2
-    raise CharacterizeError(f"no failing skew down to {failing:.6g} ns")
+    raise cells.CharacterizeError(f"no failing skew down to {failing:.6g} ns")
 
 
 def search(passes, seed, width, steps=STEPS):
@@ -38,17 +47,42 @@ def search(passes, seed, width, steps=STEPS):
     return passing
 
 
+def neighbour(values, row, column, seed):
+    """the result that seeds a point, that of its left neighbour or of the point above a row's start"""
+    if column:
+        return values[row][column - 1]
+    if row:
+        return values[row - 1][0]
+    return seed
+
+
+def tables(passes_at, count, rows, columns, seed, width, steps=STEPS, first_width=None, workers=1):
+    """count tables of rows x columns, searched side by side, each point seeded from its neighbour"""
+    values = [[[None] * columns for _ in range(rows)] for _ in range(count)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        running = {}
+
+        def start(index, row, column):
+            begin = neighbour(values[index], row, column, seed)
+            wide  = first_width if first_width and not (row or column) else width
+            future = pool.submit(search, lambda skew: passes_at(index, row, column, skew), begin, wide, steps)
+            running[future] = (index, row, column)
+
+        for index in range(count):
+            start(index, 0, 0)
+        while running:
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                index, row, column = running.pop(future)
+                values[index][row][column] = future.result()
+                if column + 1 < columns:
+                    start(index, row, column + 1)
+                if not column and row + 1 < rows:
+                    start(index, row + 1, 0)
+    return values
+
+
 def table(passes_at, rows, columns, seed, width, steps=STEPS):
     """a rows x columns table, each point seeded from its left or upper neighbour"""
-    values = []
-    for row in range(rows):
-        values.append([])
-        for column in range(columns):
-            if column:
-                start = values[row][column - 1]
-            elif row:
-                start = values[row - 1][0]
-            else:
-                start = seed
-            values[row].append(search(lambda skew: passes_at(row, column, skew), start, width, steps))
-    return values
+    return tables(lambda index, row, column, skew: passes_at(row, column, skew), 1, rows, columns, seed, width,
+                  steps)[0]

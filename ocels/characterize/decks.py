@@ -27,6 +27,30 @@ LAST       = 0.1
 SETTLE_RC  = 40.0
 OP_OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7"
 
+# A latch finishes each write through its weak slave pull-ups, up to 72 ns after
+# the edge at slow. Its decks run that long on a coarser step, and a tight
+# truncation-error tolerance keeps its figures within 5 ps of a 2 ps run.
+LATCH_SETTLE  = 80.0
+LATCH_STEP    = 0.05
+LATCH_OPTIONS = OP_OPTIONS + " trtol=0.15"
+
+# A held state is set by quick edges this far apart. Closing a latch pulls its
+# high slave node down by some 0.1 V, which the weak pull-up restores before
+# the measured edge starts.
+PRELUDE = 0.3
+RESTORE = 40.0
+
+# A closed latch has two stable operating points, and from any nodeset ngspice
+# lands on either one or between them. A held state is therefore written in a
+# transient whose floating stack nodes take some 100 us to reach their DC
+# levels, and its leakage is the mean over the last tenth of 1 ms.
+HOLD      = 1e6
+HOLD_STEP = 1e3
+
+CONSTRAINT_SLEWS = (0.02, 0.25, 2.0)
+NEAR_RAIL        = 0.1
+DECIDED          = 0.5
+
 OSDI = ("psp103.osdi", "psp103_nqs.osdi")
 
 
@@ -50,12 +74,13 @@ def spiceinit():
 # ------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Edge:
-    """one input edge and the output edge it causes"""
+    """one input edge and the output edge it causes, after the input states of any prelude"""
     pin:      str
     output:   str
     rising:   bool
     out_rise: bool
     side:     tuple = ()
+    prelude:  tuple = ()
 
     @property
     def name(self):
@@ -83,12 +108,43 @@ class Capacitance(Delay):
 
 
 @dataclass(frozen=True)
+class Charge(Delay):
+    @property
+    def name(self):
+        return f"charge_{self.edge.pin}_{'rise' if self.edge.rising else 'fall'}"
+
+
+@dataclass(frozen=True)
 class Leakage:
     state: tuple
+    held:  tuple = ()
 
     @property
     def name(self):
-        return "leakage_" + ("_".join(f"{pin}{int(value)}" for pin, value in self.state) or "supplies")
+        levels = self.state + self.held
+        return "leakage_" + ("_".join(f"{pin}{int(value)}" for pin, value in levels) or "supplies")
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """one setup or hold trial at a skew between the 50% points of data and clock, for the level of Q at stake"""
+    kind:        str
+    pin:         str
+    related:     str
+    rising:      bool
+    falls:       bool
+    output:      str
+    level:       int
+    constrained: float
+    clocked:     float
+    skew:        float
+    window:      float
+    load:        float
+
+    @property
+    def name(self):
+        return (f"{self.kind}_{self.pin}_{'rise' if self.rising else 'fall'}_{self.constrained:g}_"
+                f"{self.clocked:g}_{self.skew:+.6f}")
 
 
 # ------------------------------------------------------------------------------
@@ -98,8 +154,32 @@ def ramp_time(slew):
     return slew / (SLEW_UPPER - SLEW_LOWER)
 
 
+def edge_start(point):
+    """when the measured edge begins, after the quick edges of any prelude and the wait for the held state"""
+    if not point.edge.prelude:
+        return START
+    return START + PRELUDE * (len(point.edge.prelude) - 2) + RESTORE
+
+
 def stop_time(point):
-    return START + ramp_time(point.slew) + point.settle
+    return edge_start(point) + ramp_time(point.slew) + point.settle
+
+
+def walk(pin, prelude, corner, supply_of):
+    """the pwl points of an input through the states of a prelude, the first at the operating point"""
+    swing  = corner.supply(supply_of[pin])
+    quick  = ramp_time(SLEWS[0])
+    levels = [dict(state)[pin] for state in prelude]
+    points = [(0.0, levels[0] * swing)]
+    for step, (before, after) in enumerate(zip(levels, levels[1:])):
+        if before != after:
+            at = START + PRELUDE * step
+            points += [(at, before * swing), (at + quick, after * swing)]
+    return points
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g}n {volts:g}" for time, volts in points) + ")"
 
 
 def header(title, corner, netlist, cell, ports, supplies):
@@ -120,7 +200,8 @@ def levels(state, corner, supply_of):
             for pin, value in state]
 
 
-def transient(point, corner, netlist, cell, ports, supplies, supply_of, output_supply):
+def transient(point, corner, netlist, cell, ports, supplies, supply_of, output_supply, step=MAX_STEP,
+              options=OP_OPTIONS):
     edge  = point.edge
     swing = corner.supply(supply_of[edge.pin])
     vout  = corner.supply(output_supply)
@@ -132,32 +213,131 @@ def transient(point, corner, netlist, cell, ports, supplies, supply_of, output_s
     first, second = (SLEW_LOWER, SLEW_UPPER) if edge.out_rise else (SLEW_UPPER, SLEW_LOWER)
 
     lines = header(f"{cell} {point.name} at {corner.name}", corner, netlist, cell, ports, supplies)
-    lines += levels(edge.side, corner, supply_of)
-    lines += [f"v{edge.pin.lower()} {edge.pin.lower()} 0 pwl(0 {begin:g} {START}n {begin:g} "
-              f"{START + ramp:.6g}n {end:g})",
-              f"cload {edge.output.lower()} 0 {point.load:g}p",
-              f".option {OP_OPTIONS}",
+    start = edge_start(point)
+    after = f" td={start:.6g}n" if edge.prelude else ""
+    if edge.prelude:
+        walked = [pin for pin, _ in edge.prelude[0]]
+        lines += levels([(pin, value) for pin, value in edge.side if pin not in walked], corner, supply_of)
+        lines += [f"v{pin.lower()} {pin.lower()} 0 {pwl(walk(pin, edge.prelude, corner, supply_of))}"
+                  for pin in walked if pin != edge.pin]
+        steps = walk(edge.pin, edge.prelude, corner, supply_of)
+        lines.append(f"v{edge.pin.lower()} {edge.pin.lower()} 0 "
+                     f"{pwl(steps + [(start, begin), (start + ramp, end)])}")
+    else:
+        lines += levels(edge.side, corner, supply_of)
+        lines.append(f"v{edge.pin.lower()} {edge.pin.lower()} 0 pwl(0 {begin:g} {START}n {begin:g} "
+                     f"{START + ramp:.6g}n {end:g})")
+    lines += [f"cload {edge.output.lower()} 0 {point.load:g}p",
+              f".option {options}",
               ".control",
-              f"tran {MAX_STEP}n {stop:.6g}n 0 {MAX_STEP}n",
-              f"meas tran t_in when v({edge.pin.lower()})={DELAY_THRESHOLD * swing:.6g} {into}=1",
-              f"meas tran t_out when v({edge.output.lower()})={DELAY_THRESHOLD * vout:.6g} {out}=1",
-              f"meas tran t_first when v({edge.output.lower()})={first * vout:.6g} {out}=1",
-              f"meas tran t_second when v({edge.output.lower()})={second * vout:.6g} {out}=1",
-              f"meas tran v_end find v({edge.output.lower()}) at={stop - MAX_STEP:.6g}n",
-              f"meas tran q_in integ i(v{edge.pin.lower()}) from={START}n to={stop:.6g}n"]
+              f"tran {step}n {stop:.6g}n 0 {step}n",
+              f"meas tran t_in when v({edge.pin.lower()})={DELAY_THRESHOLD * swing:.6g} {into}=1{after}",
+              f"meas tran t_out when v({edge.output.lower()})={DELAY_THRESHOLD * vout:.6g} {out}=1{after}",
+              f"meas tran t_first when v({edge.output.lower()})={first * vout:.6g} {out}=1{after}",
+              f"meas tran t_second when v({edge.output.lower()})={second * vout:.6g} {out}=1{after}",
+              f"meas tran v_end find v({edge.output.lower()}) at={stop - step:.6g}n",
+              f"meas tran q_in integ i(v{edge.pin.lower()}) from={start:.6g}n to={stop:.6g}n"]
     for net in supplies:
-        lines.append(f"meas tran q_{net.lower()} integ i(v{net.lower()}) from={START}n to={stop:.6g}n")
+        lines.append(f"meas tran q_{net.lower()} integ i(v{net.lower()}) from={start:.6g}n to={stop:.6g}n")
         lines.append(f"meas tran tail_{net.lower()} integ i(v{net.lower()}) from={stop - LAST:.6g}n "
                      f"to={stop:.6g}n")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def operating_point(point, corner, netlist, cell, ports, supplies, supply_of):
+def operating_point(point, corner, netlist, cell, ports, supplies, supply_of, outputs=()):
     lines = header(f"{cell} {point.name} at {corner.name}", corner, netlist, cell, ports, supplies)
     lines += levels(point.state, corner, supply_of)
     lines += [f".option {OP_OPTIONS}", ".control", "op"]
     for net in supplies:
         lines.append(f"print i(v{net.lower()})")
+    lines += [f"print v({pin.lower()})" for pin in outputs]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def held_state(point, prelude, corner, netlist, cell, ports, supplies, supply_of, outputs):
+    """a deck that writes a state through a prelude, holds it and takes the mean supply currents at the end"""
+    lines = header(f"{cell} {point.name} at {corner.name}", corner, netlist, cell, ports, supplies)
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {pwl(walk(pin, prelude, corner, supply_of))}"
+              for pin, _ in prelude[0]]
+    lines += [f".option {LATCH_OPTIONS}", ".control", f"tran {LATCH_STEP}n {HOLD:g}n 0 {HOLD_STEP:g}n"]
+    for net in supplies:
+        lines.append(f"meas tran i_{net.lower()} avg i(v{net.lower()}) from={0.9 * HOLD:g}n to={HOLD:g}n")
+    lines += [f"meas tran v_{pin.lower()} avg v({pin.lower()}) from={0.9 * HOLD:g}n to={HOLD:g}n"
+              for pin in outputs]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# setup and hold trials
+# ------------------------------------------------------------------------------
+def constraint_times(point):
+    """the 50% times of data and clock, with the earlier ramp starting at START"""
+    data, clock = ramp_time(point.constrained) / 2, ramp_time(point.clocked) / 2
+    if point.kind == "setup":
+        at_data  = START + max(data, clock - point.skew)
+        at_clock = at_data + point.skew
+    else:
+        at_clock = START + max(clock, data - point.skew)
+        at_data  = at_clock + point.skew
+    return at_data, at_clock
+
+
+def constraint_end(point):
+    at_data, at_clock = constraint_times(point)
+    data, clock = ramp_time(point.constrained) / 2, ramp_time(point.clocked) / 2
+    return max(at_data + data, at_clock + clock) + point.window
+
+
+def constraint(point, corner, netlist, cell, ports, supplies, supply_of, output_supply):
+    """a deck that moves the data pin and closes the clock, and stops once Q has decided"""
+    at_data, at_clock = constraint_times(point)
+    data, clock = ramp_time(point.constrained) / 2, ramp_time(point.clocked) / 2
+    swing  = corner.supply(supply_of[point.pin])
+    high   = corner.supply(supply_of[point.related])
+    vout   = corner.supply(output_supply)
+    before, after = (0.0, swing) if point.rising else (swing, 0.0)
+    enabled, disabled = (high, 0.0) if point.falls else (0.0, high)
+    end    = constraint_end(point)
+    closed = at_clock + clock
+    output = point.output.lower()
+
+    lines = header(f"{cell} {point.name} at {corner.name}", corner, netlist, cell, ports, supplies)
+    lines += [f"v{point.pin.lower()} {point.pin.lower()} 0 "
+              f"{pwl([(0.0, before), (at_data - data, before), (at_data + data, after)])}",
+              f"v{point.related.lower()} {point.related.lower()} 0 "
+              f"{pwl([(0.0, enabled), (at_clock - clock, enabled), (at_clock + clock, disabled)])}",
+              f"cload {output} 0 {point.load:g}p",
+              f".option {LATCH_OPTIONS}",
+              ".control"]
+
+    # Each stop is an outcome that the rest of the window cannot undo.
+    if point.kind == "hold" and point.level:
+        lines.append(f"stop when v({output}) < {(1 - NEAR_RAIL) * vout:.6g}")
+    elif point.kind == "hold":
+        lines.append(f"stop when v({output}) > {NEAR_RAIL * vout:.6g}")
+    elif point.level:
+        lines.append(f"stop when time > {closed:.6g}n when v({output}) < {DECIDED * vout:.6g}")
+    else:
+        lines.append(f"stop when v({output}) < {NEAR_RAIL * vout:.6g}")
+
+    lines += [f"tran {LATCH_STEP}n {end:.6g}n 0 {LATCH_STEP}n",
+              f"let q_last = v({output})[length(v({output})) - 1]",
+              "print q_last",
+              f"meas tran q_low min v({output})",
+              f"meas tran q_high max v({output})",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def constraint_met(point, values, vout):
+    """whether Q ends on the new value after a setup trial, or never leaves the old one in a hold trial"""
+    if point.kind == "setup":
+        if point.level:
+            return values["q_last"] >= (1 - NEAR_RAIL) * vout
+        return values["q_last"] <= NEAR_RAIL * vout
+    if point.level:
+        return values["q_low"] >= (1 - NEAR_RAIL) * vout and values["q_last"] >= (1 - NEAR_RAIL) * vout
+    return values["q_high"] <= NEAR_RAIL * vout and values["q_last"] <= NEAR_RAIL * vout

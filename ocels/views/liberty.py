@@ -8,9 +8,11 @@ from liberty.types import Attribute, EscapedString, Group
 
 from ocels.library import GROUND, POWER, SUPPLY_MAXIMUM, SUPPLY_MINIMUM
 
-DELAY_TEMPLATE  = "delay_5x5"
-ENERGY_TEMPLATE = "energy_5x5"
-VARIABLES       = ("input_net_transition", "total_output_net_capacitance")
+DELAY_TEMPLATE       = "delay_5x5"
+ENERGY_TEMPLATE      = "energy_5x5"
+CONSTRAINT_TEMPLATE  = "constraint_3x3"
+VARIABLES            = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 
 # A level shifter names VDD as its main rail, since VDD is the Metal1 rail of
 # every row and VDDH runs on a track of its own.
@@ -56,7 +58,7 @@ def level_name(supply, direction):
 # ------------------------------------------------------------------------------
 # library header
 # ------------------------------------------------------------------------------
-def header(corner, slews, loads):
+def header(corner, slews, loads, constraint_slews=None):
     attributes = [
         ("technology",                   ["cmos"]),
         ("delay_model",                  "table_lookup"),
@@ -99,6 +101,11 @@ def header(corner, slews, loads):
     for kind, name in (("lu_table_template", DELAY_TEMPLATE), ("power_lut_template", ENERGY_TEMPLATE)):
         groups.append(group(kind, [name], [("variable_1", VARIABLES[0]), ("variable_2", VARIABLES[1]),
                                            ("index_1", [row(slews)]), ("index_2", [row(loads)])]))
+    if constraint_slews:
+        constrained, clocked = constraint_slews
+        groups.append(group("lu_table_template", [CONSTRAINT_TEMPLATE],
+                            [("variable_1", CONSTRAINT_VARIABLES[0]), ("variable_2", CONSTRAINT_VARIABLES[1]),
+                             ("index_1", [row(constrained)]), ("index_2", [row(clocked)])]))
     return attributes, groups
 
 
@@ -120,10 +127,28 @@ def pg_pins(ports, shifter=False):
             yield group("pg_pin", [net], attributes)
 
 
+def data_pins(cell):
+    """the inputs that a level shifter carries across, which for a latch is its data input alone"""
+    if cell.latch:
+        return [cell.latch.data_in]
+    return [pin.name for pin in cell.inputs]
+
+
+def constraint_group(constraint):
+    tables = [table(kind, CONSTRAINT_TEMPLATE, constraint.constrained, constraint.clocked,
+                    constraint.tables[kind])
+              for kind in ("rise_constraint", "fall_constraint")]
+    return group("timing", [], [("related_pin", quoted(constraint.related)),
+                                ("timing_type", constraint.kind)], tables)
+
+
 def input_pin(pin, result):
+    cell = result.cell
     rise, fall = result.capacitance[pin.name]
-    attributes = [
-        ("direction",          "input"),
+    attributes = [("direction", "input")]
+    if cell.latch and pin.name == cell.latch.enable.lstrip("!"):
+        attributes.append(("clock", "true"))
+    attributes += [
         ("related_power_pin",  pin.supply),
         ("related_ground_pin", GROUND),
         ("input_voltage",      level_name(pin.supply, "input")),
@@ -132,9 +157,10 @@ def input_pin(pin, result):
         ("fall_capacitance",   number(fall)),
         ("max_transition",     number(max(result.slews))),
     ]
-    if result.cell.level_shifter:
+    if cell.level_shifter and pin.name in data_pins(cell):
         attributes.append(("level_shifter_data_pin", "true"))
-    return group("pin", [pin.name], attributes)
+    groups = [constraint_group(constraint) for constraint in result.constraints if constraint.pin == pin.name]
+    return group("pin", [pin.name], attributes, groups)
 
 
 def output_pin(pin, result):
@@ -154,7 +180,7 @@ def output_pin(pin, result):
         timing = [table(kind, DELAY_TEMPLATE, result.slews, result.loads, arc.tables[kind])
                   for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
         groups.append(group("timing", [], [("related_pin", quoted(arc.pin)), ("timing_sense", arc.sense),
-                                           ("timing_type", "combinational")], timing))
+                                           ("timing_type", arc.kind)], timing))
         energy = [table(kind, ENERGY_TEMPLATE, result.slews, result.loads, arc.tables[kind])
                   for kind in ("rise_power", "fall_power")]
         groups.append(group("internal_power", [], [("related_pin", quoted(arc.pin))], energy))
@@ -207,16 +233,28 @@ def cell_group(result, ports):
             groups.append(group("leakage_power", [], [("value", number(value)), ("when", quoted(state))]))
     groups += [input_pin(pin, result) for pin in cell.inputs]
     groups += [output_pin(pin, result) for pin in cell.outputs]
+    if cell.latch:
+        groups.append(group("latch", [cell.latch.state, cell.latch.inverse],
+                            [("enable", quoted(cell.latch.enable)), ("data_in", quoted(cell.latch.data_in))]))
     return group("cell", [cell.name], attributes, groups)
 
 
 # ------------------------------------------------------------------------------
 # file
 # ------------------------------------------------------------------------------
+def constraint_grid(results):
+    """the one index pair of every constraint table, or None where the library has none"""
+    grids = {(constraint.constrained, constraint.clocked) for result in results
+             for constraint in result.constraints}
+    if len(grids) > 1:
+        raise LibertyError(f"constraint tables on {len(grids)} different grids, one template is written")
+    return grids.pop() if grids else None
+
+
 def write(path, corner, results, ports, source):
     slews = results[0].slews
     loads = results[0].loads
-    attributes, groups = header(corner, slews, loads)
+    attributes, groups = header(corner, slews, loads, constraint_grid(results))
     groups += [cell_group(result, ports[result.cell.name]) for result in results]
     library = group("library", [corner.library], attributes, groups)
 

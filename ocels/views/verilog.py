@@ -10,6 +10,13 @@ from ocels.views.liberty import parse_file
 
 NANOSECONDS = {"ps": 0.001, "ns": 1.0, "us": 1000.0}
 PATHS       = {"positive_unate": "=>", "negative_unate": "=>", "non_unate": "*>"}
+EDGES       = {"rising_edge": "posedge", "falling_edge": "negedge"}
+CHECKS      = {
+    "setup_rising":  ("$setup", "posedge"),
+    "setup_falling": ("$setup", "negedge"),
+    "hold_rising":   ("$hold",  "posedge"),
+    "hold_falling":  ("$hold",  "negedge"),
+}
 LABEL       = re.compile(r"^\s*//.*\bocels\.views\.verilog\b")
 
 
@@ -65,45 +72,118 @@ def middle(library, table, where):
     return rows[(shape[0] - 1) // 2][(shape[1] - 1) // 2]
 
 
-def arcs(library, cell):
-    """(related pin, path, pin, rise, fall) of each timing arc of the cell, in ns"""
-    cells = library.get_groups("cell", cell)
-    if len(cells) != 1:
-        raise VerilogError(f"{cell}: {'not in' if not cells else 'repeated in'} the Liberty file")
+def time_scale(library):
     unit = single(library, "time_unit", "library") or "1ns"
     step = re.fullmatch(r"(\d+(?:\.\d*)?)\s*(ps|ns|us)", unit)
     if not step:
         raise VerilogError(f"library: unknown time_unit {unit}")
-    scale = float(step[1]) * NANOSECONDS[step[2]]
+    return float(step[1]) * NANOSECONDS[step[2]]
+
+
+def cell_group(library, cell):
+    cells = library.get_groups("cell", cell)
+    if len(cells) != 1:
+        raise VerilogError(f"{cell}: {'not in' if not cells else 'repeated in'} the Liberty file")
+    return cells[0]
+
+
+def middles(library, timing, keys, where, scale):
+    values = []
+    for key in keys:
+        tables = timing.get_groups(key)
+        if len(tables) != 1:
+            raise VerilogError(f"{where}: {len(tables)} {key} tables, one is needed")
+        values.append(middle(library, tables[0], f"{where} {key}") * scale)
+    return values
+
+
+def related_pins(timing, where):
+    found = (single(timing, "related_pin", where) or "").split()
+    if not found:
+        raise VerilogError(f"{where}: a timing group has no related_pin")
+    return found
+
+
+def stored_data(group, pin, where):
+    """the data input and the polarity of an output that shows a latch's state"""
+    latches = group.get_groups("latch")
+    if len(latches) != 1:
+        raise VerilogError(f"{where}: an edge arc needs one latch group, the cell has {len(latches)}")
+    data  = single(latches[0], "data_in", where)
+    names = [plain(name) for name in latches[0].args]
+    if not data or len(names) != 2:
+        raise VerilogError(f"{where}: the latch group needs two state names and data_in")
+    function = (single(pin, "function", where) or "").replace(" ", "")
+    polarity = {names[0]: "+", names[1]: "-", f"!{names[0]}": "-", f"!{names[1]}": "+"}.get(function)
+    if polarity is None:
+        raise VerilogError(f"{where}: function {function!r} is not a state of the latch")
+    return data, polarity
+
+
+def arcs(library, cell):
+    """(source, path, destination, rise, fall) of each delay path of the cell, in ns"""
+    group = cell_group(library, cell)
+    scale = time_scale(library)
 
     found, seen = [], set()
-    for pin in cells[0].get_groups("pin"):
+    for pin in group.get_groups("pin"):
         name = plain(pin.args[0])
         for timing in pin.get_groups("timing"):
             where = f"{cell} pin {name}"
             kind = single(timing, "timing_type", where) or "combinational"
-            if kind != "combinational":
+            if kind in CHECKS:
+                continue
+            if kind not in ("combinational", *EDGES):
                 raise VerilogError(f"{where}: timing_type {kind} is not handled")
             sense = single(timing, "timing_sense", where) or "non_unate"
             if sense not in PATHS:
                 raise VerilogError(f"{where}: unknown timing_sense {sense}")
-            delays = []
-            for key in ("cell_rise", "cell_fall"):
-                tables = timing.get_groups(key)
-                if len(tables) != 1:
-                    raise VerilogError(f"{where}: {len(tables)} {key} tables, one is needed")
-                delays.append(middle(library, tables[0], f"{where} {key}") * scale)
+            delays = middles(library, timing, ("cell_rise", "cell_fall"), where, scale)
+
+            path, target = PATHS[sense], name
+            if kind in EDGES:
+                data, polarity = stored_data(group, pin, where)
+                path, target = "=>", f"({name} {polarity}: {data})"
 
             # State-dependent arcs would need conditional paths, so a repeated arc stops here.
-            related_pins = (single(timing, "related_pin", where) or "").split()
-            if not related_pins:
-                raise VerilogError(f"{where}: a timing group has no related_pin")
-            for related in related_pins:
-                if (related, name) in seen:
-                    raise VerilogError(f"{where}: more than one arc from {related}")
-                seen.add((related, name))
-                found.append((related, PATHS[sense], name, *delays))
+            for related in related_pins(timing, where):
+                source = f"{EDGES[kind]} {related}" if kind in EDGES else related
+                if (source, name) in seen:
+                    raise VerilogError(f"{where}: more than one arc from {source}")
+                seen.add((source, name))
+                found.append((source, path, target, *delays))
     return found
+
+
+def checks(library, cell):
+    """(task, data pin, clock edge, limit) of each setup and hold check of the cell, in ns"""
+    group = cell_group(library, cell)
+    scale = time_scale(library)
+
+    found, seen = [], set()
+    for pin in group.get_groups("pin"):
+        name = plain(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            where = f"{cell} pin {name}"
+            kind = single(timing, "timing_type", where) or "combinational"
+            if kind not in CHECKS:
+                continue
+            task, edge = CHECKS[kind]
+
+            # A check carries one limit, so it takes the larger of the two data edges.
+            limit = max(middles(library, timing, ("rise_constraint", "fall_constraint"), where, scale))
+            for related in related_pins(timing, where):
+                if (kind, related, name) in seen:
+                    raise VerilogError(f"{where}: more than one {kind} check against {related}")
+                seen.add((kind, related, name))
+                found.append((task, name, f"{edge} {related}", limit))
+    return found
+
+
+def specify_line(check):
+    task, data, clock, limit = check
+    first, second = (data, clock) if task == "$setup" else (clock, data)
+    return f"    {task}({first}, {second}, {limit:.4g});\n"
 
 
 # ------------------------------------------------------------------------------
@@ -131,9 +211,11 @@ def generate(cell, liberty, model):
         text = model.read_text()
     except (OSError, UnicodeDecodeError) as problem:
         raise VerilogError(f"{model}: cannot read the Verilog model ({problem})") from None
-    lines = strip_specify(text.splitlines(keepends=True), model)
-    found = arcs(read_library(liberty), cell)
-    if not found:
+    lines   = strip_specify(text.splitlines(keepends=True), model)
+    library = read_library(liberty)
+    found   = arcs(library, cell)
+    limits  = checks(library, cell)
+    if not found and not limits:
         return "".join(lines)
 
     ends = [i for i, line in enumerate(lines) if line.strip() == "endmodule"]
@@ -142,6 +224,7 @@ def generate(cell, liberty, model):
     block = ["\n", f"  // delays generated from {Path(liberty).name} by ocels.views.verilog\n", "  specify\n"]
     block += [f"    ({related} {path} {pin}) = ({rise:.4g}, {fall:.4g});\n"
               for related, path, pin, rise, fall in found]
+    block += [specify_line(check) for check in limits]
     block += ["  endspecify\n"]
     lines[ends[0]:ends[0]] = block
     return "".join(lines)

@@ -7,7 +7,8 @@ The Liberty files under lib/ come from the project's characteriser,
 `signoff extract signoff/ocels.toml` writes for each cell, with the kit's PSP
 models of the corner's process section. Each arc, input slew and output load
 is one ngspice deck in its own run folder, run with one thread and a fixed
-maximum time step of 2 ps. As many decks run at once as `nproc` reports. A deck
+maximum time step of 2 ps, or of 50 ps for a latch (section 9.1). As many
+decks run at once as `nproc` reports. A deck
 that ngspice fails, or a figure that ngspice does not print, stops the run with
 the deck's folder named, and no Liberty file is written.
 
@@ -100,8 +101,8 @@ point of its tables, an input transition of 0.25 ns and the third load.
 Constraint tables have 3 x 3 points. Each point is found by 8 steps of
 bisection, started from the result of its left neighbour, or of the point
 above at the start of a row. The search widens its first bracket at most four
-times and otherwise fails. The template cells have no constraint arcs, so no
-file holds such a table yet.
+times and otherwise fails. LSUP_LO_X1 is the first cell with constraint
+tables, and section 9.3 gives their criterion.
 
 ## 7 Checks
 
@@ -253,3 +254,151 @@ is the slowest, with 1.244 ns and 1.793 ns. At typ, 25 °C and 3.3 V the
 extracted cell takes 0.473 ns and 0.967 ns. The falling edge is the slower
 one, because the weak latch pMOS raises the node that drives the output
 inverter. Both lie far inside the 25 ns of half a 20 MHz period.
+
+## 9 Latches
+
+LSUP_LO_X1 is the first clocked cell, and its cell group follows the kit's
+latch sg13g2_dlhq_1. A latch group names CLK as the enable and D as the data
+input, Q has the function IQ, and CLK carries clock : true. Of the
+level-shifter attributes of section 2, level_shifter_data_pin is on D alone,
+since CLK carries no data across.
+
+Q has two timing groups, each with the four 5 x 5 tables of section 3 and an
+internal_power group with rise_power and fall_power. The group related to D is
+the transparent arc, positive_unate and combinational, simulated with CLK
+high. The group related to CLK is non_unate and rising_edge. In its deck the
+latch first holds the opposite value, and the rising CLK writes D over it. D
+has a setup_falling and a hold_falling group related to CLK, each with a
+rise_constraint and a fall_constraint table of 3 x 3 points on the template
+constraint_3x3. The leakage states run over D, CLK and IQ. IQ follows D while
+CLK is high, so there are six states.
+
+### 9.1 Decks
+
+The slave of LSUP_LO_X1 completes each write through its stacked pull-ups of
+4 um length, and the supplies still deliver energy long after Q has crossed.
+On the extracted cell at slow, the slowest points meet the settling condition
+of section 3 at 72 ns and not at 56 ns. The decks of a latch therefore start
+with a window of 80 ns past the end of the input ramp plus 40 ns per pF of
+load, and they retry as in section 3. They take a maximum step of 50 ps with a
+truncation-error tolerance (trtol) of 0.15 in place of ngspice's 7. On 16
+points of the slow corner, covering all four edges at the extreme slews and
+loads, this moved no delay by more than 5 ps, no transition by more than
+2.4 ps and no energy by more than 0.05% against a run at 2 ps. One typ deck of
+40 ns on the schematic took 0.75 s in place of 8.7 s.
+
+The deck of the CLK arc starts from the operating point of the open latch with
+D at the level opposite to its final one. CLK falls at 0.05 ns and D moves
+0.3 ns later, both with edges of 20 ps, and the measured edge of CLK starts
+40 ns after D has moved. Closing the latch pulls its high slave node down by
+some 0.1 V, and the wait lets the weak pull-up restore it. With a wait of
+0.3 ns the rise delay at typ came out 5% short. At slow, against a wait of
+60 ns, a wait of 20 ns moved the rise delay by 0.4% and one of 40 ns by 0.04%.
+Energy, charge and the settling condition are taken from the start of the
+measured edge.
+
+The closing edge of CLK moves no output, so each input of a latch has a charge
+deck of its own at the slew and load of section 4. D moves while CLK is high,
+CLK rises as in its arc, and CLK falls with D high. A write draws charge
+through the gate overlap of the CLK devices as one slave node falls and gives
+it back as the other rises, so the charge decks run as long as the delay
+decks. Over 1 ns after its edge the rising CLK came to 18.5 fF at typ, against
+11.1 fF over the whole write.
+
+### 9.2 Held States
+
+With CLK high the leakage comes from the operating point as in section 4. A
+closed latch has two stable operating points, and ngspice does not keep the
+one that nodesets give it. At slow, from the node voltages of a held state, it
+landed on the opposite state, or with D and IQ low on the point between the
+two, with both slave nodes at 0.86 V and 7.4 uA drawn from VDDH. A held state is
+therefore written in a transient as in the CLK arc, by a falling CLK and then
+D moving to its level, and held for 1 ms at a maximum step of 1 us. Its leakage
+is the mean supply power over the last 0.1 ms, and the deck fails unless Q
+then lies within 10% of the rail of the held value.
+
+The floating nodes of the off pass stacks take some 100 us to reach their DC
+levels. At typ, after 200 ns, the state with D high and IQ low still drew five
+times its leakage from VDD. There the operating point kept every state, and
+the means over the last 0.1 ms agree with it within 0.1%.
+
+### 9.3 Setup and Hold
+
+Setup and hold are taken against the closing edge of CLK, its falling edge.
+The constrained pin transition of D and the related pin transition of CLK are
+0.02, 0.25 and 2 ns, and the skew is the time between their 50% points. A
+trial starts from the open latch with D at its old level, and Q drives 1 fF,
+the lightest load of the delay grid.
+
+A setup trial moves D to the new level the skew before CLK falls. It passes
+when Q ends the deck within 10% of the rail of the new value, so the latch has
+both taken the value and kept it. A hold trial moves D away from the stored
+level the skew after CLK falls. It passes when Q stays within 10% of the rail
+of the stored value over the whole deck, so a glitch of more than a tenth of
+the swing fails it as well as a lost value. These are the levels of Q in the
+sign-off configuration.
+
+A trial ends after the later of its two ramps by 1.5 times the slower
+transparent delay at the first grid point, which is 20.3 ns at typ and 32.9 ns
+at slow. It ends sooner once its outcome cannot change. A setup trial that
+writes a low Q ends when Q falls within 10% of ground, since the slave has
+then regenerated. A setup trial that writes a high Q ends when Q falls below
+half its swing after CLK has closed. A hold trial ends when Q leaves its rail
+by more than 10%. The trials take the step and tolerance of section 9.1, and
+searches for the middle point of each table at typ gave the same result within
+2 ps at maximum steps of 2, 20 and 50 ps.
+
+Each table comes from the seeded bisection of section 6 in 8 steps. The first
+point starts from 0 ns with a bracket of 1 ns on either side, and every other
+point from its neighbour's result with 0.25 ns. The four tables run side by
+side, and each row starts as soon as the row above has its first point.
+
+The values at the middle of the tables, with slews of 0.25 ns on the extracted
+cell, are given below in ns.
+
+| Corner | Setup, D rising | Setup, D falling | Hold, D rising | Hold, D falling |
+|--------|-----------------|------------------|----------------|-----------------|
+| typ    | 4.804           | 6.475            | −0.744         | −6.474          |
+| slow   | 6.934           | 9.887            | −1.289         | −9.886          |
+
+A negative hold means that D may change that long before CLK falls and the
+latch still keeps its value. For a falling D the hold is about the negative of
+the setup, because the slave decides only once the weak pull-up has raised the
+node that the pass stack released, some 6 ns after D at typ.
+
+### 9.4 Verilog Delays
+
+The specify block of LSUP_LO_X1 holds the path (D => Q), the edge path
+(posedge CLK => (Q +: D)), a $setup of D against negedge CLK and a $hold of
+negedge CLK against D. The delays take the middle of their tables as in
+section 5. A check carries one limit, so it takes the larger of the middle
+values of its rise_constraint and fall_constraint tables, negative or not.
+
+### 9.5 Run Time and Check
+
+The table below gives the decks and the time of LSUP_LO_X1 in two runs of both
+corners on the extracted cell, one on 8 workers and one on 2 cores held by
+taskset, each beside other work on the machine. Both runs gave the same
+tables.
+
+| Corner | Leakage | Delay | Charge | Constraint | 8 workers | 2 cores |
+|--------|---------|-------|--------|------------|-----------|---------|
+| typ    | 6       | 100   | 4      | 401        | 99.8 s    | 307.0 s |
+| slow   | 6       | 100   | 4      | 412        | 123.8 s   | 311.2 s |
+
+Signoff's liberty and arcs checks, run with `--only liberty,arcs` on the files
+of that run, passed every item of LSUP_LO_X1. The constraint items below give
+the table value at the point that signoff drew, the skew at which the cell
+works and the one at which it is disturbed, all in ns. Signoff noted that it
+did not compare the leakage of the states that its own operating point loses.
+
+| Corner | Item           | Table  | Works at | Disturbed at |
+|--------|----------------|--------|----------|--------------|
+| typ    | setup, D rise  | 4.747  | 5.153    | 3.323        |
+| typ    | setup, D fall  | 6.387  | 6.793    | 4.471        |
+| typ    | hold, D rise   | −0.668 | −0.262   | −2.021       |
+| typ    | hold, D fall   | −6.386 | −5.980   | −8.301       |
+| slow   | setup, D rise  | 6.853  | 7.511    | 4.657        |
+| slow   | setup, D fall  | 9.792  | 10.45    | 6.854        |
+| slow   | hold, D rise   | −1.197 | −0.539   | −3.393       |
+| slow   | hold, D fall   | −9.789 | −9.130   | −12.73       |
