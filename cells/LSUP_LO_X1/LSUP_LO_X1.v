@@ -28,5 +28,13 @@ module LSUP_LO_X1 (D, CLK, Q, VDD, VDDH, VSS);
       state = 1'bx;
 
   assign Q = state;
+
+  // delays generated from ocels_typ_1p20V_3p30V_25C.lib by ocels.views.verilog
+  specify
+    (D => Q) = (0.8837, 14.13);
+    (posedge CLK => (Q +: D)) = (0.6827, 13.36);
+    $setup(D, negedge CLK, 6.475);
+    $hold(negedge CLK, D, -0.7441);
+  endspecify
 endmodule
 `endcelldefine
