@@ -4,20 +4,24 @@
 
 `signoff run signoff/ocels.toml` ends in SIGNOFF OPEN for the template cells
 INV_X1, BUF_X2, TIEHI_X1, TIELO_X1, TAP_X1, FILL1 and FILL2, all drawn on the
-thick gate oxide band of the row template, and for the level-up shifter
-LSUP_XC_X1. The checks lock, drc, abutment, lvs, pex, lef, original, liberty,
-logic, arcs and rebuilt pass for all eight cells at the typ and slow corners,
-and logic also at the skew corner. The exposure row of each cell passes with
-no thin-oxide device on a VDDH level. The rows lsup_xc_switch, lsup_xc_static
-and lsup_xc_vdd_off pass at all three corners. The project's own rows on a
-VDD that returns with A low come from the review's case 3. Of those,
-lsup_xc_vdd_ramp_level passes and lsup_xc_vdd_ramp is not met, with its
-figures in signoff/pending. The bench compare_levelup runs LSUP_XC_X1 beside
-the kit's sg13g2_LevelUp at all three corners, and its three ratios are
-printed as stretch rows that gate nothing (doc/LSUP_XC_X1.md, section 6).
-The check routed passes on the block of section 5, which uses all eight
-cells. Only the specification rows of the cells not built yet are open, and
-signoff/pending gives the reason for each of them.
+thick gate oxide band of the row template, for the level-up shifter
+LSUP_XC_X1 and for the level-up latch LSUP_LO_X1. The checks lock, drc,
+abutment, lvs, pex, lef, original, liberty, logic, arcs and rebuilt pass for
+all nine cells at the typ and slow corners, and logic also at the skew corner.
+For LSUP_LO_X1, the first clocked cell, arcs also runs each setup and hold of
+its Liberty files. The exposure row of each cell passes with no thin-oxide
+device on a VDDH level. The rows lsup_xc_switch, lsup_xc_static and
+lsup_xc_vdd_off pass at all three corners, and so do lsup_lo_write_ratio,
+lsup_lo_write and lsup_lo_static. The project's own rows on a VDD that returns
+with A low come from the review's case 3. Of those, lsup_xc_vdd_ramp_level
+passes and lsup_xc_vdd_ramp is not met, with its figures in signoff/pending.
+The bench compare_levelup runs LSUP_XC_X1 beside the kit's sg13g2_LevelUp at
+all three corners, and its three ratios are printed as stretch rows that gate
+nothing (doc/LSUP_XC_X1.md, section 6). The bench compare_lsup runs
+LSUP_LO_X1 beside LSUP_XC_X1 in the same way, with one stretch row
+(doc/LSUP_LO_X1.md, section 6). The check routed passes on the block of
+section 5, which uses all nine cells. Only the specification rows of the cells
+not built yet are open, and signoff/pending gives the reason for each of them.
 
 `make check` also runs the project's tie check over every cell, which follows
 each NWell and the substrate to its supply label (doc/template.md, section 2),
@@ -67,10 +71,14 @@ while the Ocels cells are thick-oxide 3.3 V cells on a row of 7.56 um.
 | FILL1      | 1     | 0.48 x 7.56 | 3.63       | sg13g2_fill_1 | 0.48 x 3.78   | 1.81           | 2.0   |
 | FILL2      | 2     | 0.96 x 7.56 | 7.26       | sg13g2_fill_2 | 0.96 x 3.78   | 3.63           | 2.0   |
 | LSUP_XC_X1 | 15    | 7.20 x 7.56 | 54.43      | none          |               |                |       |
+| LSUP_LO_X1 | 39    | 18.72 x 7.56 | 141.52    | sg13g2_dlhq_1 | 8.16 x 3.78   | 30.84          | 4.6   |
 
 The kit has no tap cell, because each of its cells carries its own ties. Its
 standard-cell library has no level shifter either. The area of LSUP_XC_X1 is
-signoff's figure of the run on commit 2483637.
+signoff's figure of the run on commit 2483637, and that of LSUP_LO_X1 of the
+run of `make check` on commit 8bfe3f9. The nearest kit cell to LSUP_LO_X1 is
+the thin-oxide latch sg13g2_dlhq_1, which shifts no level and keeps no state
+with VDD off. Its size is the SIZE of the kit's standard-cell LEF.
 
 Before the band each cell drew its own ThickGateOx region 0.43 um inside its
 edges. The run on commit ab1ec2c then gave INV_X1, TIEHI_X1 and TIELO_X1 at six
@@ -114,11 +122,12 @@ the library left unused. The block holds the sections below. The shift
 registers, the isolated outputs and the RESTORE buffer join as sections of
 their own when their cells are drawn.
 
-| Section           | Cells                            | Ports                                    |
-|-------------------|----------------------------------|------------------------------------------|
-| always-on control | BUF_X2 driving INV_X1            | ISO in, ISO_N out, both at VDDH level    |
-| identity code     | TIEHI_X1 and TIELO_X1, one a bit | ID[7:0] out, code C5 hex                 |
-| level-up          | LSUP_XC_X1 driving BUF_X2        | CORE_IN in at VDD, CORE_OUT out at VDDH  |
+| Section           | Cells                            | Ports                                                |
+|-------------------|----------------------------------|------------------------------------------------------|
+| always-on control | BUF_X2 driving INV_X1            | ISO in, ISO_N out, both at VDDH level                |
+| identity code     | TIEHI_X1 and TIELO_X1, one a bit | ID[7:0] out, code C5 hex                             |
+| level-up          | LSUP_XC_X1 driving BUF_X2        | CORE_IN in at VDD, CORE_OUT out at VDDH              |
+| level-up latch    | LSUP_LO_X1                       | LATCH_D and LATCH_CLK in at VDD, LATCH_Q out at VDDH |
 
 Each port of the block carries its supply as a Verilog attribute, for example
 `(* supply = "VDD" *) input CORE_IN;`, which OpenROAD reads past. The

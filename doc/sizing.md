@@ -124,6 +124,12 @@ The cell writes at all 27 points. The slowest rising Q takes 1.30 ns at slow,
 slow one, because sl is then raised by the long stacked pMOS rather than
 pulled down by the pass stack.
 
+Signoff judges the rows on the extracted cell. In the signoff run of
+`make check` on commit 8bfe3f9 the extracted cell holds 10.11 at the same worst
+point, with 53.11 uA against 5.25 uA, and writes at all 27 points. Its slowest
+falling Q takes 21.83 ns at slow, 125 °C and 3.0 V, which leaves 3.2 ns of the
+half period.
+
 ## 4 Pass Width against Slave pMOS Length
 
 For each slave pMOS length, the least pass width that holds 10 at the worst
@@ -255,8 +261,8 @@ edits of section 2. The width of 39 sites is the drawn layout of commit
 b07d3cc, and the other widths are estimates. The schematic and the write
 bench of the two commits are the same.
 
-The study did not run the extracted netlist, on which signoff judges the
-write rows, and it did not run device mismatch, which the architecture
+The study itself did not run the extracted netlist, whose figures in section 3
+come from the signoff run named there, and it did not run device mismatch, which the architecture
 leaves to later work. It ran no slave pMOS length outside the five lengths
 and 3.90 um, and it read the hold current only at the two points of
 section 2. The half-width fault ran as an edited schematic and not as a
