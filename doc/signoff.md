@@ -54,6 +54,14 @@ level check and the comparison bench compare_levelup, the `bash .ci/run` on
 commit 4609c83 took 207 s, with 19.8 s and 31.6 s for the two corners and
 37 s for the check spec, again beside other work on the machine.
 
+LSUP_LO_X1, the first clocked cell, adds most of the time. In the
+`bash .ci/run` on commit f0bce6f, in a clean clone with an empty HOME and
+beside no other simulation, the whole run took 818 s. The typ and slow
+corners took 136.2 s and 183.4 s, of which LSUP_LO_X1 took 114.4 s and
+152.5 s for its 511 and 522 decks, most of them the constraint search of
+section 9.3 of the Ocels Characterisation. The tests took 283 s, and signoff's
+check spec 115 s, arcs 56 s and logic 50 s.
+
 ## 3 Area
 
 The table compares each cell with the nearest cell of the kit's standard-cell
@@ -158,32 +166,32 @@ to Metal5. KLayout then writes the block GDS from the DEF, taking each cell
 from its own GDS and the layers from the kit's layer map.
 
 The table below gives the size of the block from build/block/report.txt of the
-`bash .ci/run` on commit 4609c83, in a clean clone with an empty HOME.
+`bash .ci/run` on commit f0bce6f, in a clean clone with an empty HOME.
 
 | Figure                                  | Value            |
 |-----------------------------------------|------------------|
-| instances                               | 70               |
-| logic cells                             | 12               |
-| TAP_X1 at row ends                      | 6                |
-| FILL1 and FILL2                         | 52               |
-| rows                                    | 3 of 60 sites    |
-| core                                    | 28.80 x 22.68 um |
-| core area                               | 653.18 um²       |
-| routed signal nets                      | 14               |
-| signal wire length                      | 233.84 um        |
-| OpenROAD flow                           | 3.0 s            |
-| check routed, in the signoff run        | 19 s             |
+| instances                               | 113              |
+| logic cells                             | 13               |
+| TAP_X1 at row ends                      | 8                |
+| FILL1 and FILL2                         | 92               |
+| rows                                    | 4 of 75 sites    |
+| core                                    | 36.00 x 30.24 um |
+| core area                               | 1088.64 um²      |
+| routed signal nets                      | 17               |
+| signal wire length                      | 283.94 um        |
+| OpenROAD flow                           | 6.4 s            |
+| check routed, in the signoff run        | 29 s             |
 
-The core area is three rows of 60 sites of 0.48 x 7.56 um, which gives
-653.18 um². The wire length is the sum of OpenROAD's detailed-route length of
+The core area is four rows of 75 sites of 0.48 x 7.56 um, which gives
+1088.64 um². The wire length is the sum of OpenROAD's detailed-route length of
 each signal net. In the test case two_inverters the report must give the sum
-of the two routes' segments, 6.44 um, within 0.01 um. The whole
-`bash .ci/run` of that commit took 207 s, while other simulations ran on the
-machine, and its signoff run ended in SIGNOFF OPEN with routed passing. Its
-level check found 14 nets and none off its driver's level. The same block
-size came out of the run on commit 2483637, the first with LSUP_XC_X1, whose
-flow took 3.7 s. The block with the template cells alone, on commit d405b43,
-had 61 instances in three rows of 48 sites and took 141.9 s in `bash .ci/run`.
+of the two routes' segments, 6.44 um, within 0.01 um. The signoff run of that
+`bash .ci/run` ended in SIGNOFF OPEN with routed passing, and its level check
+found 17 nets and none off its driver's level. In that block the router
+reaches the CLK pin of LSUP_LO_X1 on the pin's Metal2 track. Before LSUP_LO_X1 joined, on commit 4609c83, the
+block had 70 instances in three rows of 60 sites, 653.18 um², and 14 signal
+nets with 233.84 um of wire. The block with the template cells alone, on
+commit d405b43, had 61 instances in three rows of 48 sites.
 
 The kit's DRC deck and LVS run on the block GDS inside signoff's check routed,
 and that check notes that the block's timing, antennas and density are not
