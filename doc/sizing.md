@@ -130,6 +130,17 @@ point, with 53.11 uA against 5.25 uA, and writes at all 27 points. Its slowest
 falling Q takes 21.83 ns at slow, 125 °C and 3.0 V, which leaves 3.2 ns of the
 half period.
 
+The bench's figure at the worst point is compared with a hand calculation from
+single-device currents. The deck benches/write_ratio_devices.sp sweeps XN2,
+XN3 and XN0 of the pull-down and XP6 and XP7 of the pull-up alone, each with
+its size and bulk from the schematic, and benches/series_stack.py finds the
+inner node voltages of each stack by bisection, where the devices in series
+carry the same current. The test tests/test_write_lsup_lo.py holds the two
+within 15% and the ratio with XN3 at half width below 10. On commit 80babb7
+the hand calculation gave 52.87 uA against 5.251 uA, a ratio of 10.068, with
+ml at 0.125 V, xn at 0.023 V and pl at 3.00 V, and the bench on the schematic
+gave 52.85 uA against 5.251 uA, a ratio of 10.064.
+
 ## 4 Pass Width against Slave pMOS Length
 
 For each slave pMOS length, the least pass width that holds 10 at the worst
