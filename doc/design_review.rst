@@ -127,8 +127,9 @@ The fix of each is already part of the Ocels Library Architecture.
        flip-flops and LSUP_LO_X1 sweep VDDH over 3.0, 3.3 and 3.6 V and the
        temperature over −40, 25 and 125 °C at each corner.
      - The specification rows lsup_xc_switch, isolo_switch and the write rows,
-       which carry the sweep. Pending rows ``ocels:spec:lsup_xc_*``,
-       ``ocels:spec:isolo_*``, ``ocels:spec:lsup_lo_*``,
+       which carry the sweep. lsup_xc_switch, lsup_lo_write_ratio and
+       lsup_lo_write meet all 27 points in the signoff run of ``make check`` on
+       commit 8bfe3f9. Pending rows ``ocels:spec:isolo_*``,
        ``ocels:spec:lcrff_*`` and ``ocels:spec:rsbrff_*``.
    * - 8
      - medium
@@ -151,7 +152,12 @@ The fix of each is already part of the Ocels Library Architecture.
      - The fault "pass device at half width", which must fail
        lcrff_write_ratio, and the sizing record of LCRFF_X1. Pending rows
        ``plan:fault:pass_half_width`` and ``plan:cell:LCRFF_X1``. The single-device run of section 4 also puts the
-       lowest ratio at ss and 25 °C.
+       lowest ratio at ss and 25 °C. The sizing of LSUP_LO_X1, whose pass
+       network LCRFF_X1 reuses, holds 10.06 at its worst point on the
+       schematic and leaves 6.09 with the lower pass device at half width
+       (Ocels Sizing Study, sections 3 and 6). Its worst point is slow at
+       −40 °C and 3.6 V, a temperature that the single-device run did not
+       cover, and slow at 25 °C gives 10.44.
    * - 10
      - low
      - A clamp limit of 0.1 x VDDH cannot be written as a fixed bound, because
