@@ -60,7 +60,12 @@ beside no other simulation, the whole run took 818 s. The typ and slow
 corners took 136.2 s and 183.4 s, of which LSUP_LO_X1 took 114.4 s and
 152.5 s for its 511 and 522 decks, most of them the constraint search of
 section 9.3 of the Ocels Characterisation. The tests took 283 s, and signoff's
-check spec 115 s, arcs 56 s and logic 50 s.
+check spec 115 s, arcs 56 s and logic 50 s. The same commit in another clean clone, with
+the whole `bash .ci/run` held to two cores by `taskset -c 0,1`, passed in
+1534 s. There the corners took 414.8 s and 379.3 s, of which LSUP_LO_X1 took
+346.4 s and 289.7 s, the tests 341 s and the check spec 271 s, and its
+rebuilt check found the Liberty files of two workers equal to the committed
+ones.
 
 ## 3 Area
 
