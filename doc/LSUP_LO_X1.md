@@ -128,6 +128,12 @@ The table gives the figures of the signoff run of `make check` on commit
 | VDD current (nA)       | 0.160          | 0.023          | 0.0143          | 0.0015          | 0.162           | 0.072           |
 | VDDH current (nA)      | 0.00064        | 0.00047        | 0.00010         | 0.00007         | 0.00101         | 0.00095         |
 
+The test tests/test_compare_lsup.py runs the same deck at typ and compares
+each cell's delays and energies with the committed Liberty tables at the
+deck's point, an input transition of 0.03 ns and 10 fF, with the load's C·V²
+added to the internal energy of a rising output. It allows 10%, and on commit
+6d9e54b the two differ by at most 0.9%, on the fall delay of LSUP_LO_X1.
+
 LSUP_LO_X1 is 2.6 times the area of LSUP_XC_X1. It is a latch where the
 shifter is a buffer, so it holds Q through CLK low as well as through VDD off,
 but its pass stacks and long slave pMOS cost the width of band P1. Its rising
