@@ -558,6 +558,11 @@ def test_search_without_failing_skew_fails():
         constraint.search(lambda skew: True, 0.0, 0.1)
 
 
+def test_search_names_what_it_seeks():
+    with pytest.raises(CharacterizeError, match="no passing width up to"):
+        constraint.search(lambda width: False, constraint.PULSE_SEED, constraint.FIRST_WIDTH, quantity="width")
+
+
 def test_table_seeds_each_point_from_its_neighbour():
     boundary = [[0.10, 0.12, 0.14], [0.13, 0.15, 0.17], [0.16, 0.18, 0.20]]
     calls    = []
@@ -612,6 +617,7 @@ LATCH       = library.cell("LSUP_LO_X1")
 LATCH_PORTS = ["D", "CLK", "Q", "VDD", "VDDH", "VSS"]
 KEPT        = re.compile(r"leakage_D(\d)_CLK(\d)_IQ(\d)$")
 TRIAL       = re.compile(r"(setup|hold)_D_(rise|fall)_([\d.]+)_([\d.]+)_([-+][\d.]+)$")
+PULSE       = re.compile(r"pulse_CLK_Q_(rise|fall)_([\d.]+)_([-+][\d.]+)$")
 
 
 def latch_job(typ, tmp_path, spice=None):
@@ -755,6 +761,61 @@ def test_held_state_deck_writes_then_holds(typ, tmp_path):
     assert f"meas tran i_vddh avg i(vvddh) from={0.9 * d.HOLD:g}n to={d.HOLD:g}n" in deck
 
 
+def pulse_point(out_rise, slew, width, window=10.0):
+    return d.Pulse(arcs(LATCH)[1].edges[out_rise][0], slew, width, window, d.LOADS[1][0])
+
+
+def crossings(points, level):
+    """the times at which a flattened pwl passes the level"""
+    pairs = list(zip(points[0::2], points[1::2]))
+    return [t0 + (t1 - t0) * (level - v0) / (v1 - v0) for (t0, v0), (t1, v1) in zip(pairs, pairs[1:])
+            if min(v0, v1) < level <= max(v0, v1) and v0 != v1]
+
+
+# A slew of 2 ns is a ramp of 3.33 ns, so a pulse of 2 ns turns back at 60% of VDD.
+@pytest.mark.parametrize("width, peak", [(5.0, 1.2), (2.0, 0.72)])
+def test_pulse_deck_places_the_width_between_its_50_percent_points(typ, tmp_path, width, peak):
+    deck  = latch_job(typ, tmp_path).pulse_job(pulse_point(False, 2.0, width))[1]
+    clock = pwl_points(deck, "vclk")
+    start = d.START + d.PRELUDE + d.RESTORE
+    assert clock[:6] == pytest.approx([0, 1.2, d.START, 1.2, d.START + d.ramp_time(d.SLEWS[0]), 0], abs=1e-4)
+    assert clock[6:8] == pytest.approx([start, 0])
+    assert max(clock[1::2][3:]) == pytest.approx(peak)
+    first, second = crossings(clock[6:], 0.6)
+    assert (first, second - first) == pytest.approx((start + d.ramp_time(2.0) / 2, width), abs=1e-4)
+    assert clock[-2:] == pytest.approx([start + width + d.ramp_time(2.0), 0], abs=1e-4)
+
+
+@pytest.mark.parametrize("width", [0.0, -0.3])
+def test_pulse_deck_without_width_keeps_the_latch_closed(typ, tmp_path, width):
+    deck = latch_job(typ, tmp_path).pulse_job(pulse_point(True, 0.25, width))[1]
+    assert pwl_points(deck, "vclk")[1::2] == [1.2, 1.2, 0]
+
+
+@pytest.mark.parametrize("out_rise, stop", [
+    (True,  "stop when time > {closed}n when v(q) < 1.65"),
+    (False, "stop when v(q) < 0.33"),
+])
+def test_pulse_deck_writes_the_old_value_and_stops_once_decided(typ, tmp_path, out_rise, stop):
+    point = pulse_point(out_rise, 0.25, 4.0)
+    name, deck, wanted = latch_job(typ, tmp_path).pulse_job(point)
+    closed = d.START + d.PRELUDE + d.RESTORE + 4.0 + d.ramp_time(0.25)
+    assert name == f"pulse_CLK_Q_{'rise' if out_rise else 'fall'}_0.25_+4.000000" and wanted == ["q_last"]
+    assert [line for line in deck.splitlines() if line.startswith("stop")] == [stop.format(closed=f"{closed:.6g}")]
+    assert pwl_points(deck, "vd")[1::2] == ([0, 0, 1.2] if out_rise else [1.2, 1.2, 0])
+    assert f"tran {d.LATCH_STEP}n {closed + 10.0:.6g}n 0 {d.LATCH_STEP}n" in deck
+
+
+@pytest.mark.parametrize("out_rise, q_last, met", [
+    (True,  3.3 - INSIDE,  True),
+    (True,  3.3 - OUTSIDE, False),
+    (False, INSIDE,        True),
+    (False, OUTSIDE,       False),
+])
+def test_pulse_criterion_limits(out_rise, q_last, met):
+    assert d.pulse_met(pulse_point(out_rise, 0.25, 5.0), {"q_last": q_last}, 3.3) is met
+
+
 # ------------------------------------------------------------------------------
 # latch tables with a stand-in for ngspice
 # ------------------------------------------------------------------------------
@@ -764,13 +825,20 @@ def boundary(kind, edge, constrained, clocked):
     return base[kind, edge] + 0.2 * constrained + 0.3 * clocked
 
 
-class LatchSpice(FakeSpice):
-    """adds held states, charges and setup and hold trials to the stand-in"""
+def least_width(edge, slew):
+    """a made-up least passing width of each write"""
+    return {"rise": 3.7, "fall": 5.1}[edge] + 0.5 * slew
 
-    def __init__(self, corner, delay=None, lost=()):
+
+class LatchSpice(FakeSpice):
+    """adds held states, charges and setup, hold and pulse trials to the stand-in"""
+
+    def __init__(self, corner, delay=None, lost=(), widths=least_width):
         super().__init__(corner, delay)
         self.lost   = set(lost)
+        self.widths = widths
         self.trials = []
+        self.pulses = []
 
     def __call__(self, jobs, work):
         values = {}
@@ -779,6 +847,7 @@ class LatchSpice(FakeSpice):
             name, deck = job[:2]
             kept  = KEPT.match(name)
             trial = TRIAL.match(name)
+            pulse = PULSE.match(name)
             if kept and Path(work).name == "held":
                 held = int(kept.group(3)) != (name in self.lost)
                 values[name] = {"i_vdd": -1e-10, "i_vddh": -2e-12, "i_vss": 1e-10, "v_q": self.corner.vddh * held}
@@ -799,6 +868,11 @@ class LatchSpice(FakeSpice):
                 else:
                     values[name] = {"q_last": high, "q_low": high if passed or not level else 0.0,
                                     "q_high": high if passed or level else self.corner.vddh}
+            elif pulse:
+                edge, slew, width = pulse.group(1), float(pulse.group(2)), float(pulse.group(3))
+                written = (edge == "rise") == (width >= self.widths(edge, slew))
+                self.pulses.append((name, deck))
+                values[name] = {"q_last": self.corner.vddh * written}
             else:
                 rest.append(job)
         if rest:
@@ -881,6 +955,57 @@ def test_latch_deck_counts(typ, tmp_path):
     job, _ = latch_result(typ, tmp_path)
     assert (job.decks["leakage"], job.decks["delay"], job.decks["charge"]) == (6, 4 * 25, 4)
     assert job.decks["constraint"] >= 4 * 9 * (2 + constraint.STEPS)
+    assert job.decks["pulse"] >= 2 * 3 * (2 + constraint.STEPS)
+
+
+def test_latch_pulse_width_finds_the_slower_write(typ, tmp_path):
+    _, result = latch_result(typ, tmp_path)
+    [pulse] = result.pulses
+    assert (pulse.pin, pulse.kind, pulse.slews, list(pulse.tables)) == \
+        ("CLK", "min_pulse_width", d.CONSTRAINT_SLEWS, ["rise_constraint"])
+    for slew, value in zip(d.CONSTRAINT_SLEWS, pulse.tables["rise_constraint"]):
+        expected = least_width("fall", slew)
+        assert expected <= value <= expected + 2 * constraint.FIRST_WIDTH / 2 ** constraint.STEPS
+
+
+# The larger write changes over between the first and the last slew.
+@pytest.mark.parametrize("larger", ["rise", "fall"])
+def test_latch_pulse_width_takes_the_larger_write(typ, tmp_path, larger):
+    def widths(edge, slew):
+        return 5.0 + slew if edge == larger else 4.0 + 2 * slew
+
+    _, result = latch_result(typ, tmp_path, LatchSpice(typ, widths=widths))
+    for slew, value in zip(d.CONSTRAINT_SLEWS, result.pulses[0].tables["rise_constraint"]):
+        expected = max(widths("rise", slew), widths("fall", slew))
+        assert expected <= value <= expected + 2 * constraint.FIRST_WIDTH / 2 ** constraint.STEPS
+
+
+@pytest.mark.parametrize("rise, fall", [(0.6, 12.0), (13.0, 0.5)])
+def test_pulse_window_follows_the_slower_transparent_edge(typ, tmp_path, rise, fall):
+    spice = LatchSpice(typ, lambda name, slew, load: rise if "_rise" in name else fall)
+    latch_result(typ, tmp_path, spice)
+    name, deck = spice.pulses[0]
+    edge, slew, width = PULSE.match(name).groups()
+    point = pulse_point(edge == "rise", float(slew), float(width), constraint.PULSE_WINDOW * max(rise, fall))
+    stop  = float(re.search(rf"tran {d.LATCH_STEP}n (\S+)n", deck).group(1))
+    assert stop == pytest.approx(d.pulse_end(point), abs=1e-4)
+
+
+def test_pulse_that_never_writes_fails(typ, tmp_path):
+    spice = LatchSpice(typ, widths=lambda edge, slew: 100.0 if edge == "fall" else 3.0)
+    with pytest.raises(CharacterizeError, match="LSUP_LO_X1: pulse of CLK: no passing width up to"):
+        latch_result(typ, tmp_path, spice)
+
+
+def test_pulse_trial_without_figure_fails(typ, tmp_path):
+    class Quiet(LatchSpice):
+        def __call__(self, jobs, work):
+            if Path(work).name == "pulse":
+                raise RunError(f"{work}: ngspice gave no value for q_last")
+            return super().__call__(jobs, work)
+
+    with pytest.raises(RunError, match="q_last"):
+        latch_result(typ, tmp_path, Quiet(typ))
 
 
 @pytest.mark.parametrize("lost", ["leakage_D1_CLK0_IQ0", "leakage_D0_CLK1_IQ0"])
@@ -909,6 +1034,10 @@ def test_latch_liberty_groups(typ, tmp_path):
     assert (template["variable_1"], template["variable_2"]) == ("constrained_pin_transition", "related_pin_transition")
     assert template.get_array("index_1").tolist() == [list(d.CONSTRAINT_SLEWS)]
     assert template.get_array("index_2").tolist() == [list(d.CONSTRAINT_SLEWS)]
+    template = parsed.get_group("lu_table_template", "pulse_width_3")
+    assert template["variable_1"] == "related_pin_transition"
+    assert template.get_attributes("variable_2") == []
+    assert template.get_array("index_1").tolist() == [list(d.CONSTRAINT_SLEWS)]
 
     cell  = parsed.get_group("cell", "LSUP_LO_X1")
     latch = cell.get_group("latch")
@@ -928,6 +1057,14 @@ def test_latch_liberty_groups(typ, tmp_path):
         assert [table.group_name for table in group.groups] == ["rise_constraint", "fall_constraint"]
         assert group.get_group("rise_constraint").get_array("values").shape == (3, 3)
 
+    [width] = cell.get_group("pin", "CLK").get_groups("timing")
+    assert (width["related_pin"], width["timing_type"]) == ("CLK", "min_pulse_width")
+    assert [table.group_name for table in width.groups] == ["rise_constraint"]
+    table = width.get_group("rise_constraint")
+    assert table.args == ["pulse_width_3"]
+    assert table.get_array("values").tolist() == \
+        [[pytest.approx(value, rel=1e-5) for value in result.pulses[0].tables["rise_constraint"]]]
+
     output = cell.get_group("pin", "Q")
     assert output["function"] == "IQ"
     assert [(group["related_pin"], group["timing_sense"], group["timing_type"])
@@ -946,8 +1083,18 @@ def test_two_constraint_grids_write_no_liberty(typ, tmp_path):
     assert not (tmp_path / "latch.lib").exists()
 
 
+def test_two_pulse_grids_write_no_liberty(typ, tmp_path):
+    _, result = latch_result(typ, tmp_path)
+    other = type(result.pulses[0])("D", "min_pulse_width", (0.1, 0.2, 0.3), result.pulses[0].tables)
+    result.pulses.append(other)
+    with pytest.raises(LibertyError, match="pulse width tables on 2 different grids"):
+        liberty.write(tmp_path / "latch.lib", typ, [result], {"LSUP_LO_X1": LATCH_PORTS}, "a test")
+    assert not (tmp_path / "latch.lib").exists()
+
+
 def test_combinational_library_has_no_constraint_template(typ, tmp_path):
-    assert "constraint_3x3" not in written(typ, tmp_path, [library.cell("INV_X1")]).read_text()
+    text = written(typ, tmp_path, [library.cell("INV_X1")]).read_text()
+    assert "constraint_3x3" not in text and "pulse_width_3" not in text
 
 
 def latch_library(typ, tmp_path):
@@ -967,7 +1114,7 @@ def test_opensta_reads_the_latch_without_warning(typ, tmp_path):
     output = run.stdout + run.stderr
     assert run.returncode == 0
     assert "Warning" not in output and "Error" not in output
-    for arc in ("setup", "hold", "Latch D to Q", "Latch En to Q"):
+    for arc in ("setup", "hold", "CLK -> CLK\n  width", "Latch D to Q", "Latch En to Q"):
         assert arc in output
 
 
@@ -996,6 +1143,23 @@ def test_schematic_trials(typ, tmp_path, kind, rising, level, skew, met):
     name, deck, wanted = job.constraint_job(point)
     values = run([(name, deck, wanted)], tmp_path)[name]
     assert d.constraint_met(point, values, typ.vddh) is met
+
+
+# The schematic at typ, with a slew of 0.25 ns, needs a pulse of about 4.3 ns to
+# write a 1 and 5.2 ns to write a 0; each trial is 1 ns away.
+@pytest.mark.parametrize("out_rise, width, met", [
+    (True,  5.3, True),
+    (True,  3.3, False),
+    (False, 6.2, True),
+    (False, 4.2, False),
+])
+def test_schematic_pulses(typ, tmp_path, out_rise, width, met):
+    netlist = ROOT / "cells" / "LSUP_LO_X1" / "LSUP_LO_X1.spice"
+    job   = Characterizer(LATCH, typ, netlist, LATCH_PORTS, 1.0, 1, tmp_path, run)
+    point = pulse_point(out_rise, 0.25, width, 27.0)
+    name, deck, wanted = job.pulse_job(point)
+    values = run([(name, deck, wanted)], tmp_path)[name]
+    assert d.pulse_met(point, values, typ.vddh) is met
 
 
 # ------------------------------------------------------------------------------

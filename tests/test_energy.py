@@ -435,6 +435,14 @@ def test_latch_arcs_read_from_the_case():
         assert (edge.swing, edge.out_high, edge.window) == (1.2, 3.3, energy.LATCH_WINDOW)
 
 
+def test_latch_pulse_width_of_the_enable_adds_no_edge(tmp_path):
+    group = '      timing () {\n        related_pin : "CLK";\n        timing_type : min_pulse_width;\n      }\n'
+    path  = latch_case(tmp_path, latch_edited(group, ""))
+    edges, _ = energy.library_edges(path, LATCH_NETLIST, energy.read_corners(), [LATCH], False)
+    assert sorted(latch_edges()) == sorted((edge.pin, "rise" if edge.out_rise else "fall") for edge in edges)
+    assert len(edges) == 4
+
+
 @pytest.mark.parametrize("edge, data", [("rise", (0.0, 1.2)), ("fall", (1.2, 0.0))])
 def test_latch_data_arc_moves_d_while_clk_holds_it_open(edge, data):
     found = latch_edges()[("D", edge)]
@@ -513,6 +521,10 @@ def test_latch_opened_before_it_has_settled_fails(tmp_path, capsys, monkeypatch)
      "timing_type falling_edge from CLK to Q is not understood"),
     ("timing_type : setup_falling;", "timing_type : min_pulse_width;",
      "timing_type min_pulse_width from CLK to D is not understood"),
+    ('related_pin : "CLK";\n        timing_type : min_pulse_width;', 'related_pin : "D";\n        timing_type : '
+     'min_pulse_width;', "timing_type min_pulse_width from D to CLK is not understood"),
+    ("timing_type : rising_edge;", "timing_type : min_pulse_width;",
+     "timing_type min_pulse_width from CLK to Q is not understood"),
     ('internal_power () {\n        related_pin : "CLK";', 'internal_power_gone () {\n        related_pin : "CLK";',
      "the arc CLK to Q has no internal_power"),
     ('        related_pin : "CLK";\n        timing_sense : non_unate;', '        related_pin : "D";\n'

@@ -83,7 +83,26 @@ def test_latch_paths():
 
 def test_latch_checks_take_the_middle_of_the_greater_edge():
     text = verilog.generate("LSUP_LO_X1", LATCH, LATCH_V)
-    assert check_lines(text) == ["$setup(D, negedge CLK, 6.473);", "$hold(negedge CLK, D, -0.746);"]
+    assert check_lines(text)[:2] == ["$setup(D, negedge CLK, 6.473);", "$hold(negedge CLK, D, -0.746);"]
+
+
+def test_latch_width_takes_the_middle_of_its_table():
+    text = verilog.generate("LSUP_LO_X1", LATCH, LATCH_V)
+    assert check_lines(text)[2:] == ["$width(posedge CLK, 5.703);"]
+
+
+@pytest.mark.parametrize("tables, lines", [
+    ("fall_constraint (pulse_width_3) {\n          values (\"5.1, 5.703, 6.2\");\n        }",
+     ["$width(negedge CLK, 5.703);"]),
+    ("rise_constraint (pulse_width_3) {\n          values (\"5.1, 5.703, 6.2\");\n        }\n"
+     "        fall_constraint (pulse_width_3) {\n          values (\"0.4, 0.5, 0.6\");\n        }",
+     ["$width(posedge CLK, 5.703);", "$width(negedge CLK, 0.5);"]),
+])
+def test_width_of_each_pulse_level(tmp_path, tables, lines):
+    path = latch_variant(tmp_path, "rise_constraint (pulse_width_3) {\n          values (\"5.1, 5.703, 6.2\");\n"
+                                   "        }", tables)
+    found = check_lines(verilog.generate("LSUP_LO_X1", path, LATCH_V))
+    assert [line for line in found if line.startswith("$width")] == lines
 
 
 @pytest.mark.parametrize("rise, fall, limit", [("6.9", "6.473", 6.9), ("-6.472", "-0.5", -0.5)])
@@ -133,6 +152,28 @@ def test_latch_block_is_replaced(tmp_path):
 def test_refused_latches(tmp_path, old, new, message):
     with pytest.raises(VerilogError, match=message):
         verilog.generate("LSUP_LO_X1", latch_variant(tmp_path, old, new), LATCH_V)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('related_pin : "CLK";\n        timing_type : min_pulse_width;', 'related_pin : "D";\n        timing_type : '
+     'min_pulse_width;', "a pulse width of CLK against D is not handled"),
+    ("rise_constraint (pulse_width_3)", "rise_power (pulse_width_3)",
+     "a min_pulse_width group needs a rise_constraint or fall_constraint table"),
+    ('"5.1, 5.703, 6.2"', '"5.1, 5.703"', "2 values for an index of 1 x 3"),
+    ('"5.1, 5.703, 6.2"', '"5.1, 5.7o3, 6.2"', "a table entry is not a number"),
+    ("lu_table_template (pulse_width_3)", "lu_table_template (width_3)", "values for an index of 1 x 1"),
+])
+def test_refused_widths(tmp_path, old, new, message):
+    with pytest.raises(VerilogError, match=message):
+        verilog.generate("LSUP_LO_X1", latch_variant(tmp_path, old, new), LATCH_V)
+
+
+def test_repeated_width_is_refused(tmp_path):
+    group = ('      timing () {\n        related_pin : "CLK";\n        timing_type : min_pulse_width;\n'
+             '        rise_constraint (pulse_width_3) {\n          values ("5.1, 5.703, 6.2");\n        }\n      }\n')
+    path = latch_variant(tmp_path, group, group + group)
+    with pytest.raises(VerilogError, match="more than one min_pulse_width group"):
+        verilog.generate("LSUP_LO_X1", path, LATCH_V)
 
 
 def test_repeated_check_is_refused(tmp_path):

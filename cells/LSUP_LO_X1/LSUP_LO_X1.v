@@ -35,6 +35,7 @@ module LSUP_LO_X1 (D, CLK, Q, VDD, VDDH, VSS);
     (posedge CLK => (Q +: D)) = (0.6827, 13.36);
     $setup(D, negedge CLK, 6.475);
     $hold(negedge CLK, D, -0.7441);
+    $width(posedge CLK, 5.703);
   endspecify
 endmodule
 `endcelldefine

@@ -17,7 +17,7 @@ from ocels.library import GROUND, POWER
 RETRIES   = 2
 WIDEN     = 4.0
 CROSSINGS = ("t_out", "t_first", "t_second")
-DECKS     = ("leakage", "delay", "charge", "constraint")
+DECKS     = ("leakage", "delay", "charge", "constraint", "pulse")
 
 TAIL_SHARE = 0.01
 TAIL_FLOOR = 1e-17
@@ -182,6 +182,7 @@ class CellResult:
     capacitance: dict = field(default_factory=dict)
     tables:      list = field(default_factory=list)
     constraints: list = field(default_factory=list)
+    pulses:      list = field(default_factory=list)
 
 
 @dataclass
@@ -201,6 +202,14 @@ class ConstraintTables:
     constrained: tuple
     clocked:     tuple
     tables:      dict = field(default_factory=dict)
+
+
+@dataclass
+class PulseTables:
+    pin:    str
+    kind:   str
+    slews:  tuple
+    tables: dict = field(default_factory=dict)
 
 
 # ------------------------------------------------------------------------------
@@ -274,6 +283,12 @@ class Characterizer:
         deck = d.constraint(point, self.corner, self.netlist, self.cell.name, self.ports,
                             self.supplies, self.supply_of, output.supply)
         return point.name, deck, ["q_last", "q_low", "q_high"]
+
+    def pulse_job(self, point):
+        output = self.cell.pin(point.edge.output)
+        deck = d.pulse(point, self.corner, self.netlist, self.cell.name, self.ports, self.supplies,
+                       self.supply_of, output.supply)
+        return point.name, deck, ["q_last"]
 
     def settled(self, point, values):
         if any(name not in values for name in CROSSINGS):
@@ -442,6 +457,39 @@ class Characterizer:
         return results
 
     # --------------------------------------------------------------------------
+    # pulse width
+    # --------------------------------------------------------------------------
+    def pulse_widths(self, found, transparent):
+        """the least enable pulse that writes either value over the other, at each enable transition"""
+        enable, opened = enable_pin(self.cell)
+        output = self.cell.outputs[0]
+        vout   = self.corner.supply(output.supply)
+        delays = transparent.tables
+        window = constraint.PULSE_WINDOW * max(delays["cell_rise"][0][0], delays["cell_fall"][0][0])
+        slews  = d.CONSTRAINT_SLEWS
+
+        # The enable arc's edges write each value over the other through the ports.
+        clocked = next(arc for arc in found if arc.pin == enable and arc.output == output.name)
+        edges   = [clocked.edges[out_rise][0] for out_rise in (True, False)]
+
+        def passes_at(index, row, column, width):
+            point = d.Pulse(edges[index], slews[column], width, window, self.loads[0])
+            name, deck, wanted = self.pulse_job(point)
+            values = self.run([(name, deck, wanted)], self.work / "pulse", "pulse")
+            return d.pulse_met(point, values[name], vout)
+
+        try:
+            written = constraint.tables(passes_at, len(edges), 1, len(slews), constraint.PULSE_SEED,
+                                        constraint.WIDTH, first_width=constraint.FIRST_WIDTH, workers=workers(),
+                                        quantity="width")
+        except CharacterizeError as error:
+            raise CharacterizeError(f"{self.cell.name}: pulse of {enable}: {error}") from None
+
+        widths = [max(values) for values in zip(*(table[0] for table in written))]
+        kind   = "rise_constraint" if opened else "fall_constraint"
+        return [PulseTables(enable, "min_pulse_width", slews, {kind: widths})]
+
+    # --------------------------------------------------------------------------
     # whole cell
     # --------------------------------------------------------------------------
     def characterize(self):
@@ -484,4 +532,5 @@ class Characterizer:
         if self.cell.latch:
             transparent = next(tables for tables in result.tables if tables.kind == "combinational")
             result.constraints = self.constraints(transparent)
+            result.pulses      = self.pulse_widths(found, transparent)
         return result

@@ -16,9 +16,15 @@ FIRST_WIDTH = 1.0
 WIDTH       = 0.25
 WINDOW      = 1.5
 
+# A pulse near its least width leaves both slave nodes near ground, and a write
+# 0.1 ps past the boundary finished 37 ns after the enable closed at slow. The
+# pulse trials therefore watch for twice the slowest transparent delay.
+PULSE_SEED   = 5.0
+PULSE_WINDOW = 2.0
 
-def bracket(passes, seed, width):
-    """a failing and a passing skew around the seed, widened a fixed number of times"""
+
+def bracket(passes, seed, width, quantity="skew"):
+    """a failing and a passing value around the seed, widened a fixed number of times"""
     failing, passing = seed - width, seed + width
     for _ in range(WIDENS + 1):
         if passes(passing):
@@ -26,18 +32,18 @@ def bracket(passes, seed, width):
         failing, passing = passing, passing + width
         width *= 2
     else:
-        raise cells.CharacterizeError(f"no passing skew up to {passing:.6g} ns")
+        raise cells.CharacterizeError(f"no passing {quantity} up to {passing:.6g} ns")
     for _ in range(WIDENS + 1):
         if not passes(failing):
             return failing, passing
         passing, failing = failing, failing - width
         width *= 2
-    raise cells.CharacterizeError(f"no failing skew down to {failing:.6g} ns")
+    raise cells.CharacterizeError(f"no failing {quantity} down to {failing:.6g} ns")
 
 
-def search(passes, seed, width, steps=STEPS):
-    """the least passing skew, to within 2 * width / 2**steps of the boundary"""
-    failing, passing = bracket(passes, seed, width)
+def search(passes, seed, width, steps=STEPS, quantity="skew"):
+    """the least passing value, to within 2 * width / 2**steps of the boundary"""
+    failing, passing = bracket(passes, seed, width, quantity)
     for _ in range(steps):
         middle = (failing + passing) / 2
         if passes(middle):
@@ -56,7 +62,7 @@ def neighbour(values, row, column, seed):
     return seed
 
 
-def tables(passes_at, count, rows, columns, seed, width, steps=STEPS, first_width=None, workers=1):
+def tables(passes_at, count, rows, columns, seed, width, steps=STEPS, first_width=None, workers=1, quantity="skew"):
     """count tables of rows x columns, searched side by side, each point seeded from its neighbour"""
     values = [[[None] * columns for _ in range(rows)] for _ in range(count)]
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -65,7 +71,8 @@ def tables(passes_at, count, rows, columns, seed, width, steps=STEPS, first_widt
         def start(index, row, column):
             begin = neighbour(values[index], row, column, seed)
             wide  = first_width if first_width and not (row or column) else width
-            future = pool.submit(search, lambda skew: passes_at(index, row, column, skew), begin, wide, steps)
+            future = pool.submit(search, lambda value: passes_at(index, row, column, value), begin, wide, steps,
+                                 quantity)
             running[future] = (index, row, column)
 
         for index in range(count):

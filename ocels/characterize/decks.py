@@ -147,6 +147,21 @@ class Constraint:
                 f"{self.clocked:g}_{self.skew:+.6f}")
 
 
+@dataclass(frozen=True)
+class Pulse:
+    """one trial of an enable pulse that writes data over the opposite held value, after the prelude of an edge"""
+    edge:   Edge
+    slew:   float
+    width:  float
+    window: float
+    load:   float
+
+    @property
+    def name(self):
+        return (f"pulse_{self.edge.pin}_{self.edge.output}_{'rise' if self.edge.out_rise else 'fall'}_"
+                f"{self.slew:g}_{self.width:+.6f}")
+
+
 # ------------------------------------------------------------------------------
 # deck text
 # ------------------------------------------------------------------------------
@@ -341,3 +356,67 @@ def constraint_met(point, values, vout):
     if point.level:
         return values["q_low"] >= (1 - NEAR_RAIL) * vout and values["q_last"] >= (1 - NEAR_RAIL) * vout
     return values["q_high"] <= NEAR_RAIL * vout and values["q_last"] <= NEAR_RAIL * vout
+
+
+# ------------------------------------------------------------------------------
+# pulse width trials
+# ------------------------------------------------------------------------------
+def pulse_points(point, swing):
+    """the pwl points of the pulse, its two ramps summed with their 50% points the width apart"""
+    if point.width <= 0:
+        return []
+    start = edge_start(point)
+    ramp  = ramp_time(point.slew)
+    shorter, longer = sorted((point.width, ramp))
+
+    # A pulse shorter than its ramp turns back before the rail.
+    closed, opened = (0.0, swing) if point.edge.rising else (swing, 0.0)
+    peak   = closed + (opened - closed) * shorter / ramp
+    points = [(start, closed), (start + shorter, peak), (start + longer, peak), (start + point.width + ramp, closed)]
+    return list(dict.fromkeys(points))
+
+
+def pulse_closed(point):
+    """when the closing ramp of the pulse ends"""
+    return edge_start(point) + max(point.width, 0.0) + ramp_time(point.slew)
+
+
+def pulse_end(point):
+    return pulse_closed(point) + point.window
+
+
+def pulse(point, corner, netlist, cell, ports, supplies, supply_of, output_supply):
+    """a deck that writes the old value, opens the enable for the width and stops once Q has decided"""
+    edge   = point.edge
+    swing  = corner.supply(supply_of[edge.pin])
+    vout   = corner.supply(output_supply)
+    output = edge.output.lower()
+    walked = [pin for pin, _ in edge.prelude[0]]
+
+    lines = header(f"{cell} {point.name} at {corner.name}", corner, netlist, cell, ports, supplies)
+    lines += levels([(pin, value) for pin, value in edge.side if pin not in walked], corner, supply_of)
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {pwl(walk(pin, edge.prelude, corner, supply_of))}"
+              for pin in walked if pin != edge.pin]
+    lines += [f"v{edge.pin.lower()} {edge.pin.lower()} 0 "
+              f"{pwl(walk(edge.pin, edge.prelude, corner, supply_of) + pulse_points(point, swing))}",
+              f"cload {output} 0 {point.load:g}p",
+              f".option {LATCH_OPTIONS}",
+              ".control"]
+
+    # Each stop is an outcome that the rest of the window cannot undo.
+    if edge.out_rise:
+        lines.append(f"stop when time > {pulse_closed(point):.6g}n when v({output}) < {DECIDED * vout:.6g}")
+    else:
+        lines.append(f"stop when v({output}) < {NEAR_RAIL * vout:.6g}")
+    lines += [f"tran {LATCH_STEP}n {pulse_end(point):.6g}n 0 {LATCH_STEP}n",
+              f"let q_last = v({output})[length(v({output})) - 1]",
+              "print q_last",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulse_met(point, values, vout):
+    """whether Q ends the deck on the value that the pulse wrote"""
+    if point.edge.out_rise:
+        return values["q_last"] >= (1 - NEAR_RAIL) * vout
+    return values["q_last"] <= NEAR_RAIL * vout

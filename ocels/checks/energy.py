@@ -48,6 +48,7 @@ CLOSED       = 40.0
 UNITS       = {"time_unit": "1ns", "voltage_unit": "1V", "capacitive_load_unit": "1pf"}
 AXES        = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINTS = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
+PULSE       = "min_pulse_width"
 OSDI        = ("psp103.osdi", "psp103_nqs.osdi")
 NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT      = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)")
@@ -363,6 +364,10 @@ def timed_pins(pin, name, direction, latch, where):
         related = attribute(arc, "related_pin", where)
         kind    = attribute(arc, "timing_type", where, "combinational")
         if direction == "input" and kind in CONSTRAINTS:
+            continue
+
+        # A pulse width limits the pin's own pulses and carries no energy.
+        if direction == "input" and kind == PULSE and related == name:
             continue
         if direction != "output" or kind != arc_type(latch, related):
             raise EnergyError(f"{where}: timing_type {kind} from {related} to {name} is not understood "

@@ -11,8 +11,10 @@ from ocels.library import GROUND, POWER, SUPPLY_MAXIMUM, SUPPLY_MINIMUM
 DELAY_TEMPLATE       = "delay_5x5"
 ENERGY_TEMPLATE      = "energy_5x5"
 CONSTRAINT_TEMPLATE  = "constraint_3x3"
+PULSE_TEMPLATE       = "pulse_width_3"
 VARIABLES            = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+PULSE_VARIABLE       = "related_pin_transition"
 
 # A level shifter names VDD as its main rail, since VDD is the Metal1 rail of
 # every row and VDDH runs on a track of its own.
@@ -58,7 +60,7 @@ def level_name(supply, direction):
 # ------------------------------------------------------------------------------
 # library header
 # ------------------------------------------------------------------------------
-def header(corner, slews, loads, constraint_slews=None):
+def header(corner, slews, loads, constraint_slews=None, pulse_slews=None):
     attributes = [
         ("technology",                   ["cmos"]),
         ("delay_model",                  "table_lookup"),
@@ -106,6 +108,9 @@ def header(corner, slews, loads, constraint_slews=None):
         groups.append(group("lu_table_template", [CONSTRAINT_TEMPLATE],
                             [("variable_1", CONSTRAINT_VARIABLES[0]), ("variable_2", CONSTRAINT_VARIABLES[1]),
                              ("index_1", [row(constrained)]), ("index_2", [row(clocked)])]))
+    if pulse_slews:
+        groups.append(group("lu_table_template", [PULSE_TEMPLATE],
+                            [("variable_1", PULSE_VARIABLE), ("index_1", [row(pulse_slews)])]))
     return attributes, groups
 
 
@@ -142,6 +147,12 @@ def constraint_group(constraint):
                                 ("timing_type", constraint.kind)], tables)
 
 
+def pulse_group(pulse):
+    tables = [group(kind, [PULSE_TEMPLATE], [("index_1", [row(pulse.slews)]), ("values", [row(values)])])
+              for kind, values in pulse.tables.items()]
+    return group("timing", [], [("related_pin", quoted(pulse.pin)), ("timing_type", pulse.kind)], tables)
+
+
 def input_pin(pin, result):
     cell = result.cell
     rise, fall = result.capacitance[pin.name]
@@ -159,7 +170,8 @@ def input_pin(pin, result):
     ]
     if cell.level_shifter and pin.name in data_pins(cell):
         attributes.append(("level_shifter_data_pin", "true"))
-    groups = [constraint_group(constraint) for constraint in result.constraints if constraint.pin == pin.name]
+    groups  = [constraint_group(constraint) for constraint in result.constraints if constraint.pin == pin.name]
+    groups += [pulse_group(pulse) for pulse in result.pulses if pulse.pin == pin.name]
     return group("pin", [pin.name], attributes, groups)
 
 
@@ -251,10 +263,18 @@ def constraint_grid(results):
     return grids.pop() if grids else None
 
 
+def pulse_grid(results):
+    """the one index of every pulse width table, or None where the library has none"""
+    grids = {pulse.slews for result in results for pulse in result.pulses}
+    if len(grids) > 1:
+        raise LibertyError(f"pulse width tables on {len(grids)} different grids, one template is written")
+    return grids.pop() if grids else None
+
+
 def write(path, corner, results, ports, source):
     slews = results[0].slews
     loads = results[0].loads
-    attributes, groups = header(corner, slews, loads, constraint_grid(results))
+    attributes, groups = header(corner, slews, loads, constraint_grid(results), pulse_grid(results))
     groups += [cell_group(result, ports[result.cell.name]) for result in results]
     library = group("library", [corner.library], attributes, groups)
 

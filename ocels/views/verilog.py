@@ -17,6 +17,7 @@ CHECKS      = {
     "hold_rising":   ("$hold",  "posedge"),
     "hold_falling":  ("$hold",  "negedge"),
 }
+WIDTHS      = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
 LABEL       = re.compile(r"^\s*//.*\bocels\.views\.verilog\b")
 
 
@@ -131,7 +132,7 @@ def arcs(library, cell):
         for timing in pin.get_groups("timing"):
             where = f"{cell} pin {name}"
             kind = single(timing, "timing_type", where) or "combinational"
-            if kind in CHECKS:
+            if kind in CHECKS or kind == "min_pulse_width":
                 continue
             if kind not in ("combinational", *EDGES):
                 raise VerilogError(f"{where}: timing_type {kind} is not handled")
@@ -155,8 +156,20 @@ def arcs(library, cell):
     return found
 
 
+def widths(library, timing, name, where, scale):
+    """(task, pin, edge, limit) of each pulse of a min_pulse_width group, in ns"""
+    related = single(timing, "related_pin", where) or name
+    if related != name:
+        raise VerilogError(f"{where}: a pulse width of {name} against {related} is not handled")
+    kinds = [kind for kind in WIDTHS if timing.get_groups(kind)]
+    if not kinds:
+        raise VerilogError(f"{where}: a min_pulse_width group needs a rise_constraint or fall_constraint table")
+    limits = middles(library, timing, kinds, where, scale)
+    return [("$width", name, f"{WIDTHS[kind]} {name}", limit) for kind, limit in zip(kinds, limits)]
+
+
 def checks(library, cell):
-    """(task, data pin, clock edge, limit) of each setup and hold check of the cell, in ns"""
+    """(task, data pin, clock edge, limit) of each setup, hold and width check of the cell, in ns"""
     group = cell_group(library, cell)
     scale = time_scale(library)
 
@@ -166,6 +179,12 @@ def checks(library, cell):
         for timing in pin.get_groups("timing"):
             where = f"{cell} pin {name}"
             kind = single(timing, "timing_type", where) or "combinational"
+            if kind == "min_pulse_width":
+                if (kind, name) in seen:
+                    raise VerilogError(f"{where}: more than one min_pulse_width group")
+                seen.add((kind, name))
+                found += widths(library, timing, name, where, scale)
+                continue
             if kind not in CHECKS:
                 continue
             task, edge = CHECKS[kind]
@@ -182,6 +201,8 @@ def checks(library, cell):
 
 def specify_line(check):
     task, data, clock, limit = check
+    if task == "$width":
+        return f"    $width({clock}, {limit:.4g});\n"
     first, second = (data, clock) if task == "$setup" else (clock, data)
     return f"    {task}({first}, {second}, {limit:.4g});\n"
 

@@ -58,6 +58,10 @@ library (ocels_typ_1p20V_3p30V_25C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+      }
     }
     pin (Q) {
       direction : output;

@@ -18,6 +18,10 @@ library (lsup_lo_x1) {
     index_1 ("0.02, 0.25, 2");
     index_2 ("0.02, 0.25, 2");
   }
+  lu_table_template (pulse_width_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.02, 0.25, 2");
+  }
 
   cell (LSUP_LO_X1) {
     area : 145.152;
@@ -49,6 +53,13 @@ library (lsup_lo_x1) {
       direction : input;
       clock : true;
       capacitance : 0.015;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_width_3) {
+          values ("5.1, 5.703, 6.2");
+        }
+      }
     }
     pin (Q) {
       direction : output;

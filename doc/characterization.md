@@ -102,7 +102,8 @@ Constraint tables have 3 x 3 points. Each point is found by 8 steps of
 bisection, started from the result of its left neighbour, or of the point
 above at the start of a row. The search widens its first bracket at most four
 times and otherwise fails. LSUP_LO_X1 is the first cell with constraint
-tables, and section 9.3 gives their criterion.
+tables, and section 9.3 gives their criterion. Its pulse width table has one
+row of 3 points and is found in the same way, by the criterion of section 9.4.
 
 ## 7 Checks
 
@@ -270,8 +271,10 @@ high. The group related to CLK is non_unate and rising_edge. In its deck the
 latch first holds the opposite value, and the rising CLK writes D over it. D
 has a setup_falling and a hold_falling group related to CLK, each with a
 rise_constraint and a fall_constraint table of 3 x 3 points on the template
-constraint_3x3. The leakage states run over D, CLK and IQ. IQ follows D while
-CLK is high, so there are six states.
+constraint_3x3. CLK has a min_pulse_width group related to itself, with a
+rise_constraint table of 3 points on the template pulse_width_3, as the GATE
+pin of sg13g2_dlhq_1 has. The leakage states run over D, CLK and IQ. IQ
+follows D while CLK is high, so there are six states.
 
 ### 9.1 Decks
 
@@ -366,31 +369,90 @@ latch still keeps its value. For a falling D the hold is about the negative of
 the setup, because the slave decides only once the weak pull-up has raised the
 node that the pass stack released, some 6 ns after D at typ.
 
-### 9.4 Verilog Delays
+### 9.4 Pulse Width
+
+The pulse width table gives the least width of a high pulse on CLK that writes
+D over the opposite stored value. Its index is the related pin transition of
+CLK, at 0.02, 0.25 and 2 ns. The width is the time between the 50% points of
+the two edges of the pulse. A pulse shorter than its ramp is the sum of its
+two ramps, so it turns back before it reaches VDD, as signoff draws it.
+
+A trial first writes the opposite value through the ports, as the deck of the
+CLK arc does in section 9.1, so D has held its new level for 40 ns when the
+pulse begins. Q drives 1 fF. The trial passes when Q ends the deck within 10%
+of the rail of the new value. Each point of the table is the larger of two
+searches, one for the pulse that writes a 1 and one for the pulse that writes
+a 0.
+
+The pass stack pulls the written slave node low quickly, yet the pulse must
+last several nanoseconds. On the extracted cell at typ, with a CLK transition
+of 20 ps, the written node fell below 1 V within 0.5 ns. At the least width
+both slave nodes lay within 0.2 V of ground just before CLK fell, the closing
+edge coupled them down by a further 0.2 to 0.3 V, and the weak pull-ups then
+settled the state, slowly when the width is close to the least. At slow, a
+pulse 0.1 ps wider than the least width that writes a 0 brought Q within 10%
+of ground 37.4 ns after the falling edge of CLK had ended, and one 30 ps wider
+did so after 24.8 ns. At typ the same pulses took 20.0 and 13.5 ns. A trial
+therefore runs on after that edge for twice the slower transparent delay at
+the first grid point, which is 27.1 ns at typ and 43.9 ns at slow. With the
+same brackets, windows of 20 ns at typ and 33 ns at slow gave the same widths
+as a window of 300 ns at all six searches of each corner.
+
+A trial that writes a 0 ends once Q falls within 10% of ground, since the slave
+has then regenerated. A trial that writes a 1 ends when Q falls below half its
+swing after CLK has closed, as the setup trial of section 9.3 does. The two
+searches run side by side by the seeded bisection of section 6 in 8 steps. The
+first point starts from 5 ns with a bracket of 1 ns on either side, and every
+other point from its left neighbour with 0.25 ns.
+
+The least widths at the middle point, with a CLK transition of 0.25 ns on the
+extracted cell, are given below in ns. The pulse that writes a 0 is the wider
+at every point of both corners, and all lie well inside the 25 ns of half a
+20 MHz period.
+
+| Corner | Writing a 1 | Writing a 0 | Table |
+|--------|-------------|-------------|-------|
+| typ    | 4.273       | 5.703       | 5.703 |
+| slow   | 6.324       | 8.912       | 8.912 |
+
+Signoff draws the pulse at the first grid point, with a CLK transition of
+20 ps, and its figures are given in section 9.6. At slow it found the cell
+disturbed by a pulse of 5.802 ns that writes a 0. The same pulse still writes
+a 1, which needs 5.766 ns at that point, so at slow a pulse 30% short of the
+table value disturbs only the write of a 0.
+
+### 9.5 Verilog Delays
 
 The specify block of LSUP_LO_X1 holds the path (D => Q), the edge path
-(posedge CLK => (Q +: D)), a $setup of D against negedge CLK and a $hold of
-negedge CLK against D. The delays take the middle of their tables as in
-section 5. A check carries one limit, so it takes the larger of the middle
-values of its rise_constraint and fall_constraint tables, negative or not.
+(posedge CLK => (Q +: D)), a $setup of D against negedge CLK, a $hold of
+negedge CLK against D and a $width of posedge CLK. The delays take the middle
+of their tables as in section 5. A setup or hold check carries one limit, so
+it takes the larger of the middle values of its rise_constraint and
+fall_constraint tables, negative or not. The width takes the middle of its one
+table.
 
-### 9.5 Run Time and Check
+### 9.6 Run Time and Check
 
 The table below gives the decks and the time of LSUP_LO_X1 in two runs of both
 corners on the extracted cell, one on 8 workers and one on 2 cores held by
-taskset, each beside other work on the machine. Both runs gave the same
-tables.
+taskset. A test run shared the machine with the 2-core run during its typ
+corner. Both runs gave the same tables.
 
-| Corner | Leakage | Delay | Charge | Constraint | 8 workers | 2 cores |
-|--------|---------|-------|--------|------------|-----------|---------|
-| typ    | 6       | 100   | 4      | 401        | 99.8 s    | 307.0 s |
-| slow   | 6       | 100   | 4      | 412        | 123.8 s   | 311.2 s |
+| Corner | Leakage | Delay | Charge | Constraint | Pulse | 8 workers | 2 cores |
+|--------|---------|-------|--------|------------|-------|-----------|---------|
+| typ    | 6       | 100   | 4      | 401        | 68    | 175.2 s   | 445.3 s |
+| slow   | 6       | 100   | 4      | 412        | 72    | 200.2 s   | 480.1 s |
 
-Signoff's liberty and arcs checks, run with `--only liberty,arcs` on the files
-of that run, passed every item of LSUP_LO_X1. The constraint items below give
-the table value at the point that signoff drew, the skew at which the cell
-works and the one at which it is disturbed, all in ns. Signoff noted that it
-did not compare the leakage of the states that its own operating point loses.
+The pulse width searches run after the setup and hold searches. They took 61 s
+at typ and 68 s at slow on 8 workers, where only their two searches run at
+once, and 71 s and 83 s on 2 cores.
+
+Signoff's rebuilt, liberty, logic and arcs checks, run with `--only
+liberty,arcs,logic,rebuilt` on the committed files, passed every item of
+LSUP_LO_X1. The constraint items below give the table value at the point that
+signoff drew, the skew or width at which the cell works and the one at which
+it is disturbed, all in ns. Signoff noted that it did not compare the leakage
+of the states that its own operating point loses.
 
 | Corner | Item           | Table  | Works at | Disturbed at |
 |--------|----------------|--------|----------|--------------|
@@ -398,7 +460,9 @@ did not compare the leakage of the states that its own operating point loses.
 | typ    | setup, D fall  | 6.387  | 6.793    | 4.471        |
 | typ    | hold, D rise   | −0.668 | −0.262   | −2.021       |
 | typ    | hold, D fall   | −6.386 | −5.980   | −8.301       |
+| typ    | pulse, CLK     | 5.102  | 5.508    | 3.571        |
 | slow   | setup, D rise  | 6.853  | 7.511    | 4.657        |
 | slow   | setup, D fall  | 9.792  | 10.45    | 6.854        |
 | slow   | hold, D rise   | −1.197 | −0.539   | −3.393       |
 | slow   | hold, D fall   | −9.789 | −9.130   | −12.73       |
+| slow   | pulse, CLK     | 8.289  | 8.948    | 5.802        |
