@@ -46,7 +46,8 @@ transition of 0.08 ns and a load of 15 fF. Delays run from D or CLK at 50% of
 VDD to Q at 50% of VDDH, and transitions are taken between 20% and 80% of
 VDDH. The setup and hold values are the middle points of their tables, with
 transitions of 0.25 ns on D and on CLK, and they are taken against the
-falling edge of CLK.
+falling edge of CLK. The minimum pulse width is the middle point of its table,
+at a CLK transition of 0.25 ns.
 
 | Figure                          | typ, 1.20 V, 3.30 V, 25 °C | slow, 1.08 V, 3.00 V, 125 °C |
 |---------------------------------|----------------------------|------------------------------|
@@ -58,6 +59,7 @@ falling edge of CLK.
 | Q fall transition               | 1.468 ns                   | 2.233 ns                     |
 | setup, D rising / falling       | 4.804 / 6.475 ns           | 6.934 / 9.887 ns             |
 | hold, D rising / falling        | −0.744 / −6.474 ns         | −1.289 / −9.886 ns           |
+| minimum CLK high pulse          | 5.703 ns                   | 8.912 ns                     |
 | D input capacitance             | 5.34 fF                    | 5.12 fF                      |
 | CLK input capacitance           | 11.44 fF                   | 11.14 fF                     |
 | leakage, mean of six states     | 157.9 pW                   | 900.0 pW                     |
@@ -69,7 +71,9 @@ each before the output inverter switches. Those pMOS are long so that the pass
 stacks overcome them by the write ratio of 10 with 3.90 um of width. The same
 weak pull-up sets the setup times, because the slave keeps a value only once
 the released node has passed the trip point of the inverter it drives. For a
-falling D the hold is therefore about the negative of the setup. The
+falling D the hold is therefore about the negative of the setup. The weak
+pull-ups also set the minimum CLK pulse, since a pulse that leaves both slave
+nodes near ground lets them race back up after CLK falls. The
 characterisation of the latch is section 9 of the Ocels Characterisation.
 
 ## 4 Write-Ability

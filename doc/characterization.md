@@ -325,6 +325,13 @@ levels. At typ, after 200 ns, the state with D high and IQ low still drew five
 times its leakage from VDD. There the operating point kept every state, and
 the means over the last 0.1 ms agree with it within 0.1%.
 
+Signoff's arcs check does not compare the leakage of the states that its own
+operating point loses, so tests/test_latch_leakage.py compares all six states
+of the committed files with the DC path of the static bench static_lsup_lo,
+which reaches each state with VDD swept down and back rather than through a
+transient. It allows 5%. On commit 6d9e54b the two agreed within 0.1% in every
+state at typ and slow.
+
 ### 9.3 Setup and Hold
 
 Setup and hold are taken against the closing edge of CLK, its falling edge.
