@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from liberty_point import bilinear
 from signoff_environment import environment
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -90,24 +91,9 @@ def liberty_cell():
     return parse_liberty(LIBERTY.read_text()).get_group("cell", bench.CELL)
 
 
-def bracket(index, value):
-    assert index[0] <= value <= index[-1]
-    return max(place for place in range(len(index) - 1) if index[place] <= value)
-
-
-def bilinear(table, slew=SLEW, load=LOAD):
-    slews, loads = (table.get_array(key)[0] for key in ("index_1", "index_2"))
-    values = table.get_array("values")
-    row, column = bracket(slews, slew), bracket(loads, load)
-    across = (slew - slews[row]) / (slews[row + 1] - slews[row])
-    along  = (load - loads[column]) / (loads[column + 1] - loads[column])
-    return ((1 - across) * (1 - along) * values[row][column] + across * (1 - along) * values[row + 1][column] +
-            (1 - across) * along * values[row][column + 1] + across * along * values[row + 1][column + 1])
-
-
 def timing_tables():
     (timing,) = liberty_cell().get_group("pin", "Y").get_groups("timing")
-    return {name: bilinear(timing.get_group(name))
+    return {name: bilinear(timing.get_group(name), SLEW, LOAD)
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 

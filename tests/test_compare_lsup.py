@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from liberty_point import bilinear
 from signoff_environment import corner
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -52,21 +53,6 @@ def typical(tmp_path_factory):
 # ------------------------------------------------------------------------------
 # Liberty at the deck's point
 # ------------------------------------------------------------------------------
-def bracket(index, value):
-    assert index[0] <= value <= index[-1]
-    return max(place for place in range(len(index) - 1) if index[place] <= value)
-
-
-def bilinear(table, slew=SLEW, load=LOAD):
-    slews, loads = (table.get_array(key)[0] for key in ("index_1", "index_2"))
-    values = table.get_array("values")
-    row, column = bracket(slews, slew), bracket(loads, load)
-    across = (slew - slews[row]) / (slews[row + 1] - slews[row])
-    along  = (load - loads[column]) / (loads[column + 1] - loads[column])
-    return ((1 - across) * (1 - along) * values[row][column] + across * (1 - along) * values[row + 1][column] +
-            (1 - across) * along * values[row][column + 1] + across * along * values[row + 1][column + 1])
-
-
 def related(groups, pin):
     found = [group for group in groups if str(group["related_pin"]).strip('"') == pin]
     assert len(found) == 1
@@ -78,10 +64,10 @@ def liberty(prefix):
     pin = parse_liberty(LIBERTY.read_text()).get_group("cell", cell).get_group("pin", output)
     timing = related(pin.get_groups("timing"), data)
     power  = related(pin.get_groups("internal_power"), data)
-    return {"rise_ns": bilinear(timing.get_group("cell_rise")),
-            "fall_ns": bilinear(timing.get_group("cell_fall")),
-            "rise_fj": bilinear(power.get_group("rise_power")) * 1e3 + LOAD_ENERGY_FJ,
-            "fall_fj": bilinear(power.get_group("fall_power")) * 1e3}
+    return {"rise_ns": bilinear(timing.get_group("cell_rise"), SLEW, LOAD),
+            "fall_ns": bilinear(timing.get_group("cell_fall"), SLEW, LOAD),
+            "rise_fj": bilinear(power.get_group("rise_power"), SLEW, LOAD) * 1e3 + LOAD_ENERGY_FJ,
+            "fall_fj": bilinear(power.get_group("fall_power"), SLEW, LOAD) * 1e3}
 
 
 # ------------------------------------------------------------------------------

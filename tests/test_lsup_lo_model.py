@@ -119,8 +119,8 @@ def test_specify_block_holds_both_paths():
         assert 0 < rise < fall
 
 
-def test_transparent_delays_apply(tmp_path):
-    rise, fall = delays()["D"]
+def timed(tmp_path, steps):
+    """the bench of a powered cell that runs the given lines and prints Q under their labels"""
     text = "\n".join([
         "`timescale 1ns / 1ps",
         "module bench;",
@@ -129,43 +129,29 @@ def test_transparent_delays_apply(tmp_path):
         "  wire q;",
         "  LSUP_LO_X1 dut (.D(d), .CLK(clk), .Q(q), .VDD(vdd), .VDDH(vddh), .VSS(vss));",
         "  initial begin",
-        "    #40 d = 1;",
-        f'    #{rise * 0.95:.4f} $display("rise_early %b", q);',
-        f'    #{rise * 0.10:.4f} $display("rise_late %b", q);',
-        "    #40 d = 0;",
-        f'    #{fall * 0.95:.4f} $display("fall_early %b", q);',
-        f'    #{fall * 0.10:.4f} $display("fall_late %b", q);',
+        *steps,
         "    $finish;",
         "  end",
         "endmodule",
         ""])
-    found = simulate(tmp_path, text, "-gspecify")
+    return simulate(tmp_path, text, "-gspecify")
+
+
+def edges(delay, label):
+    return [f'    #{delay * 0.95:.4f} $display("{label}_early %b", q);',
+            f'    #{delay * 0.10:.4f} $display("{label}_late %b", q);']
+
+
+def test_transparent_delays_apply(tmp_path):
+    rise, fall = delays()["D"]
+    steps = ["    #40 d = 1;", *edges(rise, "rise"), "    #40 d = 0;", *edges(fall, "fall")]
+    found = timed(tmp_path, steps)
     assert found == {"rise_early": "0", "rise_late": "1", "fall_early": "1", "fall_late": "0"}
 
 
 def test_opening_edge_delays_apply(tmp_path):
     rise, fall = delays()["CLK"]
-    text = "\n".join([
-        "`timescale 1ns / 1ps",
-        "module bench;",
-        "  reg clk = 1, d = 0;",
-        "  wire vdd = 1'b1, vddh = 1'b1, vss = 1'b0;",
-        "  wire q;",
-        "  LSUP_LO_X1 dut (.D(d), .CLK(clk), .Q(q), .VDD(vdd), .VDDH(vddh), .VSS(vss));",
-        "  initial begin",
-        "    #40 clk = 0;",
-        "    #10 d = 1;",
-        "    #10 clk = 1;",
-        f'    #{rise * 0.95:.4f} $display("rise_early %b", q);',
-        f'    #{rise * 0.10:.4f} $display("rise_late %b", q);',
-        "    #40 clk = 0;",
-        "    #10 d = 0;",
-        "    #10 clk = 1;",
-        f'    #{fall * 0.95:.4f} $display("fall_early %b", q);',
-        f'    #{fall * 0.10:.4f} $display("fall_late %b", q);',
-        "    $finish;",
-        "  end",
-        "endmodule",
-        ""])
-    found = simulate(tmp_path, text, "-gspecify")
+    steps = ["    #40 clk = 0;", "    #10 d = 1;", "    #10 clk = 1;", *edges(rise, "rise"),
+             "    #40 clk = 0;", "    #10 d = 0;", "    #10 clk = 1;", *edges(fall, "fall")]
+    found = timed(tmp_path, steps)
     assert found == {"rise_early": "0", "rise_late": "1", "fall_early": "1", "fall_late": "0"}
