@@ -338,13 +338,17 @@ def constraint(point, corner, netlist, cell, ports, supplies, supply_of, output_
     else:
         lines.append(f"stop when v({output}) < {NEAR_RAIL * vout:.6g}")
 
-    lines += [f"tran {LATCH_STEP}n {end:.6g}n 0 {LATCH_STEP}n",
-              f"let q_last = v({output})[length(v({output})) - 1]",
-              "print q_last",
-              f"meas tran q_low min v({output})",
-              f"meas tran q_high max v({output})",
-              "quit", ".endc", ".end", ""]
+    lines += trial_run(output, end, (f"meas tran q_low min v({output})", f"meas tran q_high max v({output})"))
     return "\n".join(lines)
+
+
+def trial_run(output, end, measures=()):
+    """the transient of a latch trial and the last level of Q, with any further measures"""
+    return [f"tran {LATCH_STEP}n {end:.6g}n 0 {LATCH_STEP}n",
+            f"let q_last = v({output})[length(v({output})) - 1]",
+            "print q_last",
+            *measures,
+            "quit", ".endc", ".end", ""]
 
 
 def constraint_met(point, values, vout):
@@ -408,10 +412,7 @@ def pulse(point, corner, netlist, cell, ports, supplies, supply_of, output_suppl
         lines.append(f"stop when time > {pulse_closed(point):.6g}n when v({output}) < {DECIDED * vout:.6g}")
     else:
         lines.append(f"stop when v({output}) < {NEAR_RAIL * vout:.6g}")
-    lines += [f"tran {LATCH_STEP}n {pulse_end(point):.6g}n 0 {LATCH_STEP}n",
-              f"let q_last = v({output})[length(v({output})) - 1]",
-              "print q_last",
-              "quit", ".endc", ".end", ""]
+    lines += trial_run(output, pulse_end(point))
     return "\n".join(lines)
 
 

@@ -121,38 +121,43 @@ def stored_data(group, pin, where):
     return data, polarity
 
 
+def timing_groups(group, cell):
+    """(pin group, pin name, timing group, timing type, place) of each timing group of the cell"""
+    for pin in group.get_groups("pin"):
+        name = plain(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            where = f"{cell} pin {name}"
+            yield pin, name, timing, single(timing, "timing_type", where) or "combinational", where
+
+
 def arcs(library, cell):
     """(source, path, destination, rise, fall) of each delay path of the cell, in ns"""
     group = cell_group(library, cell)
     scale = time_scale(library)
 
     found, seen = [], set()
-    for pin in group.get_groups("pin"):
-        name = plain(pin.args[0])
-        for timing in pin.get_groups("timing"):
-            where = f"{cell} pin {name}"
-            kind = single(timing, "timing_type", where) or "combinational"
-            if kind in CHECKS or kind == "min_pulse_width":
-                continue
-            if kind not in ("combinational", *EDGES):
-                raise VerilogError(f"{where}: timing_type {kind} is not handled")
-            sense = single(timing, "timing_sense", where) or "non_unate"
-            if sense not in PATHS:
-                raise VerilogError(f"{where}: unknown timing_sense {sense}")
-            delays = middles(library, timing, ("cell_rise", "cell_fall"), where, scale)
+    for pin, name, timing, kind, where in timing_groups(group, cell):
+        if kind in CHECKS or kind == "min_pulse_width":
+            continue
+        if kind not in ("combinational", *EDGES):
+            raise VerilogError(f"{where}: timing_type {kind} is not handled")
+        sense = single(timing, "timing_sense", where) or "non_unate"
+        if sense not in PATHS:
+            raise VerilogError(f"{where}: unknown timing_sense {sense}")
+        delays = middles(library, timing, ("cell_rise", "cell_fall"), where, scale)
 
-            path, target = PATHS[sense], name
-            if kind in EDGES:
-                data, polarity = stored_data(group, pin, where)
-                path, target = "=>", f"({name} {polarity}: {data})"
+        path, target = PATHS[sense], name
+        if kind in EDGES:
+            data, polarity = stored_data(group, pin, where)
+            path, target = "=>", f"({name} {polarity}: {data})"
 
-            # State-dependent arcs would need conditional paths, so a repeated arc stops here.
-            for related in related_pins(timing, where):
-                source = f"{EDGES[kind]} {related}" if kind in EDGES else related
-                if (source, name) in seen:
-                    raise VerilogError(f"{where}: more than one arc from {source}")
-                seen.add((source, name))
-                found.append((source, path, target, *delays))
+        # State-dependent arcs would need conditional paths, so a repeated arc stops here.
+        for related in related_pins(timing, where):
+            source = f"{EDGES[kind]} {related}" if kind in EDGES else related
+            if (source, name) in seen:
+                raise VerilogError(f"{where}: more than one arc from {source}")
+            seen.add((source, name))
+            found.append((source, path, target, *delays))
     return found
 
 
@@ -174,28 +179,24 @@ def checks(library, cell):
     scale = time_scale(library)
 
     found, seen = [], set()
-    for pin in group.get_groups("pin"):
-        name = plain(pin.args[0])
-        for timing in pin.get_groups("timing"):
-            where = f"{cell} pin {name}"
-            kind = single(timing, "timing_type", where) or "combinational"
-            if kind == "min_pulse_width":
-                if (kind, name) in seen:
-                    raise VerilogError(f"{where}: more than one min_pulse_width group")
-                seen.add((kind, name))
-                found += widths(library, timing, name, where, scale)
-                continue
-            if kind not in CHECKS:
-                continue
-            task, edge = CHECKS[kind]
+    for _, name, timing, kind, where in timing_groups(group, cell):
+        if kind == "min_pulse_width":
+            if (kind, name) in seen:
+                raise VerilogError(f"{where}: more than one min_pulse_width group")
+            seen.add((kind, name))
+            found += widths(library, timing, name, where, scale)
+            continue
+        if kind not in CHECKS:
+            continue
+        task, edge = CHECKS[kind]
 
-            # A check carries one limit, so it takes the larger of the two data edges.
-            limit = max(middles(library, timing, ("rise_constraint", "fall_constraint"), where, scale))
-            for related in related_pins(timing, where):
-                if (kind, related, name) in seen:
-                    raise VerilogError(f"{where}: more than one {kind} check against {related}")
-                seen.add((kind, related, name))
-                found.append((task, name, f"{edge} {related}", limit))
+        # A check carries one limit, so it takes the larger of the two data edges.
+        limit = max(middles(library, timing, ("rise_constraint", "fall_constraint"), where, scale))
+        for related in related_pins(timing, where):
+            if (kind, related, name) in seen:
+                raise VerilogError(f"{where}: more than one {kind} check against {related}")
+            seen.add((kind, related, name))
+            found.append((task, name, f"{edge} {related}", limit))
     return found
 
 
