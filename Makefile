@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
 BUILD   := build
-CELLS   := INV_X1 BUF_X2 TIEHI_X1 TIELO_X1 TAP_X1 FILL1 FILL2 LSUP_XC_X1 LSUP_LO_X1
+CELLS   := INV_X1 BUF_X2 TIEHI_X1 TIELO_X1 TAP_X1 FILL1 FILL2 LSUP_XC_X1 LSUP_LO_X1 LCRFF_X1
 SOURCES := $(wildcard ocels/*.py)
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
 LIBERTY := $(CORNERS:%=$(BUILD)/lib/ocels_%.lib)

@@ -14,8 +14,14 @@ HALVING = 60
 TABLES  = {"xn2": ("v_ml", "i_xn2"),
            "xn3": ("v_ml", "v_xn", "i_xn3"),
            "xn0": ("v_xn", "i_xn0"),
+           "xn6": ("v_ml", "i_xn6"),
+           "xn7": ("v_ml", "v_xn", "i_xn7"),
            "xp6": ("v_pl", "i_xp6"),
            "xp7": ("v_pl", "i_xp7")}
+
+# tables of each cell's stacks on sl, from the slave node down and from VDDH down
+STACKS  = {"LSUP_LO_X1": {"down": ("xn2", "xn3", "xn0"), "up": ("xp6", "xp7")},
+           "LCRFF_X1":   {"down": ("xn6", "xn7", "xn0"), "up": ("xp6", "xp7")}}
 
 
 # ------------------------------------------------------------------------------
@@ -148,15 +154,20 @@ def pull_up(upper, lower, vddh):
 # ------------------------------------------------------------------------------
 # write ratio
 # ------------------------------------------------------------------------------
-def write_ratio(folder, vddh):
-    """the write ratio of LSUP_LO_X1 from the tables that the deck wrote in the folder"""
-    found = {name: table(Path(folder) / f"{name}.dat", columns) for name, columns in TABLES.items()}
-    curves  = {name: Curve(*(found[name][column] for column in columns), name)
-               for name, columns in TABLES.items() if name != "xn3"}
-    surface = Surface(*(found["xn3"][column] for column in TABLES["xn3"]), "xn3")
+def write_ratio(folder, vddh, cell="LSUP_LO_X1"):
+    """the write ratio of the cell from the tables that the deck wrote in the folder"""
+    if cell not in STACKS:
+        raise BenchError(f"{cell}: no write stack, only {', '.join(STACKS)}")
+    upper, middle, lower = STACKS[cell]["down"]
+    source, drain = STACKS[cell]["up"]
+    found = {name: table(Path(folder) / f"{name}.dat", TABLES[name])
+             for name in (*STACKS[cell]["down"], *STACKS[cell]["up"])}
+    curves = {name: Curve(*(found[name][column] for column in TABLES[name]), name)
+              for name in found if name != middle}
+    surface = Surface(*(found[middle][column] for column in TABLES[middle]), middle)
 
-    down = pull_down(curves["xn2"], surface, curves["xn0"], min(curves["xn2"].volts[-1], surface.first[-1]))
-    up   = pull_up(curves["xp6"], curves["xp7"], vddh)
+    down = pull_down(curves[upper], surface, curves[lower], min(curves[upper].volts[-1], surface.first[-1]))
+    up   = pull_up(curves[source], curves[drain], vddh)
     return {"ratio":   down["current"] / up["current"],
             "i_pd_ua": down["current"] * 1e6,
             "i_pu_ua": up["current"] * 1e6,

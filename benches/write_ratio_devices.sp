@@ -1,12 +1,17 @@
-* write_ratio_devices    single devices of the LSUP_LO_X1 write stacks
+* write_ratio_devices    single devices of the LSUP_LO_X1 and LCRFF_X1 write stacks
 * ------------------------------------------------------------------------------
-* write_ratio_devices.sp    single devices of the LSUP_LO_X1 write stacks
+* write_ratio_devices.sp    single devices of the LSUP_LO_X1 and LCRFF_X1 write stacks
 * ------------------------------------------------------------------------------
 * Each device of the pull-down and the pull-up of sl stands alone, with its
 * gate and bulk where the cell puts them, and its current is swept against the
 * inner nodes of its stack. The tables go to the run folder for
 * benches/series_stack.py. The pMOS sweeps step VDDH less the inner node, so
 * their range needs no expression.
+*
+* The thin master nMOS XN3 of LCRFF_X1 and its slave pMOS XP10 and XP11 have
+* the sizes, gates and bulks of XN0, XP6 and XP7, so both cells read those
+* tables. The pass devices of LCRFF_X1 are 3.92 um wide against 3.90 um and
+* have sweeps of their own.
 
 * ------------------------------------------------------------------------------
 * pull-down of sl, gates at VDD and bulks at VSS
@@ -26,6 +31,16 @@ xn3    ml3   gate  dn3  0  sg13_hv_nmos  w=3.90u  l=0.45u  ng=4
 * XN0, thin nMOS of the D stage from xn to VSS
 vdn0   dn0   0  0
 xn0    dn0   gate  0    0  sg13_lv_nmos  w=2.00u  l=0.13u  ng=2
+
+* XN6 of LCRFF_X1, ckp device from sl to ml
+vsl6   sl6   0  {vddh / 2}
+vml6   ml6   0  0
+xn6    sl6   gate  ml6  0  sg13_hv_nmos  w=3.92u  l=0.45u  ng=4
+
+* XN7 of LCRFF_X1, master device from ml to xn
+vml7   ml7   0  0
+vdn7   dn7   0  0
+xn7    ml7   gate  dn7  0  sg13_hv_nmos  w=3.92u  l=0.45u  ng=4
 
 * ------------------------------------------------------------------------------
 * pull-up of sl, gates at VSS and bulks at VDDH
@@ -63,6 +78,17 @@ dc vdn0 0 0.4 0.001
 let v_xn   = v(dn0)
 let i_xn0  = -i(vdn0)
 wrdata xn0.dat v_xn i_xn0
+
+dc vml6 0 1.2 0.001
+let v_ml   = v(ml6)
+let i_xn6  = -i(vsl6)
+wrdata xn6.dat v_ml i_xn6
+
+dc vml7 0 1.2 0.005 vdn7 0 0.4 0.002
+let v_ml   = v(ml7)
+let v_xn   = v(dn7)
+let i_xn7  = -i(vml7)
+wrdata xn7.dat v_ml v_xn i_xn7
 
 dc vsd6 0 1.8 0.001
 let v_pl   = v(pl6)

@@ -8,9 +8,10 @@ from pathlib import Path
 
 from ocels import library
 
-MODULE   = "ocels_block"
-BLOCK_ID = 0xC5
-ID_WIDTH = 8
+MODULE       = "ocels_block"
+BLOCK_ID     = 0xC5
+ID_WIDTH     = 8
+SHIFT_LENGTH = 16
 
 
 class NetlistError(Exception):
@@ -85,9 +86,27 @@ def level_up_latch():
     return section
 
 
-# The shift registers of the two flip-flops and their isolated outputs join
-# this list as sections of their own when their cells are drawn.
-SECTIONS = (control, identity, level_up, level_up_latch)
+def shift_register(cell, prefix):
+    """a chain of SHIFT_LENGTH flip-flops from core ports to a core port"""
+    section = Section(f"{cell} shift register")
+    data, clock, output = f"{prefix}_D", f"{prefix}_CLK", f"{prefix}_Q"
+    section.ports += [Port(data, "input", "VDD"), Port(clock, "input", "VDD"), Port(output, "output", "VDD")]
+    stage = data
+    for bit in range(SHIFT_LENGTH):
+        following = output if bit == SHIFT_LENGTH - 1 else f"{prefix.lower()}_bit{bit}"
+        section.instances.append(Instance(f"u_{prefix.lower()}_{bit}", cell,
+                                          {"D": stage, "CLK": clock, "Q": following}))
+        stage = following
+    return section
+
+
+def lcrff_register():
+    return shift_register("LCRFF_X1", "LCRFF")
+
+
+# The shift registers of the other retention flip-flops and the isolated
+# outputs join this list as sections of their own when their cells are drawn.
+SECTIONS = (control, identity, level_up, level_up_latch, lcrff_register)
 
 
 # ------------------------------------------------------------------------------

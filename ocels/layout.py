@@ -214,15 +214,22 @@ class CellLayout:
                          key=lambda box: box.left)
         return device, source, top, activ, columns
 
-    def place(self, name, x, y, drop=()):
-        """device name of the schematic with its Activ centred on (x, y)"""
+    def place(self, name, x, y, drop=(), turned=False):
+        """device name of the schematic with its Activ centred on (x, y)
+
+        A turned device is rotated a quarter turn anticlockwise, so its gates
+        run along x, and its columns are then its diffusion rows, bottom to top."""
         device, source, top, activ, _ = self.source(name)
+        if turned:
+            top.transform(db.DTrans(db.DTrans.R90))
+            activ = activ.transformed(db.DTrans(db.DTrans.R90))
         shift = db.DTrans(t.snap(x - activ.center().x), t.snap(y - activ.center().y))
         placed = Placed(device, activ.transformed(shift))
         if not device.thick and placed.activ.bottom < t.BAND["N33"].top - 1e-6:
             raise LayoutError(f"{self.name}: {name} is a thin-oxide device and cannot sit in band P1 or N33")
         self.placed.append(placed)
         owned = {LAYERS[key] for key in OWNED + tuple(drop)}
+        order = (lambda box: box.bottom) if turned else (lambda box: box.left)
         for index in source.layer_indexes():
             info = source.get_info(index)
             number = (info.layer, info.datatype)
@@ -233,10 +240,10 @@ class CellLayout:
             self.cell.shapes(target).insert(region)
             if number == LAYERS["Metal1"]:
                 placed.columns = sorted((polygon.bbox().to_dtype(source.dbu) for polygon in region.each()),
-                                        key=lambda box: box.left)
+                                        key=order)
             if number == LAYERS["GatPoly"]:
                 placed.gates = sorted((polygon.bbox().to_dtype(source.dbu) for polygon in region.each()),
-                                      key=lambda box: box.left)
+                                      key=order)
         return placed
 
     def chain(self, names, first_column, y, drop=()):

@@ -41,6 +41,15 @@ class Latch:
 
 
 @dataclass(frozen=True)
+class FlipFlop:
+    """an edge-triggered state element as Liberty's ff group names it"""
+    clocked_on: str
+    next_state: str
+    state:      str = "IQ"
+    inverse:    str = "IQN"
+
+
+@dataclass(frozen=True)
 class Cell:
     name:          str
     pins:          tuple = field(default_factory=tuple)
@@ -48,6 +57,8 @@ class Cell:
     filler:        bool = False
     level_shifter: bool = False
     latch:         Latch = None
+    flip_flop:     FlipFlop = None
+    backup_power:  str = None
 
     @property
     def inputs(self):
@@ -89,6 +100,8 @@ CELLS = {cell.name: cell for cell in (
     Cell("LSUP_XC_X1", (Pin("A", "input", "VDD"), Pin("Y", "output", "VDDH", "A")), level_shifter=True),
     Cell("LSUP_LO_X1", (Pin("D", "input", "VDD"), Pin("CLK", "input", "VDD"), Pin("Q", "output", "VDDH", "IQ")),
          level_shifter=True, latch=Latch(enable="CLK", data_in="D")),
+    Cell("LCRFF_X1",   (Pin("D", "input", "VDD"), Pin("CLK", "input", "VDD"), Pin("Q", "output", "VDD", "IQ")),
+         flip_flop=FlipFlop(clocked_on="CLK", next_state="D"), backup_power="VDDH"),
 )}
 
 

@@ -40,7 +40,8 @@ def every_cell():
     section.ports += [Port("A", "input", "VDDH"), Port("Y", "output", "VDDH"),
                       Port("HI", "output", "VDDH"), Port("LO", "output", "VDDH"),
                       Port("C", "input", "VDD"), Port("CH", "output", "VDDH"),
-                      Port("G", "input", "VDD"), Port("CL", "output", "VDDH")]
+                      Port("G", "input", "VDD"), Port("CL", "output", "VDDH"),
+                      Port("R", "output", "VDD")]
     section.instances += [
         Instance("u_buffer",   "BUF_X2",     {"A": "A", "Y": "middle"}),
         Instance("u_inverter", "INV_X1",     {"A": "middle", "Y": "Y"}),
@@ -48,13 +49,15 @@ def every_cell():
         Instance("u_low",      "TIELO_X1",   {"Y": "LO"}),
         Instance("u_shifter",  "LSUP_XC_X1", {"A": "C", "Y": "CH"}),
         Instance("u_latch",    "LSUP_LO_X1", {"D": "C", "CLK": "G", "Q": "CL"}),
+        Instance("u_register", "LCRFF_X1",   {"D": "C", "CLK": "G", "Q": "R"}),
     ]
     return section
 
 
 def test_block_netlist():
     text = netlist.verilog(netlist.build())
-    assert "module ocels_block (ISO, ISO_N, ID, CORE_IN, CORE_OUT, LATCH_D, LATCH_CLK, LATCH_Q);" in text
+    assert "module ocels_block (ISO, ISO_N, ID, CORE_IN, CORE_OUT, LATCH_D, LATCH_CLK, LATCH_Q, " \
+           "LCRFF_D, LCRFF_CLK, LCRFF_Q);" in text
     assert '  (* supply = "VDDH" *)  output [7:0] ID;' in text
     assert '  (* supply = "VDDH" *)  input  ISO;' in text
     assert '  (* supply = "VDD" *)   input  CORE_IN;' in text
@@ -64,6 +67,15 @@ def test_block_netlist():
     for bit in range(netlist.ID_WIDTH):
         tie = "TIEHI_X1" if netlist.BLOCK_ID >> bit & 1 else "TIELO_X1"
         assert f"{tie:<10} u_id_{bit} (.Y(ID[{bit}]));" in text
+
+
+def test_shift_register_chain():
+    text = netlist.verilog(netlist.build())
+    assert '  (* supply = "VDD" *)   output LCRFF_Q;' in text
+    assert "LCRFF_X1   u_lcrff_0 (.D(LCRFF_D), .CLK(LCRFF_CLK), .Q(lcrff_bit0));" in text
+    assert "LCRFF_X1   u_lcrff_7 (.D(lcrff_bit6), .CLK(LCRFF_CLK), .Q(lcrff_bit7));" in text
+    assert "LCRFF_X1   u_lcrff_15 (.D(lcrff_bit14), .CLK(LCRFF_CLK), .Q(LCRFF_Q));" in text
+    assert text.count("LCRFF_X1   u_lcrff_") == netlist.SHIFT_LENGTH
 
 
 def test_block_uses_every_logic_cell():

@@ -13,7 +13,8 @@ from ocels import library
 from ocels.characterize import __main__ as characterize
 from ocels.characterize import constraint, corners
 from ocels.characterize import decks as d
-from ocels.characterize.cells import CharacterizeError, Characterizer, arcs, evaluate, latch_states, when
+from ocels.characterize.cells import (CharacterizeError, Characterizer, arcs, evaluate, held_states, latch_states,
+                                     quiet_edges, when)
 from ocels.characterize.runner import RunError, measures, run
 from ocels.devices import read_schematic
 from ocels.layout import LAYERS
@@ -38,10 +39,11 @@ POINT = re.compile(r"delay_(\w+?)_(rise|fall)(\w*)_([\d.e-]+)_([\d.e-]+)$")
 class FakeSpice:
     """answers each deck from its text, as ngspice would after a run"""
 
-    def __init__(self, corner, delay=None, unsettled=()):
+    def __init__(self, corner, delay=None, unsettled=(), swing=None):
         self.corner    = corner
         self.delay     = delay or (lambda name, slew, load: 0.1 + slew + 10 * load)
         self.unsettled = set(unsettled)
+        self.swing     = swing or corner.vddh
         self.passes    = []
 
     def __call__(self, jobs, work):
@@ -57,10 +59,10 @@ class FakeSpice:
             match    = POINT.match(name)
             slew     = float(match.group(4)) if match else d.SLEWS[d.NOMINAL]
             settled  = name not in self.unsettled or len(self.passes) > 1
-            target   = self.corner.vddh if out_rise else 0.0
+            target   = self.swing if out_rise else 0.0
             delay    = self.delay(name, slew, load) * 1e-9
             values[name] = {"t_in": 1e-9, "t_out": 1e-9 + delay, "t_first": 1e-9, "t_second": 1e-9 + 2 * delay,
-                            "v_end": target if settled else self.corner.vddh / 2,
+                            "v_end": target if settled else self.swing / 2,
                             "q_in": -3e-15 * self.corner.vddh, "q_vdd": 0.0, "q_vss": 0.0,
                             "q_vddh": -load * 1e-12 * self.corner.vddh if out_rise else 0.0,
                             "tail_vdd": 0.0, "tail_vddh": 0.0, "tail_vss": 0.0}
@@ -794,14 +796,16 @@ def test_pulse_deck_without_width_keeps_the_latch_closed(typ, tmp_path, width):
 
 @pytest.mark.parametrize("out_rise, stop", [
     (True,  "stop when time > {closed}n when v(q) < 1.65"),
-    (False, "stop when v(q) < 0.33"),
+    (False, "stop when time > {start}n when v(q) < 0.33"),
 ])
 def test_pulse_deck_writes_the_old_value_and_stops_once_decided(typ, tmp_path, out_rise, stop):
     point = pulse_point(out_rise, 0.25, 4.0)
     name, deck, wanted = latch_job(typ, tmp_path).pulse_job(point)
-    closed = d.START + d.PRELUDE + d.RESTORE + 4.0 + d.ramp_time(0.25)
+    start  = d.START + d.PRELUDE + d.RESTORE
+    closed = start + 4.0 + d.ramp_time(0.25)
     assert name == f"pulse_CLK_Q_{'rise' if out_rise else 'fall'}_0.25_+4.000000" and wanted == ["q_last"]
-    assert [line for line in deck.splitlines() if line.startswith("stop")] == [stop.format(closed=f"{closed:.6g}")]
+    assert [line for line in deck.splitlines() if line.startswith("stop")] == \
+        [stop.format(closed=f"{closed:.6g}", start=f"{start:.6g}")]
     assert pwl_points(deck, "vd")[1::2] == ([0, 0, 1.2] if out_rise else [1.2, 1.2, 0])
     assert f"tran {d.LATCH_STEP}n {closed + 10.0:.6g}n 0 {d.LATCH_STEP}n" in deck
 
@@ -1191,7 +1195,468 @@ def test_first_bracket_alone_is_wide():
     assert later[0] == pytest.approx(values[0][0] + 0.1)
 
 
+def test_first_point_alone_takes_its_own_steps():
+    calls = {}
+
+    def passes_at(index, row, column, skew):
+        calls[row, column] = calls.get((row, column), 0) + 1
+        return skew >= 0.01 * (row + column)
+
+    constraint.tables(passes_at, 1, 2, 2, 0.0, 0.05, steps=5, first_width=0.25, first_steps=7)
+    assert calls == {(0, 0): 2 + 7, (0, 1): 2 + 5, (1, 0): 2 + 5, (1, 1): 2 + 5}
+
+
 def test_failed_point_stops_the_tables():
     with pytest.raises(CharacterizeError, match="no passing skew"):
         constraint.tables(lambda index, row, column, skew: skew >= 0 and (index, row) != (1, 1), 2, 3, 3, 0.0, 0.1,
                           workers=2)
+
+
+# ------------------------------------------------------------------------------
+# flip-flop arcs and states
+# ------------------------------------------------------------------------------
+FLOP       = library.cell("LCRFF_X1")
+FLOP_PORTS = ["D", "CLK", "Q", "VDD", "VDDH", "VSS"]
+FLOP_TRIAL = re.compile(r"(setup|hold)_D_(rise|fall)_([\d.]+)_([\d.]+)_([-+][\d.]+)$")
+
+
+def flop_cell(function="IQ", clocked_on="CLK", next_state="D", pins=None):
+    pins = pins or (Pin("D", "input", "VDD"), Pin("CLK", "input", "VDD"), Pin("Q", "output", "VDD", function))
+    return Cell("FLOP_X1", pins, flip_flop=library.FlipFlop(clocked_on=clocked_on, next_state=next_state),
+                backup_power="VDDH")
+
+
+def flop_boundary(kind, edge, constrained, clocked):
+    """a made-up least passing skew of each flip-flop trial"""
+    base = {("setup", "rise"): 0.02, ("setup", "fall"): 0.06, ("hold", "rise"): 0.01, ("hold", "fall"): -0.06}
+    return base[kind, edge] + 0.02 * constrained - 0.03 * clocked
+
+
+def flop_width(edge, slew):
+    """a made-up least passing width of each write of the flip-flop"""
+    return {"rise": 4.4, "fall": 4.2}[edge] + 0.5 * slew
+
+
+class FlopSpice(FakeSpice):
+    """answers the held states, charges and the setup, hold and pulse trials of a flip-flop at VDD level"""
+
+    def __init__(self, corner, delay=None, lost=(), widths=flop_width, boundary=flop_boundary, start=0.0):
+        super().__init__(corner, delay, swing=corner.vdd)
+        self.lost     = set(lost)
+        self.widths   = widths
+        self.boundary = boundary
+        self.start    = start
+        self.trials   = []
+        self.pulses   = []
+        self.held     = {}
+
+    def __call__(self, jobs, work):
+        values = {}
+        rest   = []
+        high   = self.corner.vdd
+        for job in jobs:
+            name, deck = job[:2]
+            kept  = KEPT.match(name)
+            trial = FLOP_TRIAL.match(name)
+            pulse = PULSE.match(name)
+            if kept:
+                self.held[name] = deck
+                value = int(kept.group(3)) != (name in self.lost)
+                values[name] = {"i_vdd": -1e-10, "i_vddh": -2e-12, "i_vss": 1e-10, "v_q": high * value}
+            elif name.startswith("charge"):
+                values[name] = {"t_in": 1e-10, "q_in": -4e-15 * high}
+            elif trial:
+                kind, edge = trial.group(1), trial.group(2)
+                level  = int(edge == "rise") if kind == "setup" else int(edge == "fall")
+                passed = float(trial.group(5)) >= self.boundary(kind, edge, float(trial.group(3)),
+                                                                float(trial.group(4)))
+                self.trials.append((name, deck))
+                if level:
+                    values[name] = {"q_start": self.start, "q_last": high if passed else 0.0, "q_high": high}
+                else:
+                    values[name] = {"q_start": self.start, "q_last": 0.0, "q_high": 0.0 if passed else high}
+            elif pulse:
+                edge, slew, width = pulse.group(1), float(pulse.group(2)), float(pulse.group(3))
+                written = (edge == "rise") == (width >= self.widths(edge, slew))
+                self.pulses.append((name, deck))
+                values[name] = {"q_last": high * written}
+            else:
+                rest.append(job)
+        if rest:
+            values.update(super().__call__(rest, work))
+        return values
+
+
+def flop_job(typ, tmp_path, spice=None, cell=FLOP):
+    return Characterizer(cell, typ, tmp_path / "LCRFF_X1.spice", FLOP_PORTS, 175.0, 1, tmp_path, spice)
+
+
+def flop_result(typ, tmp_path, spice=None):
+    job = flop_job(typ, tmp_path, spice or FlopSpice(typ))
+    return job, job.characterize()
+
+
+def flop_edge(out_rise):
+    [arc] = arcs(FLOP)
+    return arc.edges[out_rise][0]
+
+
+def test_flop_clock_arc_writes_each_value_over_the_other():
+    [arc] = arcs(FLOP)
+    assert (arc.pin, arc.output, arc.sense, arc.kind) == ("CLK", "Q", "non_unate", "rising_edge")
+    rise, fall = flop_edge(True), flop_edge(False)
+    assert (rise.rising, rise.side, rise.dwell) == (True, (("D", 1),), (d.WRITE,))
+    assert rise.prelude == ((("D", 0), ("CLK", 0)), (("D", 0), ("CLK", 1)), (("D", 0), ("CLK", 0)),
+                            (("D", 1), ("CLK", 0)))
+    assert (fall.rising, fall.side) == (True, (("D", 0),))
+    assert fall.prelude[0] == (("D", 1), ("CLK", 0)) and fall.prelude[-1] == (("D", 0), ("CLK", 0))
+
+
+def test_inverted_flop_output_on_a_falling_clock():
+    [arc] = arcs(flop_cell(function="IQN", clocked_on="!CLK"))
+    assert arc.kind == "falling_edge"
+    rise = arc.edges[True][0]
+    assert (rise.rising, rise.side) == (False, (("D", 0),))
+    assert rise.prelude[:2] == ((("D", 1), ("CLK", 1)), (("D", 1), ("CLK", 0)))
+
+
+@pytest.mark.parametrize("cell, message", [
+    (flop_cell(clocked_on="CLK&D"), "clocked_on 'CLK&D' must name one input"),
+    (flop_cell(clocked_on="G"), "clocked_on 'G' must name one input"),
+    (flop_cell(next_state="CLK"), "next_state 'CLK' must be another input"),
+    (flop_cell(next_state="E"), "next_state 'E' must be another input"),
+    (flop_cell(function="D"), "is no flip-flop state"),
+    (flop_cell(clocked_on="CLK &|"), "is not Liberty"),
+    (flop_cell(clocked_on="CLK | !CLK"), "is true at 2 levels of CLK"),
+    (flop_cell(pins=(Pin("D", "input", "VDD"), Pin("CLK", "input", "VDD"), Pin("E", "input", "VDD"),
+                     Pin("Q", "output", "VDD", "IQ"))), "inputs beyond clock and data"),
+])
+def test_unusable_flop_fails(cell, message):
+    with pytest.raises(CharacterizeError, match=re.escape(message)):
+        arcs(cell)
+
+
+def test_flop_holds_either_value_in_every_input_state():
+    found = held_states(FLOP)
+    assert [when(point.state + point.held) for point, _, _ in found] == \
+        ["!D&!CLK&!IQ", "!D&!CLK&IQ", "!D&CLK&!IQ", "!D&CLK&IQ", "D&!CLK&!IQ", "D&!CLK&IQ", "D&CLK&!IQ", "D&CLK&IQ"]
+    assert all(prelude and dwell == (d.WRITE,) for _, prelude, dwell in found)
+    prelude = {when(point.state + point.held): prelude for point, prelude, _ in found}
+    assert prelude["D&CLK&!IQ"] == ((("D", 0), ("CLK", 0)), (("D", 0), ("CLK", 1)), (("D", 1), ("CLK", 1)))
+    assert prelude["!D&!CLK&IQ"] == ((("D", 1), ("CLK", 0)), (("D", 1), ("CLK", 1)), (("D", 1), ("CLK", 0)),
+                                     (("D", 0), ("CLK", 0)))
+
+
+def test_flop_held_deck_keeps_the_clock_high_for_the_write(typ, tmp_path):
+    point, prelude, dwell = held_states(FLOP)[6]
+    name, deck, _ = flop_job(typ, tmp_path).held_job(point, prelude, dwell)
+    quick = d.ramp_time(d.SLEWS[0])
+    assert name == "leakage_D1_CLK1_IQ0"
+    assert pwl_points(deck, "vclk") == pytest.approx([0, 0, d.START, 0, d.START + quick, 1.2], abs=1e-4)
+    assert pwl_points(deck, "vd") == pytest.approx([0, 0, d.START + d.WRITE, 0, d.START + d.WRITE + quick, 1.2],
+                                                   abs=1e-4)
+
+
+def test_flop_clock_deck_writes_the_old_value_first(typ, tmp_path):
+    point = d.Delay(flop_edge(True), d.SLEWS[0], d.LOADS[1][0], 1.0)
+    deck  = flop_job(typ, tmp_path).transient_job(point)[1]
+    quick = d.ramp_time(d.SLEWS[0])
+    moved = d.START + d.WRITE
+    start = moved + d.PRELUDE + d.RESTORE
+    assert d.edge_start(point) == pytest.approx(start)
+    assert pwl_points(deck, "vclk") == pytest.approx([0, 0, d.START, 0, d.START + quick, 1.2, moved, 1.2,
+                                                      moved + quick, 0, start, 0, start + quick, 1.2], abs=1e-4)
+    assert pwl_points(deck, "vd") == pytest.approx([0, 0, moved + d.PRELUDE, 0, moved + d.PRELUDE + quick, 1.2],
+                                                   abs=1e-4)
+    assert f"meas tran t_out when v(q)={typ.vdd / 2:g} rise=1 td={start:.6g}n" in deck
+    assert f"tran {d.LATCH_STEP}n" in deck and "trtol=0.15" in deck
+
+
+def test_latch_prelude_keeps_its_times():
+    edge = arcs(LATCH)[1].edges[True][0]
+    assert d.changes(edge.prelude, edge.dwell) == [d.START, d.START + d.PRELUDE]
+    assert d.edge_start(d.Delay(edge, 0.02, 0.001, 1.0)) == d.START + d.PRELUDE * 1 + d.RESTORE
+
+
+def test_flop_charge_probes_move_no_output():
+    moving, rising = quiet_edges(FLOP)[:2], quiet_edges(FLOP)[2]
+    assert [(edge.pin, edge.rising, edge.side, edge.prelude) for edge in moving] == \
+        [("D", True, (("CLK", 0),), ()), ("D", False, (("CLK", 0),), ())]
+    assert (rising.pin, rising.rising, rising.side) == ("CLK", False, (("D", 1),))
+    assert rising.prelude == ((("D", 1), ("CLK", 0)), (("D", 1), ("CLK", 1)))
+
+
+# ------------------------------------------------------------------------------
+# flip-flop trials
+# ------------------------------------------------------------------------------
+def flop_point(kind, rising, skew, level, constrained=0.25, clocked=2.0):
+    return d.Constraint(kind, "D", "CLK", rising, False, "Q", level, constrained, clocked, skew, 1.5, 0.001)
+
+
+@pytest.mark.parametrize("kind, rising, skew", [("setup", True, 0.3), ("setup", False, -0.2), ("hold", True, 0.1),
+                                                ("hold", False, -0.4)])
+def test_flop_trial_clears_then_places_the_skew(typ, tmp_path, kind, rising, skew):
+    point = flop_point(kind, rising, skew, int(rising) if kind == "setup" else int(not rising))
+    deck  = flop_job(typ, tmp_path).flop_constraint_job(point, 0)[1]
+    quick = d.ramp_time(d.SLEWS[0])
+    clock, data = pwl_points(deck, "vclk"), pwl_points(deck, "vd")
+    assert clock[:10] == pytest.approx([0, 0, d.START, 0, d.START + quick, 1.2, d.START + d.WRITE, 1.2,
+                                        d.START + d.WRITE + quick, 0], abs=1e-4)
+    assert clock[-1] == 1.2 and data[:4] == pytest.approx([0, 0, d.START + d.WRITE + d.PRELUDE, 0], abs=1e-4)
+    before = 0 if rising else 1.2
+    assert data[5] == before and data[-3] == before and data[-1] == 1.2 - before
+    at_clock = crossings(clock[10:], 0.6)[0]
+    at_data  = crossings(data[4:], 0.6)[-1]
+    assert (at_clock - at_data if kind == "setup" else at_data - at_clock) == pytest.approx(skew, abs=1e-4)
+    assert min(at_clock - d.ramp_time(2.0) / 2, at_data - d.ramp_time(0.25) / 2) == pytest.approx(d.trial_start())
+
+
+@pytest.mark.parametrize("level, stop", [
+    (1, "stop when time > {end}n when v(q) > 1.08"),
+    (0, "stop when time > {begin}n when v(q) > 0.12"),
+])
+def test_flop_trial_stops_once_decided(typ, tmp_path, level, stop):
+    point = flop_point("setup", bool(level), 0.1, level)
+    name, deck, wanted = flop_job(typ, tmp_path).flop_constraint_job(point, 0)
+    begin = d.trial_start()
+    assert wanted == ["q_last", "q_start", "q_high"]
+    assert [line for line in deck.splitlines() if line.startswith("stop")] == \
+        [stop.format(end=f"{d.ramps_end(point, begin):.6g}", begin=f"{begin:.6g}")]
+    assert f"meas tran q_start find v(q) at={begin:.6g}n" in deck
+    assert f"tran {d.LATCH_STEP}n {d.constraint_end(point, begin):.6g}n" in deck
+
+
+# Q levels just inside and just outside a tenth of VDD from each rail
+FLOP_INSIDE, FLOP_OUTSIDE = 0.099 * 1.2, 0.101 * 1.2
+
+
+@pytest.mark.parametrize("level, values, met", [
+    (1, {"q_last": 1.2 - FLOP_INSIDE, "q_high": 1.2}, True),
+    (1, {"q_last": 1.2 - FLOP_OUTSIDE, "q_high": 1.2}, False),
+    (0, {"q_last": 0.0, "q_high": FLOP_INSIDE}, True),
+    (0, {"q_last": 0.0, "q_high": FLOP_OUTSIDE}, False),
+    (0, {"q_last": FLOP_OUTSIDE, "q_high": FLOP_INSIDE}, False),
+])
+def test_flop_trial_criterion_limits(level, values, met):
+    assert d.flop_met(flop_point("setup", bool(level), 0.0, level), values, 1.2) is met
+
+
+@pytest.mark.parametrize("start, fails", [(FLOP_INSIDE, False), (FLOP_OUTSIDE, True)])
+def test_flop_trial_that_starts_high_fails(typ, tmp_path, start, fails):
+    spice = FlopSpice(typ, start=start)
+    if not fails:
+        flop_result(typ, tmp_path, spice)
+        return
+    with pytest.raises(CharacterizeError, match="before the trial, not low"):
+        flop_result(typ, tmp_path, spice)
+
+
+# ------------------------------------------------------------------------------
+# flip-flop tables with a stand-in for ngspice
+# ------------------------------------------------------------------------------
+def test_flop_tables_and_kinds(typ, tmp_path):
+    job, result = flop_result(typ, tmp_path)
+    assert [(tables.pin, tables.sense, tables.kind) for tables in result.tables] == \
+        [("CLK", "non_unate", "rising_edge")]
+    assert (job.decks["leakage"], job.decks["delay"], job.decks["charge"]) == (8, 2 * 25, 4)
+    assert job.decks["constraint"] >= 4 * (2 + constraint.FLOP_FIRST_STEPS + 8 * (2 + constraint.FLOP_STEPS))
+    assert result.capacitance == {"D": (pytest.approx(0.004), pytest.approx(0.004)),
+                                  "CLK": (pytest.approx(0.004), pytest.approx(0.004))}
+    assert len(result.leakage) == 8
+
+
+def test_flop_constraints_find_each_boundary(typ, tmp_path):
+    _, result = flop_result(typ, tmp_path)
+    assert [(found.pin, found.related, found.kind) for found in result.constraints] == \
+        [("D", "CLK", "setup_rising"), ("D", "CLK", "hold_rising")]
+    for found in result.constraints:
+        kind = found.kind.split("_")[0]
+        for edge in ("rise", "fall"):
+            values = found.tables[f"{edge}_constraint"]
+            for row, constrained in enumerate(d.CONSTRAINT_SLEWS):
+                for column, clocked in enumerate(d.CONSTRAINT_SLEWS):
+                    # A neighbour more than one bracket away costs one widening of the bracket.
+                    expected = flop_boundary(kind, edge, constrained, clocked)
+                    assert expected <= values[row][column] <= expected + 4 * constraint.FLOP_WIDTH / 2 ** 5
+
+
+@pytest.mark.parametrize("rise, fall", [(0.7, 9.0), (9.5, 0.6)])
+def test_flop_window_follows_the_rising_delay(typ, tmp_path, rise, fall):
+    spice = FlopSpice(typ, lambda name, slew, load: rise if "_rise" in name else fall)
+    flop_result(typ, tmp_path, spice)
+    name, deck = spice.trials[0]
+    kind, edge, constrained, clocked, skew = FLOP_TRIAL.match(name).groups()
+    level = int(edge == "rise") if kind == "setup" else int(edge == "fall")
+    point = d.Constraint(kind, "D", "CLK", edge == "rise", False, "Q", level, float(constrained), float(clocked),
+                         float(skew), constraint.FLOP_WINDOW * rise, d.LOADS[1][0])
+    stop = float(re.search(rf"tran {d.LATCH_STEP}n (\S+)n", deck).group(1))
+    assert stop == pytest.approx(d.constraint_end(point, d.trial_start()), abs=1e-4)
+
+
+@pytest.mark.parametrize("larger", ["rise", "fall"])
+def test_flop_pulse_width_takes_the_larger_write(typ, tmp_path, larger):
+    def widths(edge, slew):
+        return 5.0 + slew if edge == larger else 4.0 + 2 * slew
+
+    _, result = flop_result(typ, tmp_path, FlopSpice(typ, widths=widths))
+    [pulse] = result.pulses
+    assert (pulse.pin, pulse.kind, list(pulse.tables)) == ("CLK", "min_pulse_width", ["rise_constraint"])
+    for slew, value in zip(d.CONSTRAINT_SLEWS, pulse.tables["rise_constraint"]):
+        expected = max(widths("rise", slew), widths("fall", slew))
+        assert expected <= value <= expected + 2 * constraint.FIRST_WIDTH / 2 ** constraint.STEPS
+
+
+def test_flop_pulse_trial_writes_the_old_value_for_the_whole_write(typ, tmp_path):
+    spice = FlopSpice(typ)
+    flop_result(typ, tmp_path, spice)
+    name, deck = next((name, deck) for name, deck in spice.pulses if "_fall_" in name)
+    clock = pwl_points(deck, "vclk")
+    assert clock[6:10] == pytest.approx([d.START + d.WRITE, 1.2, d.START + d.WRITE + d.ramp_time(d.SLEWS[0]), 0],
+                                        abs=1e-4)
+    start = d.START + d.WRITE + d.PRELUDE + d.RESTORE
+    assert clock[10:12] == pytest.approx([start, 0])
+    assert f"stop when time > {start:.6g}n when v(q) < 0.12" in deck.splitlines()
+
+
+@pytest.mark.parametrize("lost", ["leakage_D1_CLK1_IQ0", "leakage_D0_CLK0_IQ1"])
+def test_flop_lost_state_fails(typ, tmp_path, lost):
+    with pytest.raises(CharacterizeError, match=f"{lost} lost its held state"):
+        flop_result(typ, tmp_path, FlopSpice(typ, lost=[lost]))
+
+
+def test_flop_trial_without_figure_fails(typ, tmp_path):
+    class Quiet(FlopSpice):
+        def __call__(self, jobs, work):
+            if Path(work).name == "constraint":
+                raise RunError(f"{work}: ngspice gave no value for q_start")
+            return super().__call__(jobs, work)
+
+    with pytest.raises(RunError, match="q_start"):
+        flop_result(typ, tmp_path, Quiet(typ))
+
+
+def test_flop_that_never_captures_fails(typ, tmp_path):
+    spice = FlopSpice(typ, boundary=lambda kind, edge, *_: 100.0 if (kind, edge) == ("hold", "fall") else 0.0)
+    with pytest.raises(CharacterizeError, match="LCRFF_X1: no passing skew up to"):
+        flop_result(typ, tmp_path, spice)
+
+
+# ------------------------------------------------------------------------------
+# flip-flop Liberty
+# ------------------------------------------------------------------------------
+def flop_library(typ, tmp_path, cells=("INV_X1",)):
+    _, result = flop_result(typ, tmp_path / "flop")
+    others  = [characterizer(library.cell(name), FakeSpice(typ), typ, tmp_path / name).characterize()
+               for name in cells]
+    path = tmp_path / "flop.lib"
+    liberty.write(path, typ, [result] + others,
+                  {"LCRFF_X1": FLOP_PORTS, **{name: ["A", "Y", "VDD", "VDDH", "VSS"] for name in cells}}, "a test")
+    return path, result
+
+
+def test_flop_liberty_groups(typ, tmp_path):
+    path, result = flop_library(typ, tmp_path)
+    cell = parse_liberty(path.read_text()).get_group("cell", "LCRFF_X1")
+    assert cell["retention_cell"] == "slave_on_backup"
+    assert cell.get_attributes("is_level_shifter") == []
+    rails = {str(pin.args[0]): pin["pg_type"] for pin in cell.get_groups("pg_pin")}
+    assert rails == {"VDD": "primary_power", "VDDH": "backup_power", "VSS": "primary_ground"}
+
+    flop = cell.get_group("ff")
+    assert [str(name) for name in flop.args] == ["IQ", "IQN"]
+    assert (flop["clocked_on"], flop["next_state"]) == ("CLK", "D")
+    assert cell.get_group("pin", "CLK")["clock"] == "true"
+    assert cell.get_group("pin", "D").get_attributes("clock") == []
+
+    output = cell.get_group("pin", "Q")
+    assert (output["function"], output["related_power_pin"], output["power_down_function"]) == \
+        ("IQ", "VDD", "!VDD + VSS")
+    assert [(group["related_pin"], group["timing_sense"], group["timing_type"])
+            for group in output.get_groups("timing")] == [("CLK", "non_unate", "rising_edge")]
+    assert [group["related_pin"] for group in output.get_groups("internal_power")] == ["CLK"]
+
+    checks = cell.get_group("pin", "D").get_groups("timing")
+    assert [(group["related_pin"], group["timing_type"]) for group in checks] == \
+        [("CLK", "setup_rising"), ("CLK", "hold_rising")]
+    assert checks[0].get_group("fall_constraint").get_array("values").shape == (3, 3)
+    [width] = cell.get_group("pin", "CLK").get_groups("timing")
+    assert (width["timing_type"], [table.group_name for table in width.groups]) == \
+        ("min_pulse_width", ["rise_constraint"])
+    assert len(cell.get_groups("leakage_power")) == 8
+
+
+def test_flop_leaves_the_other_cells_unchanged(typ, tmp_path):
+    (tmp_path / "alone").mkdir()
+    alone = written(typ, tmp_path / "alone", [library.cell("INV_X1")]).read_text()
+    path, _ = flop_library(typ, tmp_path)
+    text = path.read_text()
+    group = alone[alone.index("  cell (INV_X1)"):alone.rindex("}")]
+    assert group in text
+    assert "backup_power" not in group and "power_down_function" not in group and "retention" not in group
+
+
+@pytest.mark.parametrize("cell, ports, message", [
+    (Cell("RET_X1", (Pin("A", "input", "VDD"), Pin("Y", "output", "VDD", "A")), backup_power="VDDH"), FLOP_PORTS,
+     "a backup supply without a flip-flop"),
+    (flop_cell(), ["D", "CLK", "Q", "VDD", "VSS"], "backup supply VDDH is no power port"),
+    (flop_cell(pins=(Pin("D", "input", "VDD"), Pin("CLK", "input", "VDD"), Pin("Q", "output", "VDDH", "IQ"))),
+     FLOP_PORTS, "a pin is related to the backup supply VDDH"),
+])
+def test_unusable_backup_supply_fails(cell, ports, message):
+    with pytest.raises(LibertyError, match=message):
+        liberty.retention_attributes(cell, ports)
+
+
+def test_opensta_reads_the_flop_without_warning(typ, tmp_path):
+    path, _ = flop_library(typ, tmp_path)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell {typ.library}/LCRFF_X1\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0
+    assert "Warning" not in output and "Error" not in output
+    for arc in ("setup", "hold", "CLK -> CLK\n  width", "Reg Clk to Q", "VDDH power", "IQN internal"):
+        assert arc in output
+
+
+def test_opensta_refuses_an_unknown_pg_type(typ, tmp_path):
+    path, _ = flop_library(typ, tmp_path)
+    path.write_text(path.read_text().replace("pg_type : backup_power;", "pg_type : spare_power;"))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert "unknown pg_type" in run.stdout + run.stderr
+
+
+def test_yosys_reads_the_flop(typ, tmp_path):
+    path, _ = flop_library(typ, tmp_path)
+    run  = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "Imported 2 cell types" in run.stdout
+    assert "Warning" not in run.stdout + run.stderr
+
+
+# ------------------------------------------------------------------------------
+# flip-flop trials in ngspice
+# ------------------------------------------------------------------------------
+# The schematic at typ, with slews of 0.25 ns, has setups of about 0 ns for a
+# rising D and 0.06 ns for a falling D, and holds of about 0.01 ns for a rising
+# D and -0.06 ns for a falling D; each trial is 0.25 ns away.
+@pytest.mark.parametrize("kind, rising, level, skew, met", [
+    ("setup", True,  1, 0.25,  True),
+    ("setup", True,  1, -0.25, False),
+    ("setup", False, 0, 0.31,  True),
+    ("setup", False, 0, -0.19, False),
+    ("hold",  True,  0, 0.26,  True),
+    ("hold",  True,  0, -0.24, False),
+    ("hold",  False, 1, 0.19,  True),
+    ("hold",  False, 1, -0.31, False),
+])
+def test_flop_schematic_trials(typ, tmp_path, kind, rising, level, skew, met):
+    netlist = ROOT / "cells" / "LCRFF_X1" / "LCRFF_X1.spice"
+    job   = Characterizer(FLOP, typ, netlist, FLOP_PORTS, 1.0, 1, tmp_path, run)
+    point = d.Constraint(kind, "D", "CLK", rising, False, "Q", level, 0.25, 0.25, skew, 1.5, d.LOADS[1][0])
+    name, deck, wanted = job.flop_constraint_job(point, 0)
+    values = run([(name, deck, wanted)], tmp_path)[name]
+    assert values["q_start"] <= d.NEAR_RAIL * typ.vdd
+    assert d.flop_met(point, values, typ.vdd) is met

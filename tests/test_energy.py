@@ -106,8 +106,8 @@ def simulated(tmp_path_factory):
 def test_every_arc_passes_at_both_corners(tmp_path, capsys):
     assert check(tmp_path, TYP, SLOW) == 0
     output = capsys.readouterr().out
-    assert output.count(" pass") == 20
-    assert "20 edges at 20 ps and 1 fF, 0 beyond 10%" in output
+    assert output.count(" pass") == 24
+    assert "24 edges at 20 ps and 1 fF, 0 beyond 10%" in output
     assert "no arcs in TIEHI_X1, TIELO_X1, TAP_X1, FILL1, FILL2" in output
 
 
@@ -554,5 +554,179 @@ def test_latch_without_both_arcs_fails(tmp_path, capsys):
 def test_latch_netlist_missing_fails(tmp_path, capsys):
     arguments = [str(LATCH_LIBERTY), "--netlists", str(tmp_path), "--work", str(tmp_path / "work"),
                  "--cell", LATCH]
+    assert energy.main(arguments) == 1
+    assert "cannot read the netlist" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# retention flip-flop
+# ------------------------------------------------------------------------------
+# Its layout is being drawn, so its case is checked against the schematic as well.
+FLOP         = "LCRFF_X1"
+FLOP_LIBERTY = CASES / "lcrff_energy.lib"
+FLOP_NETLIST = ROOT / "cells" / FLOP
+
+
+def flop_case(tmp_path, text=None):
+    path = tmp_path / FLOP_LIBERTY.name
+    path.write_text(FLOP_LIBERTY.read_text() if text is None else text)
+    return path
+
+
+def check_flop(tmp_path, path):
+    return check(tmp_path, path, cells=[FLOP], netlists=FLOP_NETLIST)
+
+
+def flop_failure(tmp_path, capsys, path):
+    assert check_flop(tmp_path, path) == 1
+    return capsys.readouterr().err
+
+
+def flop_edited(old, new):
+    text = FLOP_LIBERTY.read_text()
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+def flop_verdicts(output):
+    """verdict of each edge of the flip-flop in the check's report"""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 8 and words[1] == FLOP and words[-1] in ("pass", "MISS"):
+            found[words[3]] = words[-1]
+    return found
+
+
+def flop_edges(path=FLOP_LIBERTY):
+    edges, quiet = energy.library_edges(path, FLOP_NETLIST, energy.read_corners(), [FLOP], False)
+    assert quiet == []
+    return {"rise" if edge.out_rise else "fall": edge for edge in edges}
+
+
+@pytest.fixture(scope="module")
+def flop_simulated(tmp_path_factory):
+    """the check's own energy of each typ edge of the flip-flop, in pJ"""
+    results = energy.simulate_all(flop_edges().values(), tmp_path_factory.mktemp("flop"))
+    return {"rise" if result.edge.out_rise else "fall": result.simulated for result in results}
+
+
+def test_flop_arcs_read_from_the_case():
+    edges = flop_edges()
+    assert sorted(edges) == ["fall", "rise"]
+    assert [edges[edge].table for edge in ("rise", "fall")] == [0.3942, 0.3903]
+    for edge in edges.values():
+        assert (edge.pin, edge.in_rise, edge.swing, edge.out_high) == ("CLK", True, 1.2, 1.2)
+        assert (edge.window, edge.step) == (energy.LATCH_WINDOW, energy.LATCH_STEP)
+
+
+@pytest.mark.parametrize("edge, data", [("rise", (0.0, 1.2)), ("fall", (1.2, 0.0))])
+def test_flop_clock_edge_follows_a_write_of_the_opposite_state(edge, data):
+    found = flop_edges()[edge]
+    waves = dict(found.stimulus)
+    clock = waves["CLK"]
+    assert [volts for _, volts in clock] == [0.0, 0.0, 1.2, 1.2, 0.0, 0.0, 1.2]
+    assert [volts for _, volts in waves["D"]] == [data[0], data[0], data[1]]
+    written, closed, moved, opened = clock[1][0], clock[3][0], waves["D"][1][0], clock[5][0]
+    assert (written, closed - written) == (energy.QUIET, energy.WRITE)
+    assert (moved - closed, opened - closed) == (energy.HOLD, energy.WRITTEN)
+    assert opened == found.start
+    deck = energy.deck(found)
+    assert f"meas tran initial find v(q) at={found.start:g}n" in deck and "vinput clk 0 pwl(" in deck
+
+
+def test_flop_case_passes(tmp_path, capsys):
+    assert check_flop(tmp_path, FLOP_LIBERTY) == 0
+    assert flop_verdicts(capsys.readouterr().out) == {"rise": "pass", "fall": "pass"}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("share, verdict", [(0.09, "pass"), (-0.09, "pass"), (0.11, "MISS"), (-0.11, "MISS")])
+def test_flop_table_off_by_a_share(tmp_path, capsys, monkeypatch, flop_simulated, edge, share, verdict):
+    # The edges keep their simulated energy, so only the table and the verdict change.
+    def simulate(found, work):
+        return energy.Result(found, flop_simulated["rise" if found.out_rise else "fall"])
+
+    monkeypatch.setattr(energy, "simulate", simulate)
+    own  = flop_simulated[edge]
+    path = flop_case(tmp_path, edit_first_value(FLOP_LIBERTY.read_text(), FLOP, f"{edge}_power",
+                                                own + share * abs(own)))
+    assert check_flop(tmp_path, path) == (0 if verdict == "pass" else 1)
+    assert flop_verdicts(capsys.readouterr().out)[edge] == verdict
+
+
+def test_flop_rise_and_fall_swapped_fails(tmp_path, capsys, monkeypatch, flop_simulated):
+    monkeypatch.setattr(energy, "simulate",
+                        lambda found, work: energy.Result(found, flop_simulated["rise" if found.out_rise else "fall"]))
+    text  = flop_edited('rise_power (energy_2x2) { values ("0.3942', 'rise_power (energy_2x2) { values ("0.3503')
+    path  = flop_case(tmp_path, text.replace('fall_power (energy_2x2) { values ("0.3903',
+                                             'fall_power (energy_2x2) { values ("0.4342'))
+    assert check_flop(tmp_path, path) == 1
+    assert flop_verdicts(capsys.readouterr().out) == {"rise": "MISS", "fall": "MISS"}
+
+
+def test_flop_clocked_before_it_has_settled_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(energy, "WRITTEN", 3.0)
+    assert "still deliver energy at the start of the window" in flop_failure(tmp_path, capsys, FLOP_LIBERTY)
+
+
+def test_flop_window_too_short_to_settle_fails(tmp_path, capsys, monkeypatch):
+    # Q falls some 8 ns after CLK at typ.
+    monkeypatch.setattr(energy, "LATCH_WINDOW", 5.0)
+    assert "Q ends at" in flop_failure(tmp_path, capsys, FLOP_LIBERTY)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('    ff (IQ, IQN) {\n      clocked_on : "CLK";\n      next_state : "D";\n    }\n', "",
+     "no ff group, though ocels/library.py gives LCRFF_X1 one"),
+    ('clocked_on : "CLK";', 'clocked_on : "CLKB";', "ff clocked_on 'CLKB' names no single input pin of the cell"),
+    ('clocked_on : "CLK";', 'clocked_on : "CLK &|";', "ff clocked_on 'CLK &|' is not Liberty"),
+    ('next_state : "D";', 'next_state : "E";', "ff next_state 'E' names no input pin of the cell"),
+    ('clocked_on : "CLK";\n      next_state : "D";', 'clocked_on : "D";\n      next_state : "CLK";',
+     "is not the flip-flop of ocels/library.py"),
+    ('clocked_on : "CLK";\n', "", "LCRFF_X1 ff: no clocked_on"),
+    ("ff (IQ, IQN)", "ff (IQ)", "the ff group needs two state names, not 1"),
+    ("    ff (IQ, IQN) {", '    latch (IQ, IQN) {\n      enable : "CLK";\n      data_in : "D";\n    }\n'
+     "    ff (IQ, IQN) {", "a latch group, though ocels/library.py gives LCRFF_X1 none"),
+    ('function : "IQ";', 'function : "D";', "function 'D' depends on more than IQ, IQN"),
+    ("timing_type : rising_edge;", "timing_type : falling_edge;",
+     "timing_type falling_edge from CLK to Q is not understood"),
+    ('      timing () {\n        related_pin : "CLK";\n        timing_sense',
+     '      timing () {\n        related_pin : "D";\n        timing_type : combinational;\n      }\n'
+     '      timing () {\n        related_pin : "CLK";\n        timing_sense',
+     "timing_type combinational from D to Q is not understood"),
+    ('internal_power () {\n        related_pin : "CLK";', 'internal_power_gone () {\n        related_pin : "CLK";',
+     "the arc CLK to Q has no internal_power"),
+    ('related_pin : "CLK";\n        rise_power', 'related_pin : "D";\n        rise_power',
+     "the arc CLK to Q has no internal_power"),
+    ('related_pin : "CLK";\n        rise_power', 'related_pin : "CLK";\n        when : "!D";\n        rise_power',
+     "side states are not simulated by this check"),
+    ('values ("0.3903, 0.3902", "0.3900, 0.3899")', 'values ("0.3903, 0.3902", "0.3900")',
+     "3 values for an index of 2 x 2"),
+    ('values ("0.3942, 0.3944"', 'values ("0.39o2, 0.3944"', "'0.39o2' is not a number"),
+])
+def test_flop_case_garbled_fails(tmp_path, capsys, old, new, message):
+    assert message in flop_failure(tmp_path, capsys, flop_case(tmp_path, flop_edited(old, new)))
+
+
+def test_flop_with_a_second_internal_power_from_data_fails(tmp_path, capsys):
+    text = flop_edited('      internal_power () {\n        related_pin : "CLK";',
+                       '      internal_power () {\n        related_pin : "D";\n'
+                       '        rise_power (energy_2x2) { values ("0, 0", "0, 0"); }\n'
+                       '        fall_power (energy_2x2) { values ("0, 0", "0, 0"); }\n      }\n'
+                       '      internal_power () {\n        related_pin : "CLK";')
+    assert "D is not the flip-flop's clock" in flop_failure(tmp_path, capsys, flop_case(tmp_path, text))
+
+
+def test_latch_and_ff_groups_together_fail(tmp_path):
+    # A cell outside the cell list is judged by its groups alone.
+    latch = '    latch (IQ, IQN) {\n      enable : "CLK";\n      data_in : "D";\n    }\n'
+    text  = flop_edited("    ff (IQ, IQN) {", latch + "    ff (IQ, IQN) {").replace("cell (LCRFF_X1)", "cell (FLOP_X9)")
+    with pytest.raises(EnergyError, match="both a latch and an ff group"):
+        energy.library_edges(flop_case(tmp_path, text), FLOP_NETLIST, energy.read_corners(), ["FLOP_X9"], False)
+
+
+def test_flop_netlist_missing_fails(tmp_path, capsys):
+    arguments = [str(FLOP_LIBERTY), "--netlists", str(tmp_path), "--work", str(tmp_path / "work"), "--cell", FLOP]
     assert energy.main(arguments) == 1
     assert "cannot read the netlist" in capsys.readouterr().err

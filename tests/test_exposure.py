@@ -2,6 +2,7 @@
 # test_exposure.py    thin-oxide devices against VDDH levels
 # ------------------------------------------------------------------------------
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,9 @@ CASES      = ROOT / "tests" / "cases"
 EXTRACTED  = ROOT / "build" / "extracted"
 SCHEMATICS = sorted(ROOT.glob("cells/*/*.spice"))
 CORE       = {"A": "VDD"}
+LCRFF      = ROOT / "cells" / "LCRFF_X1" / "LCRFF_X1.spice"
+THIN_SLAVE = ("XP10 sg13_lv_pmos: d on PL at 3.60 V, g on SR at 3.60 V, s on VDDH at 3.60 V, "
+              "b on VDDH at 3.60 V")
 
 
 def flagged(case, cell, supplies):
@@ -136,3 +140,55 @@ def test_clean_cell_in_command_line():
     result = run(ROOT / "cells" / "INV_X1" / "INV_X1.spice", "--cell", "INV_X1")
     assert result.returncode == 0
     assert result.stdout.splitlines() == ["lv_on_vddh = 0"]
+
+
+# ------------------------------------------------------------------------------
+# retention flip-flop
+# ------------------------------------------------------------------------------
+def thin_slave(text):
+    """LCRFF_X1 with its slave pMOS XP10 in thin oxide"""
+    lines = text.splitlines()
+    found = [number for number, line in enumerate(lines) if line.split()[:1] == ["XP10"]]
+    assert len(found) == 1 and lines[found[0]].count("sg13_hv_pmos") == 1
+    lines[found[0]] = lines[found[0]].replace("sg13_hv_pmos", "sg13_lv_pmos")
+    return "\n".join(lines) + "\n"
+
+
+def make_exposure(folder, *edits):
+    """make exposure in a copy of the Makefile and the schematics, each edit applied to its cell"""
+    shutil.copy(ROOT / "Makefile", folder / "Makefile")
+    (folder / "ocels").symlink_to(ROOT / "ocels")
+    for path in SCHEMATICS:
+        target = folder / path.relative_to(ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        text = path.read_text()
+        for cell, edit in edits:
+            text = edit(text) if path.stem == cell else text
+        target.write_text(text)
+    return subprocess.run(["make", "--no-print-directory", "exposure"], cwd=folder, capture_output=True, text=True)
+
+
+def test_lcrff_schematic_is_clean_in_command_line():
+    result = run(LCRFF, "--cell", "LCRFF_X1")
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["lv_on_vddh = 0"]
+
+
+def test_lcrff_thin_slave_pmos_is_named(tmp_path):
+    netlist = tmp_path / "LCRFF_X1.spice"
+    netlist.write_text(thin_slave(LCRFF.read_text()))
+    result = run(netlist, "--cell", "LCRFF_X1")
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == [THIN_SLAVE, "lv_on_vddh = 1"]
+
+
+def test_make_exposure_passes_every_schematic(tmp_path):
+    result = make_exposure(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "LCRFF_X1: lv_on_vddh = 0" in result.stdout.splitlines()
+
+
+def test_make_exposure_stops_on_the_thin_slave(tmp_path):
+    result = make_exposure(tmp_path, ("LCRFF_X1", thin_slave))
+    assert result.returncode != 0
+    assert result.stdout.splitlines()[-2:] == [f"LCRFF_X1: {THIN_SLAVE}", "LCRFF_X1: lv_on_vddh = 1"]

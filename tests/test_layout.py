@@ -252,3 +252,34 @@ def test_chain_shares_the_column_contacts(widths):
               if 0.5 < polygon.bbox().center().y * cell.layout.dbu < 2.0]
     assert len(inside) == 12
     assert contacts_whole(cell)
+
+
+# ------------------------------------------------------------------------------
+# turned devices
+# ------------------------------------------------------------------------------
+def test_turned_device_lies_on_its_side(mixed):
+    cell = fresh(mixed)
+    upright = cell.place("XP_THIN", 1.44, 6.50)
+    turned = cell.place("XP_THIN", 4.44, 6.50, turned=True)
+    assert turned.activ.width() == pytest.approx(upright.activ.height())
+    assert turned.activ.height() == pytest.approx(upright.activ.width())
+    assert turned.activ.center() == db.DPoint(4.44, 6.50)
+    assert [gate.width() > gate.height() for gate in turned.gates] == [True]
+
+
+def test_turned_device_rows_bottom_to_top(mixed):
+    turned = fresh(mixed).place("XP_THIN", 4.44, 6.50, turned=True)
+    assert len(turned.columns) == 2
+    low, high = turned.columns
+    assert low.top < turned.gates[0].bottom < turned.gates[0].top < high.bottom
+    assert all(row.width() > row.height() for row in turned.columns)
+
+
+def test_turned_thin_device_at_band_n33_edge(mixed):
+    turned = fresh(mixed).place("XP_THIN", 4.44, t.BAND["N33"].top + 0.405, turned=True)
+    assert turned.activ.bottom == pytest.approx(t.BAND["N33"].top)
+
+
+def test_turned_thin_device_just_in_band_n33(mixed):
+    with pytest.raises(LayoutError, match="XP_THIN is a thin-oxide device and cannot sit in band P1 or N33"):
+        fresh(mixed).place("XP_THIN", 4.44, t.BAND["N33"].top + 0.40, turned=True)

@@ -17,6 +17,8 @@ INVERTER = ROOT / "cells" / "INV_X1" / "INV_X1.v"
 TIE      = ROOT / "cells" / "TIEHI_X1" / "TIEHI_X1.v"
 LATCH    = CASES / "lsup_lo_x1.lib"
 LATCH_V  = ROOT / "cells" / "LSUP_LO_X1" / "LSUP_LO_X1.v"
+FLOP     = CASES / "lcrff_x1.lib"
+FLOP_V   = CASES / "lcrff_x1.v"
 
 ONE_TABLE = """library (one_table) {
   time_unit : "1ns";
@@ -141,7 +143,7 @@ def test_latch_block_is_replaced(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("timing_type : hold_falling;", "timing_type : recovery_falling;", "timing_type recovery_falling is not handled"),
     ("    latch (IQ, IQN) {\n      enable : \"CLK\";\n      data_in : \"D\";\n    }\n", "",
-     "an edge arc needs one latch group, the cell has 0"),
+     "an edge arc needs one latch or ff group, the cell has 0"),
     ('function : "IQ";', 'function : "D";', "function 'D' is not a state of the latch"),
     ('      data_in : "D";\n', "", "the latch group needs two state names and data_in"),
     ("        fall_constraint (constraint_3x3) {\n          values (\"5.92", "        fall_power (constraint_3x3) {\n"
@@ -180,6 +182,92 @@ def test_repeated_check_is_refused(tmp_path):
     path = latch_variant(tmp_path, "timing_type : hold_falling;", "timing_type : setup_falling;")
     with pytest.raises(VerilogError, match="more than one setup_falling check against CLK"):
         verilog.generate("LSUP_LO_X1", path, LATCH_V)
+
+
+# ------------------------------------------------------------------------------
+# flip-flop
+# ------------------------------------------------------------------------------
+def flop_variant(tmp_path, old, new):
+    text = FLOP.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "lcrff_x1_variant.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_flop_block_replaces_the_placeholder():
+    lines = verilog.generate("LCRFF_X1", FLOP, FLOP_V).splitlines()
+    start = lines.index("  specify")
+    assert lines[start - 2:lines.index("  endspecify") + 1] == [
+        "",
+        "  // delays generated from lcrff_x1.lib by ocels.views.verilog",
+        "  specify",
+        "    (posedge CLK => (Q +: D)) = (1.233, 9.314);",
+        "    $setup(D, posedge CLK, 0.1035);",
+        "    $hold(posedge CLK, D, 0.0039);",
+        "    $width(posedge CLK, 4.84);",
+        "  endspecify",
+    ]
+    assert "placeholder" not in "\n".join(lines) and lines.count("  specify") == 1
+
+
+@pytest.mark.parametrize("rise, fall, limit", [("0.1035", "-0.002", 0.1035), ("-0.002", "0.1035", 0.1035),
+                                               ("-0.30", "-0.1016", -0.1016)])
+def test_flop_check_takes_the_greater_edge_in_either_order(tmp_path, rise, fall, limit):
+    path = flop_variant(tmp_path, '"0.084, -0.002, -0.2266"', f'"0.084, {rise}, -0.2266"')
+    path.write_text(path.read_text().replace('"0.1641, 0.1035, 0.0254"', f'"0.1641, {fall}, 0.0254"'))
+    [setup] = [check for check in verilog.checks(verilog.read_library(path), "LCRFF_X1") if check[0] == "$setup"]
+    assert setup[:3] == ("$setup", "D", "posedge CLK")
+    assert setup[3] == pytest.approx(limit)
+
+
+def test_flop_on_a_falling_clock_and_inverted_output(tmp_path):
+    path = flop_variant(tmp_path, "timing_type : rising_edge;", "timing_type : falling_edge;")
+    path.write_text(path.read_text().replace('function : "IQ";', 'function : "!IQ";'))
+    [arc] = verilog.arcs(verilog.read_library(path), "LCRFF_X1")
+    assert arc == ("negedge CLK", "=>", "(Q -: D)", 1.2332, 9.3144)
+
+
+def test_flop_model_compiles(tmp_path):
+    model = verilog.write("LCRFF_X1", FLOP, FLOP_V, tmp_path / "LCRFF_X1.v")
+    run = subprocess.run(["iverilog", "-o", "/dev/null", str(model)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+
+
+def test_flop_block_is_replaced_again(tmp_path):
+    first  = verilog.write("LCRFF_X1", FLOP, FLOP_V, tmp_path / "first" / "LCRFF_X1.v")
+    second = verilog.write("LCRFF_X1", FLOP, first, tmp_path / "second" / "LCRFF_X1.v")
+    assert second.read_text() == first.read_text()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('    ff (IQ, IQN) {\n      clocked_on : "CLK";\n      next_state : "D";\n    }\n', "",
+     "an edge arc needs one latch or ff group, the cell has 0"),
+    ("    ff (IQ, IQN) {", '    latch (IQ, IQN) {\n      enable : "CLK";\n      data_in : "D";\n    }\n'
+     "    ff (IQ, IQN) {", "an edge arc needs one latch or ff group, the cell has 2"),
+    ('      next_state : "D";\n', "", "the ff group needs two state names and next_state"),
+    ("ff (IQ, IQN)", "ff (IQ)", "the ff group needs two state names and next_state"),
+    ('function : "IQ";', 'function : "D";', "function 'D' is not a state of the ff"),
+    ("timing_type : hold_rising;", "timing_type : removal_rising;", "timing_type removal_rising is not handled"),
+    ('"8.43, 8.82, 9.3144, 9.981, 10.89"', '"8.43, 8.82, 9.3144, 9.981"', "24 values for an index of 5 x 5"),
+    ('"8.43, 8.82, 9.3144, 9.981, 10.89"', '"8.43, 8.82, 9.31x4, 9.981, 10.89"', "a table entry is not a number"),
+    ('"0.1641, 0.1035, 0.0254"', '"0.1641, 0.1035"', "8 values for an index of 3 x 3"),
+    ('"4.805, 4.84, 5.066"', '"4.805, 4.8o, 5.066"', "a table entry is not a number"),
+])
+def test_refused_flops(tmp_path, old, new, message):
+    with pytest.raises(VerilogError, match=message):
+        verilog.generate("LCRFF_X1", flop_variant(tmp_path, old, new), FLOP_V)
+
+
+def test_flop_model_missing_fails(tmp_path):
+    with pytest.raises(VerilogError, match="cannot read the Verilog model"):
+        verilog.generate("LCRFF_X1", FLOP, tmp_path / "LCRFF_X1.v")
+
+
+@pytest.mark.parametrize("cell", ["INV_X1", "BUF_X2", "TIEHI_X1", "LSUP_XC_X1", "LSUP_LO_X1"])
+def test_committed_models_come_out_the_same(cell):
+    model = ROOT / "cells" / cell / f"{cell}.v"
+    assert verilog.generate(cell, ROOT / "lib" / "ocels_typ_1p20V_3p30V_25C.lib", model) == model.read_text()
 
 
 # ------------------------------------------------------------------------------

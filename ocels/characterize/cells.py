@@ -65,6 +65,8 @@ class Arc:
 def arcs(cell):
     if cell.latch:
         return latch_arcs(cell)
+    if cell.flip_flop:
+        return flop_arcs(cell)
     inputs = [pin.name for pin in cell.inputs]
     found  = []
     for output in cell.outputs:
@@ -110,15 +112,21 @@ def enable_pin(cell):
     return names[0], opened[0]
 
 
+def storage(cell):
+    """the latch or flip-flop that holds the cell's state"""
+    return cell.latch or cell.flip_flop
+
+
 def follows(cell, output):
-    """whether an output shows the latch's state as it is, rather than inverted"""
-    latch    = cell.latch
+    """whether an output shows the stored state as it is, rather than inverted"""
+    stored   = storage(cell)
+    kind     = "latch" if cell.latch else "flip-flop"
     function = output.function.replace(" ", "")
-    if function in (latch.state, f"!{latch.inverse}"):
+    if function in (stored.state, f"!{stored.inverse}"):
         return True
-    if function in (latch.inverse, f"!{latch.state}"):
+    if function in (stored.inverse, f"!{stored.state}"):
         return False
-    raise CharacterizeError(f"{cell.name}: output {output.name} function {output.function!r} is no latch state")
+    raise CharacterizeError(f"{cell.name}: output {output.name} function {output.function!r} is no {kind} state")
 
 
 def ordered(cell, levels):
@@ -157,6 +165,24 @@ def closing_edge(cell):
     return d.Edge(enable, output.name, not opened, follows(cell, output), ((cell.latch.data_in, 1),))
 
 
+def held_states(cell):
+    """(leakage point, prelude, dwell) of each state, the prelude empty where the operating point sets it"""
+    if cell.flip_flop:
+        return flop_held(cell)
+    enable, opened = enable_pin(cell)
+    data  = cell.latch.data_in
+    found = []
+    for state, held in latch_states(cell):
+        levels  = dict(state)
+        prelude = ()
+        if levels[enable] != opened:
+            value   = held[0][1]
+            prelude = tuple(ordered(cell, {data: level, enable: gate}) for level, gate in
+                            ((value, opened), (value, 1 - opened), (levels[data], 1 - opened)))
+        found.append((d.Leakage(state, held), prelude, ()))
+    return found
+
+
 def latch_states(cell):
     """(input state, held state) of each leakage state, the held state free only while the latch is closed"""
     enable, opened = enable_pin(cell)
@@ -166,6 +192,82 @@ def latch_states(cell):
         levels = dict(state)
         held   = [levels[data]] if levels[enable] == opened else [0, 1]
         found += [(state, ((cell.latch.state, value),)) for value in held]
+    return found
+
+
+# ------------------------------------------------------------------------------
+# flip-flops
+# ------------------------------------------------------------------------------
+def clock_pin(cell):
+    """the clock input of a flip-flop and the level that its active edge reaches"""
+    clocked_on = cell.flip_flop.clocked_on
+    names  = sorted(str(symbol) for symbol in parse(clocked_on).free_symbols)
+    inputs = [pin.name for pin in cell.inputs]
+    if len(names) != 1 or names[0] not in inputs:
+        raise CharacterizeError(f"{cell.name}: flip-flop clocked_on {clocked_on!r} must name one input")
+    if cell.flip_flop.next_state not in inputs or cell.flip_flop.next_state == names[0]:
+        raise CharacterizeError(f"{cell.name}: flip-flop next_state {cell.flip_flop.next_state!r} must be another "
+                                f"input")
+    if len(inputs) != 2:
+        raise CharacterizeError(f"{cell.name}: a flip-flop with inputs beyond clock and data is not handled")
+    active = [level for level in (0, 1) if evaluate(clocked_on, {names[0]: level})]
+    if len(active) != 1:
+        raise CharacterizeError(f"{cell.name}: flip-flop clocked_on {clocked_on!r} is true at {len(active)} "
+                                f"levels of {names[0]}")
+    return names[0], active[0]
+
+
+def writing(cell, value):
+    """the input states that write a value through the ports, the clock active for WRITE, and their dwell"""
+    clock, active = clock_pin(cell)
+    data = cell.flip_flop.next_state
+    return tuple(ordered(cell, {data: value, clock: level}) for level in (1 - active, active, 1 - active)), (d.WRITE,)
+
+
+def flop_arcs(cell):
+    """the arc from the active clock edge to each output, each value written over the other"""
+    clock, active = clock_pin(cell)
+    data  = cell.flip_flop.next_state
+    found = []
+    for output in cell.outputs:
+        positive = follows(cell, output)
+        clocked  = Arc(clock, output.name, "non_unate", kind="rising_edge" if active else "falling_edge")
+        for value in (1, 0):
+            out_rise = bool(value) == positive
+            prelude, dwell = writing(cell, 1 - value)
+            prelude += (ordered(cell, {data: value, clock: 1 - active}),)
+            clocked.edges[out_rise] = [d.Edge(clock, output.name, bool(active), out_rise, ((data, value),),
+                                              prelude, dwell)]
+        found.append(clocked)
+    return found
+
+
+def quiet_edges(cell):
+    """input edges that move no output, which the charge probes of a clocked cell take"""
+    if cell.latch:
+        return [closing_edge(cell)]
+    clock, active = clock_pin(cell)
+    data    = cell.flip_flop.next_state
+    output  = cell.outputs[0]
+    prelude = (ordered(cell, {data: 1, clock: 1 - active}), ordered(cell, {data: 1, clock: active}))
+    moving  = [d.Edge(data, output.name, rising, rising == follows(cell, output), ((clock, 1 - active),))
+               for rising in (True, False)]
+    return moving + [d.Edge(clock, output.name, not active, follows(cell, output), ((data, 1),), prelude)]
+
+
+def flop_held(cell):
+    """every input state holds either value, the clock moving to its level after the write"""
+    clock, active = clock_pin(cell)
+    data  = cell.flip_flop.next_state
+    found = []
+    for state in states([pin.name for pin in cell.inputs]):
+        levels = dict(state)
+        for value in (0, 1):
+            prelude, dwell = writing(cell, value)
+            if levels[clock] == active:
+                prelude = prelude[:2]
+            prelude += (ordered(cell, levels),)
+            found.append((d.Leakage(state, ((cell.flip_flop.state, value),)), prelude, dwell))
     return found
 
 
@@ -238,13 +340,21 @@ class Characterizer:
             self.decks[kind] += len(jobs)
         return self.runner(jobs, folder)
 
+    @property
+    def clocked(self):
+        return bool(self.cell.latch or self.cell.flip_flop)
+
+    def clock(self):
+        """the clock or enable input and the level that its writing edge reaches"""
+        return enable_pin(self.cell) if self.cell.latch else clock_pin(self.cell)
+
     def settle(self, load):
-        return (d.LATCH_SETTLE if self.cell.latch else d.SETTLE) + d.SETTLE_RC * load
+        return (d.LATCH_SETTLE if self.clocked else d.SETTLE) + d.SETTLE_RC * load
 
     @property
     def stepping(self):
         """the maximum step and options of the cell's transient decks"""
-        return (d.LATCH_STEP, d.LATCH_OPTIONS) if self.cell.latch else (d.MAX_STEP, d.OP_OPTIONS)
+        return (d.LATCH_STEP, d.LATCH_OPTIONS) if self.clocked else (d.MAX_STEP, d.OP_OPTIONS)
 
     # --------------------------------------------------------------------------
     # decks
@@ -265,10 +375,10 @@ class Characterizer:
                                  self.supplies, self.supply_of, outputs)
         return point.name, deck, wanted + [f"v({pin.lower()})" for pin in outputs]
 
-    def held_job(self, point, prelude):
+    def held_job(self, point, prelude, dwell=()):
         outputs = [pin.name for pin in self.cell.outputs]
         deck = d.held_state(point, prelude, self.corner, self.netlist, self.cell.name, self.ports,
-                            self.supplies, self.supply_of, outputs)
+                            self.supplies, self.supply_of, outputs, dwell)
         wanted = [f"i_{net.lower()}" for net in self.supplies] + [f"v_{pin.lower()}" for pin in outputs]
         return point.name, deck, wanted
 
@@ -283,6 +393,12 @@ class Characterizer:
         deck = d.constraint(point, self.corner, self.netlist, self.cell.name, self.ports,
                             self.supplies, self.supply_of, output.supply)
         return point.name, deck, ["q_last", "q_low", "q_high"]
+
+    def flop_constraint_job(self, point, cleared):
+        output = self.cell.pin(point.output)
+        deck = d.flop_constraint(point, cleared, self.corner, self.netlist, self.cell.name, self.ports,
+                                 self.supplies, self.supply_of, output.supply)
+        return point.name, deck, ["q_last", "q_start", "q_high"]
 
     def pulse_job(self, point):
         output = self.cell.pin(point.edge.output)
@@ -348,26 +464,21 @@ class Characterizer:
     # states and probes
     # --------------------------------------------------------------------------
     def leakage(self):
-        """(when, pW) of each input state, and of each held state of a latch"""
+        """(when, pW) of each input state, and of each held state of a latch or flip-flop"""
         inputs = [pin.name for pin in self.cell.inputs]
-        if not self.cell.latch:
+        if not self.clocked:
             points = [d.Leakage(state) for state in states(inputs)]
             powers = self.run([self.leakage_job(point) for point in points], self.work / "leakage", "leakage")
             return [(when(point.state), self.leakage_power(powers[point.name]) * 1e12) for point in points]
 
-        enable, opened = enable_pin(self.cell)
-        data   = self.cell.latch.data_in
-        points = [d.Leakage(state, held) for state, held in latch_states(self.cell)]
-        closed = [point for point in points if dict(point.state)[enable] != opened]
-        jobs   = []
-        for point in closed:
-            value   = point.held[0][1]
-            prelude = tuple(ordered(self.cell, {data: level, enable: gate}) for level, gate in
-                            ((value, opened), (value, 1 - opened), (dict(point.state)[data], 1 - opened)))
-            jobs.append(self.held_job(point, prelude))
-        values = self.run(jobs, self.work / "held", "leakage")
-        values.update(self.run([self.leakage_job(point) for point in points if point not in closed],
-                               self.work / "leakage", "leakage"))
+        held   = held_states(self.cell)
+        points = [point for point, _, _ in held]
+        closed = [point for point, prelude, _ in held if prelude]
+        values = self.run([self.held_job(point, prelude, dwell) for point, prelude, dwell in held if prelude],
+                          self.work / "held", "leakage")
+        opened = [self.leakage_job(point) for point in points if point not in closed]
+        if opened:
+            values.update(self.run(opened, self.work / "leakage", "leakage"))
 
         found = []
         for point in points:
@@ -383,7 +494,7 @@ class Characterizer:
         return found
 
     def charges(self, found):
-        """charge probes of a latch, whose closing enable edge moves no output"""
+        """charge probes of a clocked cell, some of whose input edges move no output"""
         # A write draws charge through the enable's gate overlap as one slave node falls and gives
         # it back as the other rises, so each probe runs as long as a delay deck.
         load   = self.loads[d.NOMINAL]
@@ -393,9 +504,10 @@ class Characterizer:
             for rising in (True, False):
                 edge = next((edge for edge in edges if edge.rising == rising), None)
                 if edge is None:
-                    edge = closing_edge(self.cell)
-                    if (edge.pin, edge.rising) != (pin.name, rising):
-                        raise CharacterizeError(f"{self.cell.name}: input {pin.name} switches no output")
+                    edge = next((edge for edge in quiet_edges(self.cell) if (edge.pin, edge.rising) ==
+                                 (pin.name, rising)), None)
+                if edge is None:
+                    raise CharacterizeError(f"{self.cell.name}: input {pin.name} switches no output")
                 probes[pin.name, rising] = d.Charge(edge, d.SLEWS[d.NOMINAL], load, self.settle(load))
         values = self.run([self.charge_job(probe) for probe in probes.values()], self.work / "charge", "charge")
         return {key: values[probe.name] for key, probe in probes.items()}
@@ -415,6 +527,39 @@ class Characterizer:
     # --------------------------------------------------------------------------
     # setup and hold
     # --------------------------------------------------------------------------
+    def searched(self, output):
+        """(kind, data edge rising, level of Q at stake) of the four searches, setup before hold"""
+        found = []
+        for kind in ("setup", "hold"):
+            for rising in (True, False):
+                written = int(rising) if kind == "setup" else int(not rising)
+                found.append((kind, rising, written if follows(self.cell, output) else 1 - written))
+        return found
+
+    def constraint_tables(self, searched, passes_at, data, related, edge, narrow=False):
+        """the setup and hold groups of data against the related edge, searched side by side"""
+        slews = d.CONSTRAINT_SLEWS
+        if narrow:
+            width, steps, first_width, first_steps = (constraint.FLOP_WIDTH, constraint.FLOP_STEPS,
+                                                      constraint.FLOP_FIRST_WIDTH, constraint.FLOP_FIRST_STEPS)
+        else:
+            width, steps, first_width, first_steps = (constraint.WIDTH, constraint.STEPS, constraint.FIRST_WIDTH,
+                                                      constraint.STEPS)
+        try:
+            found = constraint.tables(passes_at, len(searched), len(slews), len(slews), constraint.SEED, width, steps,
+                                      first_width=first_width, workers=workers(), first_steps=first_steps)
+        except CharacterizeError as error:
+            raise CharacterizeError(f"{self.cell.name}: {error}") from None
+
+        results = []
+        for kind in ("setup", "hold"):
+            tables = ConstraintTables(data, related, f"{kind}_{edge}", slews, slews)
+            for (searched_kind, rising, _), values in zip(searched, found):
+                if searched_kind == kind:
+                    tables.tables["rise_constraint" if rising else "fall_constraint"] = values
+            results.append(tables)
+        return results
+
     def constraints(self, transparent):
         """setup and hold tables of a latch's data against the closing edge of its enable"""
         enable, opened = enable_pin(self.cell)
@@ -423,15 +568,8 @@ class Characterizer:
         vout   = self.corner.supply(output.supply)
         delays = transparent.tables
         window = constraint.WINDOW * max(delays["cell_rise"][0][0], delays["cell_fall"][0][0])
-        edge   = "falling" if opened else "rising"
         slews  = d.CONSTRAINT_SLEWS
-
-        searched = []
-        for kind in ("setup", "hold"):
-            for rising in (True, False):
-                written = int(rising) if kind == "setup" else int(not rising)
-                level   = written if follows(self.cell, output) else 1 - written
-                searched.append((kind, rising, level))
+        searched = self.searched(output)
 
         def passes_at(index, row, column, skew):
             kind, rising, level = searched[index]
@@ -441,34 +579,46 @@ class Characterizer:
             values = self.run([(name, deck, wanted)], self.work / "constraint", "constraint")
             return d.constraint_met(point, values[name], vout)
 
-        try:
-            found = constraint.tables(passes_at, len(searched), len(slews), len(slews), constraint.SEED,
-                                      constraint.WIDTH, first_width=constraint.FIRST_WIDTH, workers=workers())
-        except CharacterizeError as error:
-            raise CharacterizeError(f"{self.cell.name}: {error}") from None
+        return self.constraint_tables(searched, passes_at, data, enable, "falling" if opened else "rising")
 
-        results = []
-        for kind in ("setup", "hold"):
-            tables = ConstraintTables(data, enable, f"{kind}_{edge}", slews, slews)
-            for (searched_kind, rising, _), values in zip(searched, found):
-                if searched_kind == kind:
-                    tables.tables["rise_constraint" if rising else "fall_constraint"] = values
-            results.append(tables)
-        return results
+    def flop_constraints(self, clocked):
+        """setup and hold tables of a flip-flop's data against the active edge of its clock"""
+        clock, active = clock_pin(self.cell)
+        data    = self.cell.flip_flop.next_state
+        output  = self.cell.outputs[0]
+        vout    = self.corner.supply(output.supply)
+        cleared = 0 if follows(self.cell, output) else 1
+        slews   = d.CONSTRAINT_SLEWS
+        searched = self.searched(output)
+
+        # Every trial starts with Q low, so its outcome shows as a rise of Q, the quick edge of the slave.
+        window = constraint.FLOP_WINDOW * clocked.tables["cell_rise"][0][0]
+
+        def passes_at(index, row, column, skew):
+            kind, rising, level = searched[index]
+            point = d.Constraint(kind, data, clock, rising, not active, output.name, level, slews[row],
+                                 slews[column], skew, window, self.loads[0])
+            name, deck, wanted = self.flop_constraint_job(point, cleared)
+            values = self.run([(name, deck, wanted)], self.work / "constraint", "constraint")[name]
+            if values["q_start"] > d.NEAR_RAIL * vout:
+                raise CharacterizeError(f"{self.cell.name}: {name} left {output.name} at "
+                                        f"{values['q_start']:.3g} V before the trial, not low")
+            return d.flop_met(point, values, vout)
+
+        return self.constraint_tables(searched, passes_at, data, clock, "rising" if active else "falling", narrow=True)
 
     # --------------------------------------------------------------------------
     # pulse width
     # --------------------------------------------------------------------------
-    def pulse_widths(self, found, transparent):
-        """the least enable pulse that writes either value over the other, at each enable transition"""
-        enable, opened = enable_pin(self.cell)
+    def pulse_widths(self, found, delays):
+        """the least pulse of the clock or enable that writes either value over the other, at each transition"""
+        enable, opened = self.clock()
         output = self.cell.outputs[0]
         vout   = self.corner.supply(output.supply)
-        delays = transparent.tables
-        window = constraint.PULSE_WINDOW * max(delays["cell_rise"][0][0], delays["cell_fall"][0][0])
+        window = constraint.PULSE_WINDOW * max(delays.tables["cell_rise"][0][0], delays.tables["cell_fall"][0][0])
         slews  = d.CONSTRAINT_SLEWS
 
-        # The enable arc's edges write each value over the other through the ports.
+        # The clocked arc's edges write each value over the other through the ports.
         clocked = next(arc for arc in found if arc.pin == enable and arc.output == output.name)
         edges   = [clocked.edges[out_rise][0] for out_rise in (True, False)]
 
@@ -504,9 +654,9 @@ class Characterizer:
                 for edge in edges:
                     points += [d.Delay(edge, slew, load, self.settle(load))
                                for slew in d.SLEWS for load in self.loads]
-        probes = {} if self.cell.latch else self.probes(found)
+        probes = {} if self.clocked else self.probes(found)
         values = self.transients(points + list(probes.values()))
-        if self.cell.latch:
+        if self.clocked:
             charges = self.charges(found)
         else:
             charges = {key: values[probe][1] for key, probe in probes.items()}
@@ -533,4 +683,8 @@ class Characterizer:
             transparent = next(tables for tables in result.tables if tables.kind == "combinational")
             result.constraints = self.constraints(transparent)
             result.pulses      = self.pulse_widths(found, transparent)
+        elif self.cell.flip_flop:
+            clocked = next(tables for tables in result.tables if tables.kind != "combinational")
+            result.constraints = self.flop_constraints(clocked)
+            result.pulses      = self.pulse_widths(found, clocked)
         return result

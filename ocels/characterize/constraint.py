@@ -22,6 +22,18 @@ WINDOW      = 1.5
 PULSE_SEED   = 5.0
 PULSE_WINDOW = 2.0
 
+# A flip-flop trial watches Q for twice the delay of its quick edge after the
+# later ramp, which near the boundary leaves room for a slow master to decide.
+FLOP_WINDOW = 2.0
+
+# A flip-flop's setup and hold lie within 0.7 ns of zero and mostly within
+# 0.1 ns of their neighbours, so its brackets are narrow and need fewer steps
+# for a resolution of some 4 ps.
+FLOP_FIRST_WIDTH = 0.25
+FLOP_FIRST_STEPS = 7
+FLOP_WIDTH       = 0.05
+FLOP_STEPS       = 5
+
 
 def bracket(passes, seed, width, quantity="skew"):
     """a failing and a passing value around the seed, widened a fixed number of times"""
@@ -62,7 +74,8 @@ def neighbour(values, row, column, seed):
     return seed
 
 
-def tables(passes_at, count, rows, columns, seed, width, steps=STEPS, first_width=None, workers=1, quantity="skew"):
+def tables(passes_at, count, rows, columns, seed, width, steps=STEPS, first_width=None, workers=1, quantity="skew",
+           first_steps=None):
     """count tables of rows x columns, searched side by side, each point seeded from its neighbour"""
     values = [[[None] * columns for _ in range(rows)] for _ in range(count)]
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -70,8 +83,10 @@ def tables(passes_at, count, rows, columns, seed, width, steps=STEPS, first_widt
 
         def start(index, row, column):
             begin = neighbour(values[index], row, column, seed)
-            wide  = first_width if first_width and not (row or column) else width
-            future = pool.submit(search, lambda value: passes_at(index, row, column, value), begin, wide, steps,
+            first = not (row or column)
+            wide  = first_width if first_width and first else width
+            taken = first_steps if first_steps and first else steps
+            future = pool.submit(search, lambda value: passes_at(index, row, column, value), begin, wide, taken,
                                  quantity)
             running[future] = (index, row, column)
 

@@ -47,6 +47,16 @@ RESTORE = 40.0
 HOLD      = 1e6
 HOLD_STEP = 1e3
 
+# A flip-flop's slave is written only while the clock is active, and the least
+# pulse of the extracted LCRFF_X1 at slow is at most 9.3 ns. A prelude therefore
+# keeps the clock active this long, which writes the slave from any state that
+# the operating point leaves.
+WRITE = 20.0
+
+# The settling of the slave after the written pulse moved no setup or hold by
+# more than 1 ps against a wait of 40 ns, so the trials wait less.
+TRIAL_WAIT = 5.0
+
 CONSTRAINT_SLEWS = (0.02, 0.25, 2.0)
 NEAR_RAIL        = 0.1
 DECIDED          = 0.5
@@ -81,6 +91,7 @@ class Edge:
     out_rise: bool
     side:     tuple = ()
     prelude:  tuple = ()
+    dwell:    tuple = ()
 
     @property
     def name(self):
@@ -169,26 +180,33 @@ def ramp_time(slew):
     return slew / (SLEW_UPPER - SLEW_LOWER)
 
 
+def changes(prelude, dwell=()):
+    """when each state of a prelude after the first begins, PRELUDE apart where dwell gives no time"""
+    times = []
+    for step in range(len(prelude) - 1):
+        times.append(START + sum(dwell[index] if index < len(dwell) else PRELUDE for index in range(step)))
+    return times
+
+
 def edge_start(point):
     """when the measured edge begins, after the quick edges of any prelude and the wait for the held state"""
     if not point.edge.prelude:
         return START
-    return START + PRELUDE * (len(point.edge.prelude) - 2) + RESTORE
+    return changes(point.edge.prelude, point.edge.dwell)[-1] + RESTORE
 
 
 def stop_time(point):
     return edge_start(point) + ramp_time(point.slew) + point.settle
 
 
-def walk(pin, prelude, corner, supply_of):
+def walk(pin, prelude, corner, supply_of, dwell=()):
     """the pwl points of an input through the states of a prelude, the first at the operating point"""
     swing  = corner.supply(supply_of[pin])
     quick  = ramp_time(SLEWS[0])
     levels = [dict(state)[pin] for state in prelude]
     points = [(0.0, levels[0] * swing)]
-    for step, (before, after) in enumerate(zip(levels, levels[1:])):
+    for at, before, after in zip(changes(prelude, dwell), levels, levels[1:]):
         if before != after:
-            at = START + PRELUDE * step
             points += [(at, before * swing), (at + quick, after * swing)]
     return points
 
@@ -233,9 +251,9 @@ def transient(point, corner, netlist, cell, ports, supplies, supply_of, output_s
     if edge.prelude:
         walked = [pin for pin, _ in edge.prelude[0]]
         lines += levels([(pin, value) for pin, value in edge.side if pin not in walked], corner, supply_of)
-        lines += [f"v{pin.lower()} {pin.lower()} 0 {pwl(walk(pin, edge.prelude, corner, supply_of))}"
+        lines += [f"v{pin.lower()} {pin.lower()} 0 {pwl(walk(pin, edge.prelude, corner, supply_of, edge.dwell))}"
                   for pin in walked if pin != edge.pin]
-        steps = walk(edge.pin, edge.prelude, corner, supply_of)
+        steps = walk(edge.pin, edge.prelude, corner, supply_of, edge.dwell)
         lines.append(f"v{edge.pin.lower()} {edge.pin.lower()} 0 "
                      f"{pwl(steps + [(start, begin), (start + ramp, end)])}")
     else:
@@ -271,10 +289,10 @@ def operating_point(point, corner, netlist, cell, ports, supplies, supply_of, ou
     return "\n".join(lines)
 
 
-def held_state(point, prelude, corner, netlist, cell, ports, supplies, supply_of, outputs):
+def held_state(point, prelude, corner, netlist, cell, ports, supplies, supply_of, outputs, dwell=()):
     """a deck that writes a state through a prelude, holds it and takes the mean supply currents at the end"""
     lines = header(f"{cell} {point.name} at {corner.name}", corner, netlist, cell, ports, supplies)
-    lines += [f"v{pin.lower()} {pin.lower()} 0 {pwl(walk(pin, prelude, corner, supply_of))}"
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {pwl(walk(pin, prelude, corner, supply_of, dwell))}"
               for pin, _ in prelude[0]]
     lines += [f".option {LATCH_OPTIONS}", ".control", f"tran {LATCH_STEP}n {HOLD:g}n 0 {HOLD_STEP:g}n"]
     for net in supplies:
@@ -288,22 +306,27 @@ def held_state(point, prelude, corner, netlist, cell, ports, supplies, supply_of
 # ------------------------------------------------------------------------------
 # setup and hold trials
 # ------------------------------------------------------------------------------
-def constraint_times(point):
-    """the 50% times of data and clock, with the earlier ramp starting at START"""
+def constraint_times(point, start=START):
+    """the 50% times of data and clock, with the earlier ramp starting at the given time"""
     data, clock = ramp_time(point.constrained) / 2, ramp_time(point.clocked) / 2
     if point.kind == "setup":
-        at_data  = START + max(data, clock - point.skew)
+        at_data  = start + max(data, clock - point.skew)
         at_clock = at_data + point.skew
     else:
-        at_clock = START + max(clock, data - point.skew)
+        at_clock = start + max(clock, data - point.skew)
         at_data  = at_clock + point.skew
     return at_data, at_clock
 
 
-def constraint_end(point):
-    at_data, at_clock = constraint_times(point)
+def ramps_end(point, start=START):
+    """when the later of the data and clock ramps ends"""
+    at_data, at_clock = constraint_times(point, start)
     data, clock = ramp_time(point.constrained) / 2, ramp_time(point.clocked) / 2
-    return max(at_data + data, at_clock + clock) + point.window
+    return max(at_data + data, at_clock + clock)
+
+
+def constraint_end(point, start=START):
+    return ramps_end(point, start) + point.window
 
 
 def constraint(point, corner, netlist, cell, ports, supplies, supply_of, output_supply):
@@ -363,6 +386,59 @@ def constraint_met(point, values, vout):
 
 
 # ------------------------------------------------------------------------------
+# flip-flop setup and hold trials
+# ------------------------------------------------------------------------------
+def trial_start():
+    """when the first ramp of a flip-flop trial may start, after the clearing pulse and the wait"""
+    return START + WRITE + PRELUDE + TRIAL_WAIT
+
+
+def flop_constraint(point, cleared, corner, netlist, cell, ports, supplies, supply_of, output_supply):
+    """a deck that writes Q low through the ports, then moves data about the active clock edge"""
+    begin = trial_start()
+    at_data, at_clock = constraint_times(point, begin)
+    data, clock = ramp_time(point.constrained) / 2, ramp_time(point.clocked) / 2
+    quick  = ramp_time(SLEWS[0])
+    swing  = corner.supply(supply_of[point.pin])
+    high   = corner.supply(supply_of[point.related])
+    vout   = corner.supply(output_supply)
+    before, after = (0.0, swing) if point.rising else (swing, 0.0)
+    idle, active  = (high, 0.0) if point.falls else (0.0, high)
+    moved  = START + WRITE + PRELUDE
+    output = point.output.lower()
+
+    moving  = [(0.0, cleared * swing), (moved, cleared * swing), (moved + quick, before),
+               (at_data - data, before), (at_data + data, after)]
+    clocked = [(0.0, idle), (START, idle), (START + quick, active), (START + WRITE, active),
+               (START + WRITE + quick, idle), (at_clock - clock, idle), (at_clock + clock, active)]
+
+    lines = header(f"{cell} {point.name} at {corner.name}", corner, netlist, cell, ports, supplies)
+    lines += [f"v{point.pin.lower()} {point.pin.lower()} 0 {pwl(moving)}",
+              f"v{point.related.lower()} {point.related.lower()} 0 {pwl(clocked)}",
+              f"cload {output} 0 {point.load:g}p",
+              f".option {LATCH_OPTIONS}",
+              ".control"]
+
+    # A high Q is final once both ramps have ended, and any rise of a low Q is.
+    if point.level:
+        lines.append(f"stop when time > {ramps_end(point, begin):.6g}n when v({output}) > "
+                     f"{(1 - NEAR_RAIL) * vout:.6g}")
+    else:
+        lines.append(f"stop when time > {begin:.6g}n when v({output}) > {NEAR_RAIL * vout:.6g}")
+
+    lines += trial_run(output, constraint_end(point, begin), (f"meas tran q_start find v({output}) at={begin:.6g}n",
+                                                               f"meas tran q_high max v({output}) from={begin:.6g}n"))
+    return "\n".join(lines)
+
+
+def flop_met(point, values, vout):
+    """whether Q ends a trial on the captured high, or stays low throughout when low is captured"""
+    if point.level:
+        return values["q_last"] >= (1 - NEAR_RAIL) * vout
+    return values["q_high"] <= NEAR_RAIL * vout and values["q_last"] <= NEAR_RAIL * vout
+
+
+# ------------------------------------------------------------------------------
 # pulse width trials
 # ------------------------------------------------------------------------------
 def pulse_points(point, swing):
@@ -399,19 +475,20 @@ def pulse(point, corner, netlist, cell, ports, supplies, supply_of, output_suppl
 
     lines = header(f"{cell} {point.name} at {corner.name}", corner, netlist, cell, ports, supplies)
     lines += levels([(pin, value) for pin, value in edge.side if pin not in walked], corner, supply_of)
-    lines += [f"v{pin.lower()} {pin.lower()} 0 {pwl(walk(pin, edge.prelude, corner, supply_of))}"
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {pwl(walk(pin, edge.prelude, corner, supply_of, edge.dwell))}"
               for pin in walked if pin != edge.pin]
     lines += [f"v{edge.pin.lower()} {edge.pin.lower()} 0 "
-              f"{pwl(walk(edge.pin, edge.prelude, corner, supply_of) + pulse_points(point, swing))}",
+              f"{pwl(walk(edge.pin, edge.prelude, corner, supply_of, edge.dwell) + pulse_points(point, swing))}",
               f"cload {output} 0 {point.load:g}p",
               f".option {LATCH_OPTIONS}",
               ".control"]
 
-    # Each stop is an outcome that the rest of the window cannot undo.
+    # Each stop is an outcome that the rest of the window cannot undo. A flip-flop's
+    # Q is not set by the operating point, so no stop is armed before the pulse.
     if edge.out_rise:
         lines.append(f"stop when time > {pulse_closed(point):.6g}n when v({output}) < {DECIDED * vout:.6g}")
     else:
-        lines.append(f"stop when v({output}) < {NEAR_RAIL * vout:.6g}")
+        lines.append(f"stop when time > {edge_start(point):.6g}n when v({output}) < {NEAR_RAIL * vout:.6g}")
     lines += trial_run(output, pulse_end(point))
     return "\n".join(lines)
 

@@ -45,6 +45,14 @@ LATCH_STEP   = 0.005
 HOLD         = 1.0
 CLOSED       = 40.0
 
+# A flip-flop's slave needs some 9 ns of active clock to be written at slow, so
+# the opposite state is written by a clock pulse of twice that and more. The
+# long pull-up then keeps raising the written high node, and at slow the
+# supplies were still busy 40 ns after the clock fell, so the measured edge
+# waits longer than it does after a latch closes.
+WRITE   = 20.0
+WRITTEN = 80.0
+
 UNITS       = {"time_unit": "1ns", "voltage_unit": "1V", "capacitive_load_unit": "1pf"}
 AXES        = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINTS = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
@@ -74,6 +82,15 @@ class Latch:
     data:    str
     enable:  str
     opens:   bool
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    state:   str
+    inverse: str
+    data:    str
+    clock:   str
+    rises:   bool
 
 
 @dataclass(frozen=True)
@@ -300,17 +317,17 @@ def pin_level(pin, supply, where):
 # ------------------------------------------------------------------------------
 # latch
 # ------------------------------------------------------------------------------
-def enable_level(enable, inputs, where):
-    """the enable's pin and the level of that pin which makes the latch transparent"""
+def enable_level(enable, inputs, where, role="latch enable"):
+    """the pin of a latch enable or flip-flop clock, and whether its high level opens or clocks the cell"""
     try:
         names = sorted(str(symbol) for symbol in parse_boolean_function(enable).free_symbols)
     except Exception as error:
-        raise EnergyError(f"{where}: latch enable {enable!r} is not Liberty ({error})") from None
+        raise EnergyError(f"{where}: {role} {enable!r} is not Liberty ({error})") from None
     if len(names) != 1 or names[0] not in inputs:
-        raise EnergyError(f"{where}: latch enable {enable!r} names no single input pin of the cell")
-    low, high = (evaluate(enable, {names[0]: level}, f"{where} latch") for level in (0, 1))
+        raise EnergyError(f"{where}: {role} {enable!r} names no single input pin of the cell")
+    low, high = (evaluate(enable, {names[0]: level}, f"{where} {role.split()[0]}") for level in (0, 1))
     if low == high:
-        raise EnergyError(f"{where}: latch enable {enable!r} does not follow {names[0]}")
+        raise EnergyError(f"{where}: {role} {enable!r} does not follow {names[0]}")
     return names[0], high
 
 
@@ -346,18 +363,58 @@ def cell_latch(group, cell, inputs, where):
 
 
 # ------------------------------------------------------------------------------
+# flip-flop
+# ------------------------------------------------------------------------------
+def cell_flop(group, cell, inputs, where):
+    """the cell's ff group, or None for a cell without one"""
+    groups = group.get_groups("ff")
+    listed = CELLS[cell].flip_flop if cell in CELLS else None
+    if not groups:
+        if listed:
+            raise EnergyError(f"{where}: no ff group, though ocels/library.py gives {cell} one")
+        return None
+    if len(groups) > 1:
+        raise EnergyError(f"{where}: {len(groups)} ff groups")
+    if cell in CELLS and not listed:
+        raise EnergyError(f"{where}: an ff group, though ocels/library.py gives {cell} none")
+    if group.get_groups("latch"):
+        raise EnergyError(f"{where}: both a latch and an ff group")
+
+    flop  = groups[0]
+    names = [plain(name) for name in flop.args]
+    if len(names) != 2 or not all(names):
+        raise EnergyError(f"{where}: the ff group needs two state names, not {len(names)}")
+    clocked_on = attribute(flop, "clocked_on", f"{where} ff")
+    data       = attribute(flop, "next_state", f"{where} ff")
+    pin, rises = enable_level(clocked_on, inputs, where, "ff clocked_on")
+    if data not in inputs or data == pin:
+        raise EnergyError(f"{where}: ff next_state {data!r} names no input pin of the cell beside the clock")
+    others = [name for name in inputs if name not in (pin, data)]
+    if others:
+        raise EnergyError(f"{where}: input {others[0]} is a side state, which this check does not simulate")
+    if listed and (listed.state, listed.inverse, listed.clocked_on, listed.next_state) != (*names, clocked_on, data):
+        raise EnergyError(f"{where}: ff ({', '.join(names)}) clocked on {clocked_on} with next_state {data} "
+                          f"is not the flip-flop of ocels/library.py")
+    return FlipFlop(state=names[0], inverse=names[1], data=data, clock=pin, rises=rises)
+
+
+# ------------------------------------------------------------------------------
 # arcs of a cell
 # ------------------------------------------------------------------------------
-def arc_type(latch, related):
+def arc_type(store, related):
     """the timing_type of a delay arc that this check can give an energy"""
-    if latch is None or related == latch.data:
+    if isinstance(store, FlipFlop):
+        if related == store.clock:
+            return "rising_edge" if store.rises else "falling_edge"
+        return None
+    if store is None or related == store.data:
         return "combinational"
-    if related == latch.enable:
-        return "rising_edge" if latch.opens else "falling_edge"
+    if related == store.enable:
+        return "rising_edge" if store.opens else "falling_edge"
     return None
 
 
-def timed_pins(pin, name, direction, latch, where):
+def timed_pins(pin, name, direction, store, where):
     """related pins of the pin's delay arcs, each of a kind this check knows"""
     timed = set()
     for arc in pin.get_groups("timing"):
@@ -369,7 +426,7 @@ def timed_pins(pin, name, direction, latch, where):
         # A pulse width limits the pin's own pulses and carries no energy.
         if direction == "input" and kind == PULSE and related == name:
             continue
-        if direction != "output" or kind != arc_type(latch, related):
+        if direction != "output" or kind != arc_type(store, related):
             raise EnergyError(f"{where}: timing_type {kind} from {related} to {name} is not understood "
                               f"by this check")
         timed.add(related)
@@ -403,6 +460,19 @@ def latch_stimulus(library, latch, related, levels, state, where):
             (latch.data, transition(library, data, state, QUIET + HOLD, where))), start
 
 
+def flop_stimulus(library, flop, levels, state, where):
+    """the input waveforms of a flip-flop's clock edge that writes the given state over the other, and its start"""
+    # A clock pulse first writes the opposite state through the ports, and the
+    # data input moves while the clock is idle.
+    data, clock = levels[flop.data], levels[flop.clock]
+    start   = QUIET + WRITE + WRITTEN
+    writing = transition(library, clock, flop.rises, QUIET, where)
+    closing = transition(library, clock, not flop.rises, QUIET + WRITE, where)
+    opening = transition(library, clock, flop.rises, start, where)
+    return ((flop.clock, writing + closing[1:] + opening[1:]),
+            (flop.data, transition(library, data, state, QUIET + WRITE + HOLD, where))), start
+
+
 def cell_edges(library, group, corner, netlists, path):
     cell   = plain(group.args[0])
     where  = f"{path.name} {cell}"
@@ -410,11 +480,13 @@ def cell_edges(library, group, corner, netlists, path):
     inputs = [name for name, pin in pins.items() if attribute(pin, "direction", where) == "input"]
     supply = rails(group, corner, where)
     latch  = cell_latch(group, cell, inputs, where)
+    flop   = cell_flop(group, cell, inputs, where)
+    store  = latch or flop
 
     edges = []
     for output, pin in pins.items():
         direction = attribute(pin, "direction", where)
-        timed     = timed_pins(pin, output, direction, latch, where)
+        timed     = timed_pins(pin, output, direction, store, where)
         powers    = pin.get_groups("internal_power")
         if powers and direction != "output":
             raise EnergyError(f"{where}: internal_power on {direction} pin {output} is not simulated "
@@ -423,6 +495,8 @@ def cell_edges(library, group, corner, netlists, path):
         needed  = set(timed)
         if latch and direction == "output":
             needed |= {latch.data, latch.enable}
+        if flop and direction == "output":
+            needed |= {flop.clock}
         missing = sorted(needed - set(powered))
         if missing:
             raise EnergyError(f"{where}: the arc {missing[0]} to {output} has no internal_power")
@@ -439,15 +513,17 @@ def cell_edges(library, group, corner, netlists, path):
             arc = f"{where} {related} to {output}"
             if related not in pins:
                 raise EnergyError(f"{arc}: {related} is no pin of the cell")
-            if power.get_attributes("when") or (latch is None and len(inputs) != 1):
+            if power.get_attributes("when") or (store is None and len(inputs) != 1):
                 raise EnergyError(f"{arc}: side states are not simulated by this check")
             if latch and related not in (latch.data, latch.enable):
                 raise EnergyError(f"{arc}: {related} is neither the latch's data_in nor its enable")
+            if flop and related != flop.clock:
+                raise EnergyError(f"{arc}: {related} is not the flip-flop's clock")
 
             function = attribute(pin, "function", arc)
-            if latch:
+            if store:
                 levels = {name: pin_level(pins[name], supply, f"{arc} pin {name}") for name in inputs}
-                low, high = (evaluate(function, {latch.state: level, latch.inverse: not level}, arc)
+                low, high = (evaluate(function, {store.state: level, store.inverse: not level}, arc)
                              for level in (0, 1))
             else:
                 low, high = (evaluate(function, {related: level}, arc) for level in (0, 1))
@@ -465,6 +541,10 @@ def cell_edges(library, group, corner, netlists, path):
                 if latch:
                     stimulus, start = latch_stimulus(library, latch, related, levels, state, arc)
                     in_rise = state if related == latch.data else latch.opens
+                    window, step = LATCH_WINDOW, LATCH_STEP
+                elif flop:
+                    stimulus, start = flop_stimulus(library, flop, levels, state, arc)
+                    in_rise = flop.rises
                     window, step = LATCH_WINDOW, LATCH_STEP
                 else:
                     stimulus, start = combinational_stimulus(library, related, swing, state, arc)

@@ -20,6 +20,10 @@ PULSE_VARIABLE       = "related_pin_transition"
 # every row and VDDH runs on a track of its own.
 MAIN_RAIL = "VDD"
 
+# The state is kept in the slave on the backup supply while the clock is held
+# inactive and VDD is off. No pin saves or restores it, so no retention_pin.
+RETENTION_STYLE = "slave_on_backup"
+
 
 class LibertyError(Exception):
     pass
@@ -122,10 +126,10 @@ def table(kind, template, slews, loads, values):
                                     ("values", [row(line) for line in values])])
 
 
-def pg_pins(ports, shifter=False):
+def pg_pins(ports, shifter=False, backup=None):
     for net in (*POWER, GROUND):
         if net in ports:
-            kind = "primary_ground" if net == GROUND else "primary_power"
+            kind = "primary_ground" if net == GROUND else "backup_power" if net == backup else "primary_power"
             attributes = [("pg_type", kind), ("voltage_name", quoted(net))]
             if shifter and net == MAIN_RAIL:
                 attributes.append(("std_cell_main_rail", "true"))
@@ -159,6 +163,8 @@ def input_pin(pin, result):
     attributes = [("direction", "input")]
     if cell.latch and pin.name == cell.latch.enable.lstrip("!"):
         attributes.append(("clock", "true"))
+    if cell.flip_flop and pin.name == cell.flip_flop.clocked_on.lstrip("!"):
+        attributes.append(("clock", "true"))
     attributes += [
         ("related_power_pin",  pin.supply),
         ("related_ground_pin", GROUND),
@@ -183,6 +189,8 @@ def output_pin(pin, result):
         ("related_ground_pin", GROUND),
         ("output_voltage",     level_name(pin.supply, "output")),
     ]
+    if result.cell.backup_power:
+        attributes.append(("power_down_function", quoted(power_down(pin))))
     arcs = [arc for arc in result.tables if arc.output == pin.name]
     if arcs:
         attributes.append(("max_capacitance", number(max(result.loads))))
@@ -226,6 +234,27 @@ def shifter_attributes(cell):
 
 
 # ------------------------------------------------------------------------------
+# retention
+# ------------------------------------------------------------------------------
+def power_down(pin):
+    """the supply states in which an output is not driven, its own supply or ground off"""
+    return f"!{pin.supply} + {GROUND}"
+
+
+def retention_attributes(cell, ports):
+    """retention_cell, for a cell whose state lives on a backup supply while its main supply is off"""
+    if not cell.flip_flop:
+        raise LibertyError(f"{cell.name}: a backup supply without a flip-flop is not handled")
+    if cell.backup_power not in ports or cell.backup_power == GROUND:
+        raise LibertyError(f"{cell.name}: backup supply {cell.backup_power} is no power port of the cell")
+    driven = sorted({pin.supply for pin in cell.pins} & {cell.backup_power})
+    if driven:
+        raise LibertyError(f"{cell.name}: a pin is related to the backup supply {driven[0]}, which only holds "
+                           f"the state")
+    return [("retention_cell", quoted(RETENTION_STYLE))]
+
+
+# ------------------------------------------------------------------------------
 # cell group
 # ------------------------------------------------------------------------------
 def cell_group(result, ports):
@@ -238,8 +267,10 @@ def cell_group(result, ports):
         attributes.append(("is_filler_cell", "true"))
     if cell.level_shifter:
         attributes += shifter_attributes(cell)
+    if cell.backup_power:
+        attributes += retention_attributes(cell, ports)
 
-    groups = list(pg_pins(ports, cell.level_shifter))
+    groups = list(pg_pins(ports, cell.level_shifter, cell.backup_power))
     if cell.inputs:
         for state, value in result.leakage:
             groups.append(group("leakage_power", [], [("value", number(value)), ("when", quoted(state))]))
@@ -248,6 +279,10 @@ def cell_group(result, ports):
     if cell.latch:
         groups.append(group("latch", [cell.latch.state, cell.latch.inverse],
                             [("enable", quoted(cell.latch.enable)), ("data_in", quoted(cell.latch.data_in))]))
+    if cell.flip_flop:
+        groups.append(group("ff", [cell.flip_flop.state, cell.flip_flop.inverse],
+                            [("clocked_on", quoted(cell.flip_flop.clocked_on)),
+                             ("next_state", quoted(cell.flip_flop.next_state))]))
     return group("cell", [cell.name], attributes, groups)
 
 

@@ -18,6 +18,7 @@ CHECKS      = {
     "hold_falling":  ("$hold",  "negedge"),
 }
 WIDTHS      = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
+STORES      = {"latch": "data_in", "ff": "next_state"}
 LABEL       = re.compile(r"^\s*//.*\bocels\.views\.verilog\b")
 
 
@@ -106,18 +107,19 @@ def related_pins(timing, where):
 
 
 def stored_data(group, pin, where):
-    """the data input and the polarity of an output that shows a latch's state"""
-    latches = group.get_groups("latch")
-    if len(latches) != 1:
-        raise VerilogError(f"{where}: an edge arc needs one latch group, the cell has {len(latches)}")
-    data  = single(latches[0], "data_in", where)
-    names = [plain(name) for name in latches[0].args]
+    """the data input and the polarity of an output that shows the state of a latch or flip-flop"""
+    stores = [(kind, found) for kind, key in STORES.items() for found in group.get_groups(kind)]
+    if len(stores) != 1:
+        raise VerilogError(f"{where}: an edge arc needs one latch or ff group, the cell has {len(stores)}")
+    kind, store = stores[0]
+    data  = single(store, STORES[kind], where)
+    names = [plain(name) for name in store.args]
     if not data or len(names) != 2:
-        raise VerilogError(f"{where}: the latch group needs two state names and data_in")
+        raise VerilogError(f"{where}: the {kind} group needs two state names and {STORES[kind]}")
     function = (single(pin, "function", where) or "").replace(" ", "")
     polarity = {names[0]: "+", names[1]: "-", f"!{names[0]}": "-", f"!{names[1]}": "+"}.get(function)
     if polarity is None:
-        raise VerilogError(f"{where}: function {function!r} is not a state of the latch")
+        raise VerilogError(f"{where}: function {function!r} is not a state of the {kind}")
     return data, polarity
 
 
