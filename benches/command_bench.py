@@ -107,6 +107,14 @@ def cell_ports(netlist, cell, names):
 # ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
+def body(deck):
+    """a deck file below its title line"""
+    try:
+        return Path(deck).read_text().split("\n", 1)[1]
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{deck}: cannot read the deck ({error})") from None
+
+
 def printed(text):
     found = {}
     for line in text.splitlines():

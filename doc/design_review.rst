@@ -18,13 +18,15 @@ pending row that stands in the sign-off configuration until it does.
 
 The cells drawn today are the template cells INV_X1, BUF_X2, TIEHI_X1,
 TIELO_X1, TAP_X1, FILL1 and FILL2, all on the thick gate oxide band of the row
-template, and the level-up shifter LSUP_XC_X1. The template cells run on VDDH
-with thick-oxide devices, and TAP_X1, FILL1 and FILL2 hold no devices.
-LSUP_XC_X1 adds a thin-oxide inverter on VDD. The exposure check runs on all of
-them. The flip-flops, LSUP_LO_X1, ISOLO_X1 and the retention benches are not
+template, the level-up shifter LSUP_XC_X1, the level-up latch LSUP_LO_X1 and
+the retention flip-flop LCRFF_X1. The template cells run on VDDH with
+thick-oxide devices, and TAP_X1, FILL1 and FILL2 hold no devices. The other
+three cells add thin-oxide devices on VDD. The exposure check runs on all of
+them. LCRFF_SP_X1, RSBRFF_X1, ISOLO_X1 and the retention benches are not
 built, so every row that depends on them names a pending row. Section 5
-records the random fault draw on the template cells and what it changed, and
-section 6 the findings of the second review round that LSUP_XC_X1 answers.
+records the random fault draw on the template cells and what it changed,
+section 6 the findings of the second review round that LSUP_XC_X1 answers, and
+section 7 the findings of the third round on the flip-flops.
 
 2 Plan Review Findings
 ======================
@@ -52,9 +54,10 @@ The fix of each is already part of the Ocels Library Architecture.
      - The characterisation time of each clocked cell, recorded in doc/, and
        signoff's arcs check on its constraint tables. The characteriser
        (ocels.characterize) holds the seeded 3 x 3 search and its tests, and
-       its time for the template cells is in doc/signoff.md. Pending rows
-       ``plan:cell:LSUP_LO_X1``, ``plan:cell:LCRFF_X1`` and
-       ``plan:cell:RSBRFF_X1`` stand for the clocked cells.
+       its time for the template cells is in doc/signoff.md. The times of
+       LSUP_LO_X1 and LCRFF_X1 are in sections 9.6 and 10.8 of the Ocels
+       Characterisation and section 2 of the Ocels Sign-off Record. Pending
+       row ``plan:cell:RSBRFF_X1`` stands for the last clocked cell.
    * - 2
      - high
      - A fault build that remade every view would characterise LCRFF_X1 again
@@ -64,8 +67,12 @@ The fix of each is already part of the Ocels Library Architecture.
      - A fault build remakes only the patched cell's GDS. Benches take the
        netlist that signoff supplies. An own check prints its finding as a
        figure and exits non-zero only when it cannot run.
-     - signoff's faults check on every entry. All five faults patch LCRFF_X1
-       and enter the configuration with it, pending rows ``plan:fault:*``.
+     - signoff's faults check on every entry. The five faults of LCRFF_X1
+       are [[fault]] entries of the sign-off configuration. Each layout fault
+       builds only the cell's GDS with ``make build/gds/LCRFF_X1.gds``, the
+       lv slave fault builds nothing, and the write bench takes the netlist
+       that signoff extracts. The RESTORE and CLK fault waits for RSBRFF_X1,
+       pending row ``plan:fault:restore_clk_swapped``.
    * - 3
      - medium
      - The lv slave-device patch left the device under the cell's single
@@ -75,9 +82,10 @@ The fix of each is already part of the Ocels Library Architecture.
        thin device in band N33 cannot be drawn at all, because the cell
        layout refuses it, so the exposure rule also runs on the schematic
        and the fault has no layout build.
-     - The fault "lv slave device", which must fail the exposure rule run on
-       the schematic. Pending rows ``plan:fault:lv_slave_device`` and
-       ``ocels:spec:lcrff_*``.
+     - The fault entry lv_slave_device, whose patch makes XP10 of LCRFF_X1 an
+       sg13_lv_pmos in the schematic. Its command ``make exposure`` fails and
+       prints "LCRFF_X1: XP10 sg13_lv_pmos" with the VDDH level on each
+       terminal. The row lcrff_x1_exposure reads 0 on the clean cell.
    * - 4
      - medium
      - ThickGateOx drawn to the cell edge leaves 0.48 um between regions
@@ -101,9 +109,9 @@ The fix of each is already part of the Ocels Library Architecture.
        to 7.95 um) as full-width rectangles and removes the generator's NWell
        and ThickGateOx.
      - signoff's drc on BUF_X2, which holds the widest pMOS finger of band N33
-       at 1.18 um. No template cell has a thick-oxide pMOS in N12, so the widest
-       N12 finger comes with the first cell that has one, pending row
-       ``plan:cell:LCRFF_X1``.
+       at 1.18 um. LCRFF_X1 holds the widest thick-oxide pMOS finger of band
+       N12, 0.78 um, in its level-down inverters, and signoff's drc and
+       abutment pass on it (Ocels Row Template, section 7).
    * - 6
      - medium
      - FILL1 without ties broke the rule of ties in every cell, although the
@@ -129,8 +137,10 @@ The fix of each is already part of the Ocels Library Architecture.
      - The specification rows lsup_xc_switch, isolo_switch and the write rows,
        which carry the sweep. lsup_xc_switch, lsup_lo_write_ratio and
        lsup_lo_write meet all 27 points in the signoff run of ``make check`` on
-       commit 8bfe3f9. Pending rows ``ocels:spec:isolo_*``,
-       ``ocels:spec:lcrff_*`` and ``ocels:spec:rsbrff_*``.
+       commit 8bfe3f9, and lcrff_write_ratio and lcrff_write in the signoff
+       run of ``make check`` on commit e54d620. Pending rows
+       ``ocels:spec:isolo_*``, ``ocels:spec:lcrff_sp_*`` and
+       ``ocels:spec:rsbrff_*``.
    * - 8
      - medium
      - A hold of 1 us cannot show retention. A 5 fF slave node held only by
@@ -138,7 +148,8 @@ The fix of each is already part of the Ocels Library Architecture.
        keeper passes.
      - The retention bench holds for 1 ms with VDD at 0 V.
      - The retention rows of both flip-flops, and a test case with a broken
-       keeper that the bench must fail. Pending rows ``ocels:spec:lcrff_*`` and
+       keeper that the bench must fail. Pending rows
+       ``ocels:spec:lcrff_retention*``, ``ocels:spec:lcrff_sp_*`` and
        ``ocels:spec:rsbrff_*``.
    * - 9
      - medium
@@ -149,10 +160,12 @@ The fix of each is already part of the Ocels Library Architecture.
      - The pass devices get the least width that holds 10 at the worst point
        of the sweep. The patch halves the lower device, the ratio it leaves is
        recorded, and the fault is listed as a miss if that ratio is 10 or more.
-     - The fault "pass device at half width", which must fail
-       lcrff_write_ratio, and the sizing record of LCRFF_X1. Pending rows
-       ``plan:fault:pass_half_width`` and ``plan:cell:LCRFF_X1``. The single-device run of section 4 also puts the
-       lowest ratio at ss and 25 °C. The sizing of LSUP_LO_X1, whose pass
+     - The fault entry pass_half_width, whose patch halves XN7 of LCRFF_X1
+       to 1.96 um in the schematic and which must fail lcrff_write_ratio. It
+       leaves 6.12 at the worst point on the extracted layout of the patched
+       schematic, and LCRFF_X1 itself holds 10.11 there (Ocels Sizing Study,
+       section 9). The single-device run of section 4 puts the lowest ratio
+       at ss and 25 °C. The sizing of LSUP_LO_X1, whose pass
        network LCRFF_X1 reuses, holds 10.06 at its worst point on the
        schematic and leaves 6.09 with the lower pass device at half width
        (Ocels Sizing Study, sections 3 and 6). Its worst point is slow at
@@ -517,3 +530,73 @@ specification for LSUP_XC_X1 met.
      - The sizing study of the Ocels Characterisation, section 8, on the
        schematic, and lsup_xc_switch on the extracted netlist in the signoff
        run. The slowest point is slow, 125 °C and 3.6 V in both.
+
+7 Third Round Findings
+======================
+
+The findings below keep the numbering and severity of the third review round
+(Ocels Design Review, section 5), which read the two flip-flop circuits, the
+Liberty attributes of a retention flip-flop and the budget rows. LCRFF_X1 is
+drawn and signed off as a cell. Its retention sequence and the current rows
+of the hold are not benched yet, so findings 24, 25 and 27 name the pending
+rows that stand for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix taken
+     - Covered by
+   * - 24
+     - high
+     - A retention run of 1.02 ms with breakpoints only at the ends of a
+       10 us VDD ramp takes steps of 20 us, and the slave nodes ring between
+       the rails during the ramp. Runs restored the wrong value, stopped with
+       a time step too small, or read the retained high near 0 V.
+     - The step is bounded on every supply ramp and clock edge, free in the
+       hold, and one case per cell runs again with the ramp step halved as
+       the second simulation.
+     - Not built yet. The retention bench of LCRFF_X1 stands as pending rows
+       ``ocels:spec:lcrff_retention`` and ``ocels:spec:lcrff_restore_margin``
+       with their mismatch rows. The write bench write_lcrff met the same
+       stall at clock edges of the extracted cell and now takes the
+       characteriser's solver options and fails any run that ends early.
+   * - 25
+     - medium
+     - D held at logic 1 through the hold forward-biases the master
+       transmission gate's thin pMOS into the VDD NWell, and the VDD source
+       carries milliamperes.
+     - D and CLK are driven at the level of VDD, so both are at 0 V while VDD
+       is off, and D takes the other value before VDD falls and after it
+       returns.
+     - Not built yet, pending row ``ocels:spec:lcrff_hold_current``. The
+       master of LCRFF_X1 has the transmission gate that the finding
+       describes (XN2 and XP2 from D onto node a).
+   * - 26
+     - medium
+     - A flip-flop deck takes 1.2 to 4.1 s, so four clocked cells would take
+       34 to 51 minutes on two cores and the whole CI would pass 60 minutes.
+     - One clocked cell is timed on two cores at order 4, and the constraint
+       search is cut until the whole CI fits, or the unmet budget becomes a
+       pending row.
+     - The characterisation of LCRFF_X1 alone took 951 s held to two cores by
+       taskset after the search was narrowed (section 10.3 of the Ocels
+       Characterisation), against 1064 s with the search of the latch. The
+       whole CI on two cores comes to an estimated 63 minutes, section 2 of
+       the Ocels Sign-off Record, so the budget stands as pending row
+       ``plan:budget:two_cores``. The retention benches are not in that
+       estimate.
+   * - 27
+     - low
+     - A thick nMOS with its gate at 0.6 V still carries 1.4 to 2.1 uA/um at
+       125 °C, about as much as the stacked slave pull-up, so a pass device
+       cannot be trusted to stay off at a gate below threshold.
+     - The safety of the VDD ramp rests on CLK held at 0 V, where the buffered
+       clock stays within tens of millivolts of 0 V.
+     - In LCRFF_X1 the clk-gated pass devices XN6 and XN8 take their gate from
+       ckp, two thin inverters after CLK, so ckp stays at 0 V while CLK does.
+       The ramp itself is not benched yet, pending row
+       ``ocels:spec:lcrff_retention``.

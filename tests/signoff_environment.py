@@ -15,6 +15,17 @@ def corner(name):
     return next(entry for entry in entries if entry["name"] == name)
 
 
+def sweep_header(title, name, temp, vddh):
+    """a deck's first lines at one point of the write sweep, on the corner's process and VDD"""
+    found  = corner(name)
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    return (f"* {title}\n"
+            f".lib {models / 'cornerMOSlv.lib'} mos_{found['process']}\n"
+            f".lib {models / 'cornerMOShv.lib'} mos_{found['process']}\n"
+            f".temp {temp}\n"
+            f".param vdd={found['vdd']} vddh={vddh}\n")
+
+
 def environment(tmp_path, netlist, name):
     """the variables of one corner, with a header of the kit's models and the corner's temperature"""
     found  = corner(name)

@@ -2,10 +2,11 @@
 # test_lsup_lo_model.py    LSUP_LO_X1 Verilog model under Icarus
 # ------------------------------------------------------------------------------
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import clocked_model
 
 ROOT  = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "cells" / "LSUP_LO_X1" / "LSUP_LO_X1.v"
@@ -58,29 +59,11 @@ EXPECTED = {
 # helpers
 # ------------------------------------------------------------------------------
 def bench(steps, wait=40):
-    lines = ["`timescale 1ns / 1ps",
-             "module bench;",
-             "  reg clk, d, vdd_level, vddh_level, vss_level;",
-             "  wire vdd = vdd_level, vddh = vddh_level, vss = vss_level;",
-             "  wire q;",
-             "  LSUP_LO_X1 dut (.D(d), .CLK(clk), .Q(q), .VDD(vdd), .VDDH(vddh), .VSS(vss));",
-             "  initial begin"]
-    for label, vdd, vddh, vss, clk, d in steps:
-        lines += [f"    vdd_level = 1'b{vdd}; vddh_level = 1'b{vddh}; vss_level = 1'b{vss}; "
-                  f"clk = 1'b{clk}; d = 1'b{d};",
-                  f'    #{wait} $display("{label} %b", q);']
-    lines += ["    $finish;", "  end", "endmodule", ""]
-    return "\n".join(lines)
+    return clocked_model.bench("LSUP_LO_X1", steps, wait)
 
 
 def simulate(tmp_path, text, *options):
-    (tmp_path / "bench.v").write_text(text)
-    compiled = subprocess.run(["iverilog", *options, "-o", str(tmp_path / "bench.vvp"), str(MODEL),
-                               str(tmp_path / "bench.v")], capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    return dict(line.split() for line in run.stdout.splitlines() if len(line.split()) == 2)
+    return clocked_model.simulate(tmp_path, MODEL, text, *options)
 
 
 def delays():

@@ -1,22 +1,21 @@
 # ------------------------------------------------------------------------------
 # test_write_lcrff.py    LCRFF_X1 write bench against a hand calculation
 # ------------------------------------------------------------------------------
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from signoff_environment import corner
+from signoff_environment import corner, sweep_header
 
 ROOT  = Path(__file__).resolve().parents[1]
 CELL  = ROOT / "cells" / "LCRFF_X1" / "LCRFF_X1.spice"
-WRITE = ROOT / "benches" / "write_lcrff.sp"
 
 sys.path.insert(0, str(ROOT / "benches"))
 import series_stack as stack  # noqa: E402
-from command_bench import BenchError, ngspice, printed  # noqa: E402
+import write_lcrff  # noqa: E402
+from command_bench import BenchError, body, ngspice, printed  # noqa: E402
 
 # worst point of the write sweep, on the slow corner's process and VDD
 CORNER = "slow"
@@ -37,30 +36,24 @@ DEVICES = {"XN6": "xn6", "XN7": "xn7", "XN3": "xn0", "XP10": "xp6", "XP11": "xp7
 # runs
 # ------------------------------------------------------------------------------
 def header(title):
-    found  = corner(CORNER)
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    return (f"* {title}\n"
-            f".lib {models / 'cornerMOSlv.lib'} mos_{found['process']}\n"
-            f".lib {models / 'cornerMOShv.lib'} mos_{found['process']}\n"
-            f".temp {TEMP}\n"
-            f".param vdd={found['vdd']} vddh={VDDH}\n")
-
-
-def body(deck):
-    """the deck below its title line"""
-    return deck.read_text().split("\n", 1)[1]
+    return sweep_header(title, CORNER, TEMP, VDDH)
 
 
 def bench(folder, netlist):
-    return ngspice(folder, "write", header("write_lcrff") + f".include {netlist}\n" + body(WRITE))
+    return write_lcrff.measure(folder, header("write_lcrff"), netlist)
 
 
 def attempt(folder, netlist):
-    """the figures that a run printed, and the error that stopped it if one did"""
+    """the figures that the two decks printed, and the error that stopped them if one did"""
     try:
         return bench(folder, netlist), None
     except BenchError as error:
-        return printed((folder / "write.log").read_text()), str(error)
+        found = {}
+        for name in write_lcrff.DECKS:
+            log = folder / f"{name}.log"
+            if log.is_file():
+                found.update(printed(log.read_text()))
+        return found, str(error)
 
 
 def hand(folder):
@@ -224,3 +217,24 @@ def test_cell_without_stack_fails(tmp_path):
     write_tables(tmp_path)
     with pytest.raises(BenchError, match="LCRFF_SP_X1: no write stack"):
         stack.write_ratio(tmp_path, VDDH, "LCRFF_SP_X1")
+
+
+def test_ports_in_another_order_fail(tmp_path):
+    netlist = tmp_path / "LCRFF_X1.spice"
+    netlist.write_text(CELL.read_text().replace(".subckt LCRFF_X1 D CLK Q", ".subckt LCRFF_X1 CLK D Q"))
+    with pytest.raises(BenchError, match="in the order CLK D Q VDD VDDH VSS"):
+        write_lcrff.measure(tmp_path, header("write_lcrff"), netlist)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read the netlist"):
+        write_lcrff.measure(tmp_path, header("write_lcrff"), tmp_path / "LCRFF_X1.spice")
+
+
+def test_deck_without_its_figure_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "ratio.sp"
+    text = (ROOT / "benches" / "write_lcrff_ratio.sp").read_text()
+    deck.write_text(text.replace('echo "master_v = $&master"\n', ""))
+    monkeypatch.setitem(write_lcrff.DECKS, "ratio", (deck, write_lcrff.DECKS["ratio"][1]))
+    with pytest.raises(BenchError, match="ngspice gave no master_v"):
+        write_lcrff.measure(tmp_path / "run", header("write_lcrff"), CELL)

@@ -1,14 +1,13 @@
 # ------------------------------------------------------------------------------
 # test_write_lsup_lo.py    LSUP_LO_X1 write bench against a hand calculation
 # ------------------------------------------------------------------------------
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from signoff_environment import corner
+from signoff_environment import corner, sweep_header
 
 ROOT  = Path(__file__).resolve().parents[1]
 CELL  = ROOT / "cells" / "LSUP_LO_X1" / "LSUP_LO_X1.spice"
@@ -16,7 +15,7 @@ WRITE = ROOT / "benches" / "write_lsup_lo.sp"
 
 sys.path.insert(0, str(ROOT / "benches"))
 import series_stack as stack  # noqa: E402
-from command_bench import BenchError, ngspice  # noqa: E402
+from command_bench import BenchError, body, ngspice  # noqa: E402
 
 # worst point of the write sweep, on the slow corner's process and VDD
 CORNER = "slow"
@@ -35,18 +34,7 @@ DEVICES = {"XN2": "xn2", "XN3": "xn3", "XN0": "xn0", "XP6": "xp6", "XP7": "xp7"}
 # runs
 # ------------------------------------------------------------------------------
 def header(title):
-    found  = corner(CORNER)
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    return (f"* {title}\n"
-            f".lib {models / 'cornerMOSlv.lib'} mos_{found['process']}\n"
-            f".lib {models / 'cornerMOShv.lib'} mos_{found['process']}\n"
-            f".temp {TEMP}\n"
-            f".param vdd={found['vdd']} vddh={VDDH}\n")
-
-
-def body(deck):
-    """the deck below its title line"""
-    return deck.read_text().split("\n", 1)[1]
+    return sweep_header(title, CORNER, TEMP, VDDH)
 
 
 def bench(folder, netlist):

@@ -23,19 +23,25 @@ its LEF abstract. The Liberty files of the typ and slow corners are in lib/.
 | FILL2      | filler with ties, rails and the VDDH track    | VDD, VDDH, VSS |
 | LSUP_XC_X1 | Y at VDDH = A at VDD, Y held while VDD is off | VDD, VDDH, VSS |
 | LSUP_LO_X1 | Q at VDDH follows D at VDD while CLK is high  | VDD, VDDH, VSS |
+| LCRFF_X1   | retention flip-flop, state on VDDH, Q at VDD  | VDD, VDDH, VSS |
 
 The always-on cells use thick-oxide devices only, so their inputs must come
 from VDDH circuits. LSUP_XC_X1 takes a core signal at VDD level and drives an
 always-on load. LSUP_LO_X1 is a latch that is transparent while CLK is high.
 Its core-level pass network only ever pulls a node of its slave latch on VDDH
 low, as in the reference retention flip-flop, and it is the first clocked cell
-of the library. The benches of both cells under benches/ run in the sign-off.
+of the library. LCRFF_X1 is the level-converting retention flip-flop built
+around the same pass network and slave latch. Its master runs on VDD, its
+slave on VDDH keeps the state while VDD is off and CLK is held low, and
+thick-oxide inverters on VDD give Q. The benches of these cells under benches/
+run in the sign-off.
 The row template and the rules behind it are described in doc/template.md, the
 characterisation and the shifter's sizing in doc/characterization.md, the
 write-ability sizing of the pass network in doc/sizing.md, and the state of
 the sign-off in doc/signoff.md. The datasheets are doc/LSUP_XC_X1.md, with its
-comparison against the kit's sg13g2_LevelUp, and doc/LSUP_LO_X1.md, with its
-comparison against LSUP_XC_X1.
+comparison against the kit's sg13g2_LevelUp, doc/LSUP_LO_X1.md, with its
+comparison against LSUP_XC_X1, and doc/LCRFF_X1.md, with its comparison
+against the kit's sg13g2_dfrbpq_1.
 
 ## 2 Tools
 

@@ -7,8 +7,8 @@ The Liberty files under lib/ come from the project's characteriser,
 `signoff extract signoff/ocels.toml` writes for each cell, with the kit's PSP
 models of the corner's process section. Each arc, input slew and output load
 is one ngspice deck in its own run folder, run with one thread and a fixed
-maximum time step of 2 ps, or of 50 ps for a latch (section 9.1). As many
-decks run at once as `nproc` reports. A deck
+maximum time step of 2 ps, or of 50 ps for a latch or flip-flop (sections 9.1
+and 10.1). As many decks run at once as `nproc` reports. A deck
 that ngspice fails, or a figure that ngspice does not print, stops the run with
 the deck's folder named, and no Liberty file is written.
 
@@ -104,6 +104,8 @@ above at the start of a row. The search widens its first bracket at most four
 times and otherwise fails. LSUP_LO_X1 is the first cell with constraint
 tables, and section 9.3 gives their criterion. Its pulse width table has one
 row of 3 points and is found in the same way, by the criterion of section 9.4.
+The flip-flop LCRFF_X1 starts from narrower brackets and takes fewer steps
+(section 10.3).
 
 ## 7 Checks
 
@@ -473,3 +475,183 @@ of the states that its own operating point loses.
 | slow   | hold, D rise   | −1.197 | −0.539   | −3.393       |
 | slow   | hold, D fall   | −9.789 | −9.130   | −12.73       |
 | slow   | pulse, CLK     | 8.289  | 8.948    | 5.802        |
+
+## 10 Flip-Flops
+
+LCRFF_X1 is the first flip-flop, and its cell group follows the kit's
+sg13g2_dfrbpq_1 without the reset. An ff group names CLK in clocked_on and D
+in next_state, Q has the function IQ, and CLK carries clock : true. Q has one
+timing group, related to CLK, non_unate and rising_edge, with the four 5 x 5
+tables of section 3 and an internal_power group with rise_power and
+fall_power. D has a setup_rising and a hold_rising group related to CLK, each
+with a rise_constraint and a fall_constraint table of 3 x 3 points on the
+template constraint_3x3. CLK has a min_pulse_width group with a
+rise_constraint table of 3 points on the template pulse_width_3. The leakage
+states run over D, CLK and IQ. No input state sets the stored value, so all
+eight states are held states.
+
+The figures of this section come from `python3 -m ocels.characterize LCRFF_X1`
+on the netlist that `signoff extract` wrote from the first layout of the cell,
+run once held to two cores by `taskset -c 0,1` and once held to four cores by
+`taskset -c 0-3`. Both runs wrote the same files.
+
+### 10.1 Decks
+
+No operating point sets the state of the flip-flop. With CLK low the slave is
+cut off from the master, and with CLK high the master keeps whatever it held.
+Every deck therefore writes the state through the ports before it measures.
+CLK rises at 0.05 ns and stays high for 20 ns with D at the value to be
+written, which writes the slave from any state that the operating point
+leaves. The least pulse that writes the extracted cell at slow is 9.0 to
+9.3 ns (section 10.4), so the write lasts more than twice as long.
+
+The deck of the CLK arc writes the value opposite to its final one in this
+way. CLK then falls, D moves 0.3 ns later, and the measured edge of CLK starts
+40 ns after D has moved, as the wait of section 9.1. The window, the maximum
+step of 50 ps and the tolerance are those of the latch in section 9.1. Q rises
+as soon as the pass stack pulls sl down, but it falls only as the long slave
+pull-up raises sl past the threshold of the level-down inverter. At the first
+grid point the rise delay is 0.99 ns at typ and 2.09 ns at slow, and the fall
+delay is 10.37 ns and 17.26 ns.
+
+D moves no output, so its charge decks move D with CLK low, which toggles the
+master. The charge deck of the falling CLK holds CLK high for 40 ns with D
+high before the measured edge. The rising CLK takes the deck of its arc.
+
+A held state is written by the same 20 ns pulse with D at the held value. For
+a state with CLK low, CLK then falls and D moves to its level. For a state
+with CLK high, D moves while CLK stays high, since the master then keeps the
+written value. The hold of 1 ms, the mean over its last 0.1 ms and the check of
+Q against its rail follow section 9.2.
+
+### 10.2 Setup and Hold
+
+Setup and hold are taken against the rising edge of CLK, with the slews, the
+skew and the load of section 9.3. Every trial first writes Q low. It starts
+from the operating point with D and CLK low, applies the 20 ns write, moves D
+to its level before the trial 0.3 ns after CLK has fallen, and starts the
+first ramp of the trial 5 ns later. A trial whose Q then lies more than 10% of
+VDD above ground stops the run.
+
+Starting from a low Q makes every outcome show as a rise of Q, the quick edge
+of the slave. The two kinds of trial are judged as follows.
+
+1. A trial that captures a high, which is a setup trial with D rising or a hold
+   trial with D falling after the edge, passes when Q ends within 10% of VDD.
+   It ends once both ramps are over and Q is above 90% of VDD.
+2. A trial that captures a low, which is a setup trial with D falling or a hold
+   trial with D rising after the edge, passes when Q stays within 10% of
+   ground from the start of the trial to its end. It ends as soon as Q rises
+   above that level.
+
+A trial runs on after its later ramp for twice the rise delay of the CLK arc at
+the first grid point, which is 1.99 ns at typ and 4.18 ns at slow. A trial that
+captures a low writes nothing over the low it holds, whereas a real write
+passes the slave's write current into the master's low node. On the schematic
+at typ and slow, trials that captured a low over a written high gave the same
+setups and holds within 1 ps. A wait of 40 ns in place of 5 ns after the write
+moved no result by more than 1 ps either, at typ and at slow after a write from
+the opposite state.
+
+The values at the middle of the tables, with slews of 0.25 ns, are given below
+in ns.
+
+| Corner | Setup, D rising | Setup, D falling | Hold, D rising | Hold, D falling |
+|--------|-----------------|------------------|----------------|-----------------|
+| typ    | −0.005          | 0.112            | 0.006          | −0.111          |
+| slow   | −0.023          | 0.138            | 0.027          | −0.135          |
+
+A negative setup means that D may arrive that long after the 50% point of CLK
+and still be captured. Both figures of one D edge are set by the closing of the
+master's input gate, so the setup and the hold of each edge nearly cancel.
+
+### 10.3 Search
+
+The setups and holds lie within 0.7 ns of zero, so the search of section 6
+starts from narrower brackets for the flip-flop. The first point starts from
+0 ns with a bracket of 0.25 ns on either side and takes 7 steps. Every other
+point starts from its neighbour with a bracket of 0.05 ns and takes 5 steps.
+Both give a resolution of about 4 ps, which a widened bracket coarsens. With
+the brackets and the 8 steps of the latch, the typ tables differed by at most
+9.4 ps, at the point with a D slew of 2 ns and a CLK slew of 0.02 ns, whose
+bracket was widened, and by at most 4.5 ps elsewhere.
+
+Both D edges were also tried in one ngspice process. A deck holding two
+copies of the cell took 4.12 s at slow against 2.04 s for a deck with one, so
+each trial keeps its own process.
+
+### 10.4 Pulse Width
+
+The pulse width table gives the least high pulse on CLK that writes D over the
+opposite stored value, found as in section 9.4. A trial first writes the
+opposite value through the ports, as the deck of the CLK arc does, and then
+applies the pulse. It runs on after the pulse for twice the slower CLK to Q
+delay at the first grid point, which is 20.7 ns at typ and 34.5 ns at slow.
+
+The table below gives the least widths in ns at each CLK transition. The low
+pulse of CLK has no table, since it only lets the thin master follow D.
+
+| Corner | 0.02 ns | 0.25 ns | 2 ns  |
+|--------|---------|---------|-------|
+| typ    | 5.734   | 5.760   | 5.992 |
+| slow   | 9.047   | 9.055   | 9.322 |
+
+### 10.5 Retention Attributes
+
+The cell carries retention_cell with the style slave_on_backup. VDDH is a
+pg_pin of pg_type backup_power, while VDD and VSS are primary_power and
+primary_ground. Q carries power_down_function "!VDD + VSS", since it is driven
+from VDD while the state lives on VDDH. The cell has no pin that saves or
+restores the state, so it carries no retention_pin. The Liberty writer stops
+on a backup supply in a cell without a flip-flop, and on a signal pin related
+to the backup supply.
+
+OpenSTA read both files of the run with `read_liberty` and no warning, and its
+`report_lib_cell` listed VDDH as a power pin and the arcs Reg Clk to Q, setup,
+hold and width. Yosys imported the cell with `read_liberty -lib` and no
+warning. No retention attribute is therefore left out.
+
+### 10.6 Verilog Delays
+
+The specify block of LCRFF_X1 holds the edge path (posedge CLK => (Q +: D)), a
+$setup of D against posedge CLK, a $hold of posedge CLK against D and a $width
+of posedge CLK, taken from the middle of their tables as in section 9.5. From
+the typ file of the run they are (1.481, 11.42), 0.1117, 0.00625 and 5.76 ns.
+The writer replaces any specify block labelled with its name, so the
+placeholder block of a model written before its Liberty gives way to the
+generated one.
+
+### 10.7 Energy Check
+
+For the arc of the flip-flop the energy check writes the opposite state with a
+CLK pulse of 20 ns with D at the opposite level. D moves 1 ns after CLK has
+fallen, and the measured edge of CLK starts 80 ns after that fall. After a
+write the long pull-up keeps raising the high slave node, and with a wait of
+40 ns the supplies at slow still delivered energy at the start of the window.
+The window of 80 ns and the step of 5 ps are those of the latch.
+
+The table below gives the check on both files of the run against the extracted
+netlist, with the difference as in section 7.
+
+| Corner | Output edge | Liberty (fJ) | Own deck (fJ) | Difference |
+|--------|-------------|--------------|---------------|------------|
+| typ    | rise        | 487.79       | 487.31        | 0.1%       |
+| typ    | fall        | 485.09       | 485.00        | 0.0%       |
+| slow   | rise        | 385.63       | 383.99        | 0.4%       |
+| slow   | fall        | 387.69       | 386.35        | 0.3%       |
+
+### 10.8 Run Time
+
+The table below gives the decks and the time of LCRFF_X1 at each corner. The
+first column of times is a run with the search of the latch, held to two
+cores. The other two are runs with the search of section 10.3.
+
+| Corner | Leakage | Delay | Charge | Constraint | Pulse | Latch search, 2 cores | 2 cores | 4 cores |
+|--------|---------|-------|--------|------------|-------|-----------------------|---------|---------|
+| typ    | 8       | 50    | 4      | 320        | 60    | 553.3 s               | 436.5 s | 285.9 s |
+| slow   | 8       | 50    | 4      | 328        | 67    | 511.0 s               | 514.6 s | 318.9 s |
+
+With the search of the latch the constraint decks were 363 at typ and 372 at
+slow. Other simulations ran on the remaining cores of the machine during all
+three runs, and a phase that did the same work in two of them took up to 27%
+longer in one than in the other.

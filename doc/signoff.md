@@ -5,14 +5,17 @@
 `signoff run signoff/ocels.toml` ends in SIGNOFF OPEN for the template cells
 INV_X1, BUF_X2, TIEHI_X1, TIELO_X1, TAP_X1, FILL1 and FILL2, all drawn on the
 thick gate oxide band of the row template, for the level-up shifter
-LSUP_XC_X1 and for the level-up latch LSUP_LO_X1. The checks lock, drc,
-abutment, lvs, pex, lef, original, liberty, logic, arcs and rebuilt pass for
-all nine cells at the typ and slow corners, and logic also at the skew corner.
-For LSUP_LO_X1, the first clocked cell, arcs also runs each setup and hold of
-its Liberty files. The exposure row of each cell passes with no thin-oxide
+LSUP_XC_X1, for the level-up latch LSUP_LO_X1 and for the retention flip-flop
+LCRFF_X1. The checks lock, drc, abutment, lvs, pex, lef, original, liberty,
+logic, arcs and rebuilt pass for all ten cells at the typ and slow corners,
+and logic also at the skew corner. For LSUP_LO_X1 and LCRFF_X1, the clocked
+cells, arcs also runs each setup, hold and pulse width of their Liberty
+files. The exposure row of each cell passes with no thin-oxide
 device on a VDDH level. The rows lsup_xc_switch, lsup_xc_static and
 lsup_xc_vdd_off pass at all three corners, and so do lsup_lo_write_ratio,
-lsup_lo_write and lsup_lo_static. The project's own rows on a VDD that returns
+lsup_lo_write and lsup_lo_static, and lcrff_write_ratio and lcrff_write. The
+rows of the retention sequence of LCRFF_X1 have no bench yet and stand in
+signoff/pending. The project's own rows on a VDD that returns
 with A low come from the review's case 3. Of those, lsup_xc_vdd_ramp_level
 passes and lsup_xc_vdd_ramp is not met, with its figures in signoff/pending.
 The bench compare_levelup runs LSUP_XC_X1 beside the kit's sg13g2_LevelUp at
@@ -20,7 +23,8 @@ all three corners, and its three ratios are printed as stretch rows that gate
 nothing (doc/LSUP_XC_X1.md, section 6). The bench compare_lsup runs
 LSUP_LO_X1 beside LSUP_XC_X1 in the same way, with one stretch row
 (doc/LSUP_LO_X1.md, section 6). The check routed passes on the block of
-section 5, which uses all nine cells. Only the specification rows of the cells
+section 5, which uses all ten cells. The faults check plants the five faults
+of LCRFF_X1 listed in section 6, and each is caught. Only the specification rows of the cells
 not built yet are open, and signoff/pending gives the reason for each of them.
 
 `make check` also runs the project's tie check over every cell, which follows
@@ -36,13 +40,13 @@ The times below were taken on commit c2c3b1f on 2026-12-20, on a machine with
 8 cores, in a clean clone and starting from an empty build/ folder. Other
 work ran on the machine at the same time, so they are upper bounds.
 
-| Step                                              | Time    |
-|---------------------------------------------------|---------|
-| `make all`, run serially                          | 64.5 s  |
-| characterisation at typ, 113 decks                | 12.8 s  |
-| characterisation at slow, 113 decks               | 13.8 s  |
-| `signoff run signoff/ocels.toml`                  | 22.2 s  |
-| `bash .ci/run`, with an empty HOME                | 138.6 s |
+| Step                                | Time    |
+|-------------------------------------|---------|
+| `make all`, run serially            | 64.5 s  |
+| characterisation at typ, 113 decks  | 12.8 s  |
+| characterisation at slow, 113 decks | 13.8 s  |
+| `signoff run signoff/ocels.toml`    | 22.2 s  |
+| `bash .ci/run`, with an empty HOME  | 138.6 s |
 
 The characteriser runs 104 transient decks and 9 operating points at each
 corner for the seven cells, eight decks at a time. In the run of `.ci/run`
@@ -67,6 +71,39 @@ the whole `bash .ci/run` held to two cores by `taskset -c 0,1`, passed in
 rebuilt check found the Liberty files of two workers equal to the committed
 ones.
 
+LCRFF_X1, the first flip-flop, adds as much again. In the `make all` of the
+sources of commit e54d620 on 8 workers, with no other simulation on the
+machine, the characterisation took 457.3 s at typ and 526.3 s at slow, of
+which LCRFF_X1 took 235.5 s and 250.0 s for its 442 and 457 decks, and the
+whole `make all` took 17 min 37 s. Held to two cores by `taskset -c 0,1`, the
+characterisation of LCRFF_X1 alone took 436.5 s at typ and 514.6 s at slow,
+951 s in all, with the narrowed constraint search of section 10.3 of the Ocels
+Characterisation. With the search of the latch it took 1064 s.
+
+The whole CI on two cores is estimated from the measured run of 1534 s on
+commit f0bce6f. The table below gives the parts that LSUP_LO_X1's pulse width
+and LCRFF_X1 add, each with its source. The sum is about 3800 s, or 63
+minutes, against the budget of 60 minutes, so the budget stands as the
+pending row plan:budget:two_cores with this figure. The retention benches of
+LCRFF_X1, which are not written yet, will add to it.
+
+| Part added                             | Time on two cores | Source                                            |
+|----------------------------------------|-------------------|---------------------------------------------------|
+| pulse width of LSUP_LO_X1              | about 150 s       | section 9.6 of the Ocels Characterisation         |
+| characterisation of LCRFF_X1           | 951 s             | measured as above                                 |
+| bench write_lcrff, 81 points           | about 365 s       | one point measured at 9 s                         |
+| logic and arcs checks of LCRFF_X1      | about 200 s       | scaled from LSUP_LO_X1's increment                |
+| drc, abutment, lvs and pex of LCRFF_X1 | about 55 s        | scaled from an 8-core signoff run                 |
+| energy check of LCRFF_X1               | about 70 s        | measured 34 s on four cores                       |
+| tests of LCRFF_X1                      | about 175 s       | measured about 100 s on four cores                |
+| faults check, five entries             | about 300 s       | the half-width entry runs 27 points one at a time |
+
+The write bench runs its ratio copies and its written copy in two ngspice
+runs, since in one deck the held copies tripled the time of each transient
+step. The faults check of the `make check` on commit e54d620, with the bench
+in one deck, took 911 s on 8 cores, of which 852 s went to the 27 points of
+the half-width entry.
+
 ## 3 Area
 
 The table compares each cell with the nearest cell of the kit's standard-cell
@@ -74,24 +111,28 @@ library. The Ocels areas are signoff's figures CELL.area_um2 of the run on
 commit 9a4d492. The kit's cells are thin-oxide 1.2 V cells on a row of 3.78 um,
 while the Ocels cells are thick-oxide 3.3 V cells on a row of 7.56 um.
 
-| Cell       | Sites | Size (um)   | Area (um²) | Kit cell      | Kit size (um) | Kit area (um²) | Ratio |
-|------------|-------|-------------|------------|---------------|---------------|----------------|-------|
-| INV_X1     | 4     | 1.92 x 7.56 | 14.52      | sg13g2_inv_1  | 1.44 x 3.78   | 5.44           | 2.7   |
-| BUF_X2     | 9     | 4.32 x 7.56 | 32.66      | sg13g2_buf_2  | 2.40 x 3.78   | 9.07           | 3.6   |
-| TIEHI_X1   | 4     | 1.92 x 7.56 | 14.52      | sg13g2_tiehi  | 1.92 x 3.78   | 7.26           | 2.0   |
-| TIELO_X1   | 4     | 1.92 x 7.56 | 14.52      | sg13g2_tielo  | 1.92 x 3.78   | 7.26           | 2.0   |
-| TAP_X1     | 2     | 0.96 x 7.56 | 7.26       | none          |               |                |       |
-| FILL1      | 1     | 0.48 x 7.56 | 3.63       | sg13g2_fill_1 | 0.48 x 3.78   | 1.81           | 2.0   |
-| FILL2      | 2     | 0.96 x 7.56 | 7.26       | sg13g2_fill_2 | 0.96 x 3.78   | 3.63           | 2.0   |
-| LSUP_XC_X1 | 15    | 7.20 x 7.56 | 54.43      | none          |               |                |       |
-| LSUP_LO_X1 | 39    | 18.72 x 7.56 | 141.52    | sg13g2_dlhq_1 | 8.16 x 3.78   | 30.84          | 4.6   |
+| Cell       | Sites | Size (um)    | Area (um²) | Kit cell        | Kit size (um) | Kit area (um²) | Ratio |
+|------------|-------|--------------|------------|-----------------|---------------|----------------|-------|
+| INV_X1     | 4     | 1.92 x 7.56  | 14.52      | sg13g2_inv_1    | 1.44 x 3.78   | 5.44           | 2.7   |
+| BUF_X2     | 9     | 4.32 x 7.56  | 32.66      | sg13g2_buf_2    | 2.40 x 3.78   | 9.07           | 3.6   |
+| TIEHI_X1   | 4     | 1.92 x 7.56  | 14.52      | sg13g2_tiehi    | 1.92 x 3.78   | 7.26           | 2.0   |
+| TIELO_X1   | 4     | 1.92 x 7.56  | 14.52      | sg13g2_tielo    | 1.92 x 3.78   | 7.26           | 2.0   |
+| TAP_X1     | 2     | 0.96 x 7.56  | 7.26       | none            |               |                |       |
+| FILL1      | 1     | 0.48 x 7.56  | 3.63       | sg13g2_fill_1   | 0.48 x 3.78   | 1.81           | 2.0   |
+| FILL2      | 2     | 0.96 x 7.56  | 7.26       | sg13g2_fill_2   | 0.96 x 3.78   | 3.63           | 2.0   |
+| LSUP_XC_X1 | 15    | 7.20 x 7.56  | 54.43      | none            |               |                |       |
+| LSUP_LO_X1 | 39    | 18.72 x 7.56 | 141.52     | sg13g2_dlhq_1   | 8.16 x 3.78   | 30.84          | 4.6   |
+| LCRFF_X1   | 40    | 19.20 x 7.56 | 145.15     | sg13g2_dfrbpq_1 | 12.96 x 3.78  | 48.99          | 3.0   |
 
 The kit has no tap cell, because each of its cells carries its own ties. Its
 standard-cell library has no level shifter either. The area of LSUP_XC_X1 is
 signoff's figure of the run on commit 2483637, and that of LSUP_LO_X1 of the
 run of `make check` on commit 8bfe3f9. The nearest kit cell to LSUP_LO_X1 is
 the thin-oxide latch sg13g2_dlhq_1, which shifts no level and keeps no state
-with VDD off. Its size is the SIZE of the kit's standard-cell LEF.
+with VDD off. The nearest kit cell to LCRFF_X1 is the flip-flop
+sg13g2_dfrbpq_1, which has a reset and keeps its state only while VDD is up.
+The area of LCRFF_X1 is signoff's figure of the run of `make check` on commit
+e54d620. The kit sizes are the SIZE of the kit's standard-cell LEF.
 
 Before the band each cell drew its own ThickGateOx region 0.43 um inside its
 edges. The run on commit ab1ec2c then gave INV_X1, TIEHI_X1 and TIELO_X1 at six
@@ -132,15 +173,16 @@ structural Verilog is written by block/netlist.py, which refuses a netlist with
 an unknown cell or pin, an open input, a net with no driver or with two, a
 driven net with no load, two nets that differ only in case, or a logic cell of
 the library left unused. The block holds the sections below. The shift
-registers, the isolated outputs and the RESTORE buffer join as sections of
-their own when their cells are drawn.
+registers of LCRFF_SP_X1 and RSBRFF_X1, the isolated outputs and the RESTORE
+buffer join as sections of their own when their cells are drawn.
 
-| Section           | Cells                            | Ports                                                |
-|-------------------|----------------------------------|------------------------------------------------------|
-| always-on control | BUF_X2 driving INV_X1            | ISO in, ISO_N out, both at VDDH level                |
-| identity code     | TIEHI_X1 and TIELO_X1, one a bit | ID[7:0] out, code C5 hex                             |
-| level-up          | LSUP_XC_X1 driving BUF_X2        | CORE_IN in at VDD, CORE_OUT out at VDDH              |
-| level-up latch    | LSUP_LO_X1                       | LATCH_D and LATCH_CLK in at VDD, LATCH_Q out at VDDH |
+| Section                 | Cells                                                  | Ports                                                |
+|-------------------------|--------------------------------------------------------|------------------------------------------------------|
+| always-on control       | BUF_X2 driving INV_X1                                  | ISO in, ISO_N out, both at VDDH level                |
+| identity code           | TIEHI_X1 and TIELO_X1, one a bit                       | ID[7:0] out, code C5 hex                             |
+| level-up                | LSUP_XC_X1 driving BUF_X2                              | CORE_IN in at VDD, CORE_OUT out at VDDH              |
+| level-up latch          | LSUP_LO_X1                                             | LATCH_D and LATCH_CLK in at VDD, LATCH_Q out at VDDH |
+| LCRFF_X1 shift register | 16 LCRFF_X1 in a chain, Q of each bit on D of the next | LCRFF_D and LCRFF_CLK in at VDD, LCRFF_Q out at VDD  |
 
 Each port of the block carries its supply as a Verilog attribute, for example
 `(* supply = "VDD" *) input CORE_IN;`, which OpenROAD reads past. The
@@ -170,33 +212,37 @@ position is read from the VDDH pin of TAP_X1. Placement aims at a density of
 to Metal5. KLayout then writes the block GDS from the DEF, taking each cell
 from its own GDS and the layers from the kit's layer map.
 
-The table below gives the size of the block from build/block/report.txt of the
-`bash .ci/run` on commit f0bce6f, in a clean clone with an empty HOME.
+The table below gives the size of the block from build/block/report.txt of
+the `make all` of the sources of commit e54d620, and the time of the check
+routed from the signoff run of the `make check` that followed it.
 
-| Figure                                  | Value            |
-|-----------------------------------------|------------------|
-| instances                               | 113              |
-| logic cells                             | 13               |
-| TAP_X1 at row ends                      | 8                |
-| FILL1 and FILL2                         | 92               |
-| rows                                    | 4 of 75 sites    |
-| core                                    | 36.00 x 30.24 um |
-| core area                               | 1088.64 um²      |
-| routed signal nets                      | 17               |
-| signal wire length                      | 283.94 um        |
-| OpenROAD flow                           | 6.4 s            |
-| check routed, in the signoff run        | 29 s             |
+| Figure                           | Value            |
+|----------------------------------|------------------|
+| instances                        | 848              |
+| logic cells                      | 29               |
+| TAP_X1 at row ends               | 24               |
+| FILL1 and FILL2                  | 795              |
+| rows                             | 12 of 198 sites  |
+| core                             | 95.04 x 90.72 um |
+| core area                        | 8622.03 um²      |
+| routed signal nets               | 35               |
+| signal wire length               | 998.39 um        |
+| OpenROAD flow                    | 28.4 s           |
+| check routed, in the signoff run | 17 s             |
 
-The core area is four rows of 75 sites of 0.48 x 7.56 um, which gives
-1088.64 um². The wire length is the sum of OpenROAD's detailed-route length of
-each signal net. In the test case two_inverters the report must give the sum
-of the two routes' segments, 6.44 um, within 0.01 um. The signoff run of that
-`bash .ci/run` ended in SIGNOFF OPEN with routed passing, and its level check
-found 17 nets and none off its driver's level. In that block the router
-reaches the CLK pin of LSUP_LO_X1 on the pin's Metal2 track. Before LSUP_LO_X1 joined, on commit 4609c83, the
-block had 70 instances in three rows of 60 sites, 653.18 um², and 14 signal
-nets with 233.84 um of wire. The block with the template cells alone, on
-commit d405b43, had 61 instances in three rows of 48 sites.
+The core area is twelve rows of 198 sites of 0.48 x 7.56 um, which gives
+8622.03 um². The sixteen LCRFF_X1 of the shift register take 640 sites, and
+the floorplan's use of 30% sets the rest. The wire length is the sum of
+OpenROAD's detailed-route length of each signal net. In the test case
+two_inverters the report must give the sum of the two routes' segments,
+6.44 um, within 0.01 um. The signoff run of that `make check` passed routed,
+and its level check found 35 nets and none off its driver's level. The clock
+LCRFF_CLK reaches all sixteen flip-flops as one signal net with no tree.
+Before LCRFF_X1 joined, in the `bash .ci/run` on commit f0bce6f, the block had
+113 instances in four rows of 75 sites, 1088.64 um², and 17 signal nets with
+283.94 um of wire. On commit 4609c83, before LSUP_LO_X1, it had 70 instances
+in three rows of 60 sites, and with the template cells alone, on commit
+d405b43, 61 instances in three rows of 48 sites.
 
 The kit's DRC deck and LVS run on the block GDS inside signoff's check routed,
 and that check notes that the block's timing, antennas and density are not
@@ -204,3 +250,26 @@ judged. OpenROAD reads the GatPoly shapes that Magic lists under the input pins
 of the cells' LEF without a warning. The only warnings in the flow log are
 DRT-0349 on LEF58_ENCLOSURE rules of the kit's technology LEF, which the
 detailed router skips.
+
+## 6 Faults
+
+The sign-off configuration holds the five planted faults of LCRFF_X1 as
+[[fault]] entries. Each patch lies in tests/faults/ and its first lines say
+that it is a deliberate test bug. Signoff applies it to a copy of the project,
+runs the entry's build and expects the named check to fail. The table below
+gives each fault and the failure that signoff reported in the run of
+`make check` on commit e54d620, where all five were caught.
+
+| Fault           | Patch                                                                  | Build                         | Caught by                                                                        |
+|-----------------|------------------------------------------------------------------------|-------------------------------|----------------------------------------------------------------------------------|
+| lv_slave_device | XP10 becomes sg13_lv_pmos in the schematic                             | none                          | `make exposure` exits 2 and prints "LCRFF_X1: XP10 sg13_lv_pmos"                 |
+| vddh_strap_cut  | the two vias from the slave pMOS sources to the VDDH track are removed | `make build/gds/LCRFF_X1.gds` | lvs, port VDDH lacks 2 sg13_hv_pmos source/drain                                 |
+| nwells_merged   | an NWell across band P2 joins the N33 and N12 NWells                   | `make build/gds/LCRFF_X1.gds` | lvs, the ports VDD and VDDH are shorted                                          |
+| d_clk_swapped   | D and CLK exchanged in the schematic and the pin labels                | `make build/gds/LCRFF_X1.gds` | logic, 13 of 23 steps differ at typ                                              |
+| pass_half_width | XN7 at 1.96 um in the schematic                                        | `make build/gds/LCRFF_X1.gds` | spec lcrff_write_ratio, 6.12 at slow, −40 °C and 3.6 V, 15 of 27 points below 10 |
+
+The thin slave pMOS has no layout build, because layout.py refuses a
+thin-oxide device in band N33. The half-width fault builds a layout of the
+patched schematic that passes LVS, since layout.py draws every device from
+the schematic's W, L and fingers, so the write row judges the narrower device.
+The fault that swaps RESTORE and CLK in the block waits for RSBRFF_X1.

@@ -278,3 +278,59 @@ leaves to later work. It ran no slave pMOS length outside the five lengths
 and 3.90 um, and it read the hold current only at the two points of
 section 2. The half-width fault ran as an edited schematic and not as a
 patch through signoff's faults check, which has no entry for it yet.
+
+## 9 LCRFF_X1
+
+LCRFF_X1 takes the pass network and the slave latch of LSUP_LO_X1 unchanged.
+The master's two inverters take the place of the thin D stage, so the
+pull-down of sl is the clock-gated device XN6, the device XN7 gated by x with
+its source on xn, and the master's thin nMOS XN3 that holds xn low. The
+kit's generator draws the study's pass devices of 3.90 um on four fingers as
+fingers of 0.98 um, so the flip-flop's schematic gives the drawn 3.92 um. The
+write bench write_lcrff holds the master's node a at VDD in the copy with CLK
+high, which sets x high and xn low through the master inverters, so the thin
+nMOS stays in the path. Its transient copy writes Q high and then low in two
+CLK pulses of 25 ns and judges Q at 90% and 10% of VDD.
+
+The table below gives the lowest ratio of each corner over its nine points
+of VDDH and temperature, each at −40 °C and VDDH 3.6 V, on the schematic and
+on the extracted cell.
+
+| Corner | Schematic | Extracted |
+|--------|-----------|-----------|
+| typ    | 20.80     | 20.80     |
+| slow   | 10.11     | 10.11     |
+| skew   | 10.82     | 10.82     |
+
+The worst point is again slow, −40 °C and VDDH 3.6 V, where 53.11 uA of
+pull-down meets 5.25 uA of pull-up for a ratio of 10.11. The master's thin
+nMOS of 2.00 um on two fingers holds xn at 0.023 V there, the same as the thin
+D stage of LSUP_LO_X1, so the flip-flop needs no wider device. The extracted
+cell gives the same ratio as the schematic, because the schematic already
+holds the drawn widths and the DC currents do not see the wiring
+capacitance. The hand calculation of section 3, extended to XN6 and XN7,
+gives 53.13 uA against 5.251 uA, a ratio of 10.118, within 0.04% of the bench,
+and tests/test_write_lcrff.py holds the two within 15%.
+
+The cell writes at all 27 points on the extracted netlist. The slowest
+falling Q takes 19.1 ns at slow, 125 °C and 3.0 V, which leaves 5.9 ns of
+the half period. Q falls once sl passes the trip point of the level-down
+inverter on VDD, which lies lower than that of LSUP_LO_X1's output inverter
+on VDDH.
+
+The planted fault halves XN7 to 1.96 um on four fingers of 0.49 um. It leaves
+a ratio of 6.12 at the worst point on the schematic and on the extracted
+layout of the patched schematic, with 32.14 uA of pull-down. The write row
+lcrff_write_ratio therefore catches it, and the fault is not a miss. The
+transient write still succeeds at that point, as it did for LSUP_LO_X1.
+
+The schematic figures come from `signoff sim signoff/ocels.toml write_lcrff
+--schematic` at each corner and the extracted ones from the same command
+without `--schematic`, on the sources of commit e54d620. The bench then ran as
+one deck. It now runs its ratio copies and its written copy as two ngspice
+runs with a maximum step of 50 ps in the transient, and the same command on
+the extracted cell gave the same ratios and delays within 5 ps at all 27
+points. The half-width
+figure on the extracted layout comes from a scratch copy of that commit with
+tests/faults/pass_half_width.patch applied and the cell's GDS rebuilt, run at
+the worst point alone. No mismatch was run.

@@ -130,8 +130,10 @@ pSD.j of 0.30 um and its window starts at 4.29 um.
 LSUP_XC_X1 is the first cell with thin-oxide devices. Its nMOS of 0.30 um
 ends on the upper edge of the P2 window at 5.39 um, and its pMOS of 0.50 um
 starts on the lower edge of the N12 window at 6.01 um. The cell passes the
-kit's DRC in signoff, so these two edges are confirmed. The lower edge of the
-P2 window and the upper edge of the N12 window are held by no cell yet.
+kit's DRC in signoff, so these two edges are confirmed. In LCRFF_X1 the thin
+pMOS XP0 ends on the upper edge of the N12 window at 7.08 um, and that cell
+passes the kit's DRC too. The lower edge of the P2 window is held by no cell
+yet.
 
 ## 7 Thick-Oxide pMOS on VDD
 
@@ -149,6 +151,15 @@ The channel keeps TGO.c inside the region and NW.c1 inside the NWell, so it lies
 between 6.01 and 6.79 um and its finger is at most 0.78 um. The region also
 keeps TGO.b of 0.27 um from thin-oxide Activ and TGO.d of 0.34 um from
 thin-oxide gates beside it.
+
+LCRFF_X1 is the first cell with such a region. Its level-down pMOS XP14 and
+XP15 share one Activ with fingers of 0.78 um from 6.01 to 6.79 um, and their
+region runs from 4.79 to 7.13 um and 0.27 um (TGO.a) past that Activ at each
+end. The gates of each device are joined by a poly bar under the Activ, whose
+contact lies 0.35 um below the channel inside the region. The cell passes the
+kit's DRC and the abutment check in signoff, so the widest finger and the
+bottom and top edges are confirmed. Its region lies far from the cell sides,
+so the side limit is held by no cell yet.
 
 ## 8 Shared Diffusion
 
