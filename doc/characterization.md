@@ -493,7 +493,9 @@ eight states are held states.
 The figures of this section come from `python3 -m ocels.characterize LCRFF_X1`
 on the netlist that `signoff extract` wrote from the first layout of the cell,
 run once held to two cores by `taskset -c 0,1` and once held to four cores by
-`taskset -c 0-3`. Both runs wrote the same files.
+`taskset -c 0-3`. Both runs wrote the same files, and the `make all` of commit
+e54d620 on 8 workers wrote the same LCRFF_X1 groups into the committed Liberty
+files.
 
 ### 10.1 Decks
 

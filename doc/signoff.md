@@ -24,8 +24,9 @@ nothing (doc/LSUP_XC_X1.md, section 6). The bench compare_lsup runs
 LSUP_LO_X1 beside LSUP_XC_X1 in the same way, with one stretch row
 (doc/LSUP_LO_X1.md, section 6). The check routed passes on the block of
 section 5, which uses all ten cells. The faults check plants the five faults
-of LCRFF_X1 listed in section 6, and each is caught. Only the specification rows of the cells
-not built yet are open, and signoff/pending gives the reason for each of them.
+of LCRFF_X1 listed in section 6, and each is caught. Only the specification
+rows of the parts not built yet are open, and signoff/pending gives the reason
+for each of them.
 
 `make check` also runs the project's tie check over every cell, which follows
 each NWell and the substrate to its supply label (doc/template.md, section 2),
