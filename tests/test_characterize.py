@@ -506,16 +506,16 @@ def test_shifter_on_one_supply_writes_no_liberty(typ, tmp_path):
     assert not (tmp_path / "out.lib").exists()
 
 
-def opensta(path, tmp_path, corner):
+def opensta(path, tmp_path, corner, cell):
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell {corner.library}/LSUP_XC_X1\nexit\n")
+    script.write_text(f"read_liberty {path}\nreport_lib_cell {corner.library}/{cell}\nexit\n")
     run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     return run.returncode, run.stdout + run.stderr
 
 
 def test_opensta_reads_the_shifter_without_warning(typ, tmp_path):
     path = written(typ, tmp_path, [SHIFTER, library.cell("INV_X1")])
-    status, output = opensta(path, tmp_path, typ)
+    status, output = opensta(path, tmp_path, typ, SHIFTER.name)
     assert status == 0
     assert "Warning" not in output and "Error" not in output
     assert "Cell LSUP_XC_X1" in output and "A -> Y" in output
@@ -524,7 +524,7 @@ def test_opensta_reads_the_shifter_without_warning(typ, tmp_path):
 def test_opensta_warns_of_a_bad_shifter_type(typ, tmp_path):
     path = written(typ, tmp_path, [SHIFTER])
     path.write_text(path.read_text().replace("level_shifter_type : LH", "level_shifter_type : UP"))
-    assert "level_shifter_type must be" in opensta(path, tmp_path, typ)[1]
+    assert "level_shifter_type must be" in opensta(path, tmp_path, typ, SHIFTER.name)[1]
 
 
 def test_yosys_reads_the_shifter(typ, tmp_path):
@@ -897,20 +897,6 @@ def test_latch_tables_and_kinds(typ, tmp_path):
                                                "rise_power", "rise_transition"]
 
 
-def test_latch_constraints_find_each_boundary(typ, tmp_path):
-    _, result = latch_result(typ, tmp_path)
-    assert [(found.pin, found.related, found.kind) for found in result.constraints] == \
-        [("D", "CLK", "setup_falling"), ("D", "CLK", "hold_falling")]
-    for found in result.constraints:
-        kind = found.kind.split("_")[0]
-        for edge in ("rise", "fall"):
-            values = found.tables[f"{edge}_constraint"]
-            for row, constrained in enumerate(d.CONSTRAINT_SLEWS):
-                for column, clocked in enumerate(d.CONSTRAINT_SLEWS):
-                    expected = boundary(kind, edge, constrained, clocked)
-                    assert expected <= values[row][column] <= expected + 2 * constraint.FIRST_WIDTH / 2 ** 8
-
-
 @pytest.mark.parametrize("rise, fall", [(0.6, 12.0), (13.0, 0.5)])
 def test_latch_window_follows_the_slower_transparent_edge(typ, tmp_path, rise, fall):
     spice = LatchSpice(typ, lambda name, slew, load: rise if "_rise" in name else fall)
@@ -972,18 +958,6 @@ def test_latch_pulse_width_finds_the_slower_write(typ, tmp_path):
         assert expected <= value <= expected + 2 * constraint.FIRST_WIDTH / 2 ** constraint.STEPS
 
 
-# The larger write changes over between the first and the last slew.
-@pytest.mark.parametrize("larger", ["rise", "fall"])
-def test_latch_pulse_width_takes_the_larger_write(typ, tmp_path, larger):
-    def widths(edge, slew):
-        return 5.0 + slew if edge == larger else 4.0 + 2 * slew
-
-    _, result = latch_result(typ, tmp_path, LatchSpice(typ, widths=widths))
-    for slew, value in zip(d.CONSTRAINT_SLEWS, result.pulses[0].tables["rise_constraint"]):
-        expected = max(widths("rise", slew), widths("fall", slew))
-        assert expected <= value <= expected + 2 * constraint.FIRST_WIDTH / 2 ** constraint.STEPS
-
-
 @pytest.mark.parametrize("rise, fall", [(0.6, 12.0), (13.0, 0.5)])
 def test_pulse_window_follows_the_slower_transparent_edge(typ, tmp_path, rise, fall):
     spice = LatchSpice(typ, lambda name, slew, load: rise if "_rise" in name else fall)
@@ -999,34 +973,6 @@ def test_pulse_that_never_writes_fails(typ, tmp_path):
     spice = LatchSpice(typ, widths=lambda edge, slew: 100.0 if edge == "fall" else 3.0)
     with pytest.raises(CharacterizeError, match="LSUP_LO_X1: pulse of CLK: no passing width up to"):
         latch_result(typ, tmp_path, spice)
-
-
-def test_pulse_trial_without_figure_fails(typ, tmp_path):
-    class Quiet(LatchSpice):
-        def __call__(self, jobs, work):
-            if Path(work).name == "pulse":
-                raise RunError(f"{work}: ngspice gave no value for q_last")
-            return super().__call__(jobs, work)
-
-    with pytest.raises(RunError, match="q_last"):
-        latch_result(typ, tmp_path, Quiet(typ))
-
-
-@pytest.mark.parametrize("lost", ["leakage_D1_CLK0_IQ0", "leakage_D0_CLK1_IQ0"])
-def test_lost_state_fails(typ, tmp_path, lost):
-    with pytest.raises(CharacterizeError, match=f"{lost} lost its held state"):
-        latch_result(typ, tmp_path, LatchSpice(typ, lost=[lost]))
-
-
-def test_held_state_without_figures_fails(typ, tmp_path):
-    class Quiet(LatchSpice):
-        def __call__(self, jobs, work):
-            if Path(work).name == "held":
-                raise RunError(f"{work}: ngspice gave no value for i_vddh")
-            return super().__call__(jobs, work)
-
-    with pytest.raises(RunError, match="i_vddh"):
-        latch_result(typ, tmp_path, Quiet(typ))
 
 
 def test_latch_liberty_groups(typ, tmp_path):
@@ -1111,12 +1057,8 @@ def latch_library(typ, tmp_path):
 
 
 def test_opensta_reads_the_latch_without_warning(typ, tmp_path):
-    path   = latch_library(typ, tmp_path)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell {typ.library}/LSUP_LO_X1\nexit\n")
-    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0
+    status, output = opensta(latch_library(typ, tmp_path), tmp_path, typ, LATCH.name)
+    assert status == 0
     assert "Warning" not in output and "Error" not in output
     for arc in ("setup", "hold", "CLK -> CLK\n  width", "Latch D to Q", "Latch En to Q"):
         assert arc in output
@@ -1465,21 +1407,6 @@ def test_flop_tables_and_kinds(typ, tmp_path):
     assert len(result.leakage) == 8
 
 
-def test_flop_constraints_find_each_boundary(typ, tmp_path):
-    _, result = flop_result(typ, tmp_path)
-    assert [(found.pin, found.related, found.kind) for found in result.constraints] == \
-        [("D", "CLK", "setup_rising"), ("D", "CLK", "hold_rising")]
-    for found in result.constraints:
-        kind = found.kind.split("_")[0]
-        for edge in ("rise", "fall"):
-            values = found.tables[f"{edge}_constraint"]
-            for row, constrained in enumerate(d.CONSTRAINT_SLEWS):
-                for column, clocked in enumerate(d.CONSTRAINT_SLEWS):
-                    # A neighbour more than one bracket away costs one widening of the bracket.
-                    expected = flop_boundary(kind, edge, constrained, clocked)
-                    assert expected <= values[row][column] <= expected + 4 * constraint.FLOP_WIDTH / 2 ** 5
-
-
 @pytest.mark.parametrize("rise, fall", [(0.7, 9.0), (9.5, 0.6)])
 def test_flop_window_follows_the_rising_delay(typ, tmp_path, rise, fall):
     spice = FlopSpice(typ, lambda name, slew, load: rise if "_rise" in name else fall)
@@ -1491,19 +1418,6 @@ def test_flop_window_follows_the_rising_delay(typ, tmp_path, rise, fall):
                          float(skew), constraint.FLOP_WINDOW * rise, d.LOADS[1][0])
     stop = float(re.search(rf"tran {d.LATCH_STEP}n (\S+)n", deck).group(1))
     assert stop == pytest.approx(d.constraint_end(point, d.trial_start()), abs=1e-4)
-
-
-@pytest.mark.parametrize("larger", ["rise", "fall"])
-def test_flop_pulse_width_takes_the_larger_write(typ, tmp_path, larger):
-    def widths(edge, slew):
-        return 5.0 + slew if edge == larger else 4.0 + 2 * slew
-
-    _, result = flop_result(typ, tmp_path, FlopSpice(typ, widths=widths))
-    [pulse] = result.pulses
-    assert (pulse.pin, pulse.kind, list(pulse.tables)) == ("CLK", "min_pulse_width", ["rise_constraint"])
-    for slew, value in zip(d.CONSTRAINT_SLEWS, pulse.tables["rise_constraint"]):
-        expected = max(widths("rise", slew), widths("fall", slew))
-        assert expected <= value <= expected + 2 * constraint.FIRST_WIDTH / 2 ** constraint.STEPS
 
 
 def test_flop_pulse_trial_writes_the_old_value_for_the_whole_write(typ, tmp_path):
@@ -1518,27 +1432,78 @@ def test_flop_pulse_trial_writes_the_old_value_for_the_whole_write(typ, tmp_path
     assert f"stop when time > {start:.6g}n when v(q) < 0.12" in deck.splitlines()
 
 
-@pytest.mark.parametrize("lost", ["leakage_D1_CLK1_IQ0", "leakage_D0_CLK0_IQ1"])
-def test_flop_lost_state_fails(typ, tmp_path, lost):
-    with pytest.raises(CharacterizeError, match=f"{lost} lost its held state"):
-        flop_result(typ, tmp_path, FlopSpice(typ, lost=[lost]))
-
-
-def test_flop_trial_without_figure_fails(typ, tmp_path):
-    class Quiet(FlopSpice):
-        def __call__(self, jobs, work):
-            if Path(work).name == "constraint":
-                raise RunError(f"{work}: ngspice gave no value for q_start")
-            return super().__call__(jobs, work)
-
-    with pytest.raises(RunError, match="q_start"):
-        flop_result(typ, tmp_path, Quiet(typ))
-
-
 def test_flop_that_never_captures_fails(typ, tmp_path):
     spice = FlopSpice(typ, boundary=lambda kind, edge, *_: 100.0 if (kind, edge) == ("hold", "fall") else 0.0)
     with pytest.raises(CharacterizeError, match="LCRFF_X1: no passing skew up to"):
         flop_result(typ, tmp_path, spice)
+
+
+# ------------------------------------------------------------------------------
+# latch and flip-flop tables with a stand-in for ngspice
+# ------------------------------------------------------------------------------
+# Run and ngspice stand-in of each clocked cell
+CLOCKED = {"latch": (latch_result, LatchSpice), "flop": (flop_result, FlopSpice)}
+
+
+# A flip-flop's neighbour more than one bracket away costs one widening of the bracket, hence its wider slack.
+@pytest.mark.parametrize("cell, capture, least, slack", [
+    ("latch", "falling", boundary,      2 * constraint.FIRST_WIDTH / 2 ** 8),
+    ("flop",  "rising",  flop_boundary, 4 * constraint.FLOP_WIDTH / 2 ** 5),
+])
+def test_constraints_find_each_boundary(typ, tmp_path, cell, capture, least, slack):
+    _, result = CLOCKED[cell][0](typ, tmp_path)
+    assert [(found.pin, found.related, found.kind) for found in result.constraints] == \
+        [("D", "CLK", f"setup_{capture}"), ("D", "CLK", f"hold_{capture}")]
+    for found in result.constraints:
+        kind = found.kind.split("_")[0]
+        for edge in ("rise", "fall"):
+            values = found.tables[f"{edge}_constraint"]
+            for row, constrained in enumerate(d.CONSTRAINT_SLEWS):
+                for column, clocked in enumerate(d.CONSTRAINT_SLEWS):
+                    expected = least(kind, edge, constrained, clocked)
+                    assert expected <= values[row][column] <= expected + slack
+
+
+# The larger write changes over between the first and the last slew.
+@pytest.mark.parametrize("cell", ["latch", "flop"])
+@pytest.mark.parametrize("larger", ["rise", "fall"])
+def test_pulse_width_takes_the_larger_write(typ, tmp_path, cell, larger):
+    def widths(edge, slew):
+        return 5.0 + slew if edge == larger else 4.0 + 2 * slew
+
+    result, spice = CLOCKED[cell]
+    _, found = result(typ, tmp_path, spice(typ, widths=widths))
+    [pulse] = found.pulses
+    assert (pulse.pin, pulse.kind, list(pulse.tables)) == ("CLK", "min_pulse_width", ["rise_constraint"])
+    for slew, value in zip(d.CONSTRAINT_SLEWS, pulse.tables["rise_constraint"]):
+        expected = max(widths("rise", slew), widths("fall", slew))
+        assert expected <= value <= expected + 2 * constraint.FIRST_WIDTH / 2 ** constraint.STEPS
+
+
+@pytest.mark.parametrize("cell, lost", [("latch", "leakage_D1_CLK0_IQ0"), ("latch", "leakage_D0_CLK1_IQ0"),
+                                        ("flop", "leakage_D1_CLK1_IQ0"), ("flop", "leakage_D0_CLK0_IQ1")])
+def test_lost_state_fails(typ, tmp_path, cell, lost):
+    result, spice = CLOCKED[cell]
+    with pytest.raises(CharacterizeError, match=f"{lost} lost its held state"):
+        result(typ, tmp_path, spice(typ, lost=[lost]))
+
+
+@pytest.mark.parametrize("cell, folder, figure", [
+    ("latch", "pulse",      "q_last"),
+    ("latch", "held",       "i_vddh"),
+    ("flop",  "constraint", "q_start"),
+])
+def test_run_without_figure_fails(typ, tmp_path, cell, folder, figure):
+    result, spice = CLOCKED[cell]
+
+    class Quiet(spice):
+        def __call__(self, jobs, work):
+            if Path(work).name == folder:
+                raise RunError(f"{work}: ngspice gave no value for {figure}")
+            return super().__call__(jobs, work)
+
+    with pytest.raises(RunError, match=figure):
+        result(typ, tmp_path, Quiet(typ))
 
 
 # ------------------------------------------------------------------------------
@@ -1609,11 +1574,8 @@ def test_unusable_backup_supply_fails(cell, ports, message):
 
 def test_opensta_reads_the_flop_without_warning(typ, tmp_path):
     path, _ = flop_library(typ, tmp_path)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell {typ.library}/LCRFF_X1\nexit\n")
-    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0
+    status, output = opensta(path, tmp_path, typ, FLOP.name)
+    assert status == 0
     assert "Warning" not in output and "Error" not in output
     for arc in ("setup", "hold", "CLK -> CLK\n  width", "Reg Clk to Q", "VDDH power", "IQN internal"):
         assert arc in output

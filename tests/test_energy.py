@@ -30,6 +30,15 @@ LATCH_LIBERTY = CASES / "lsup_lo_energy.lib"
 LATCH_NETLIST = ROOT / "cells" / LATCH
 TEMPLATES     = ["INV_X1", "BUF_X2"]
 
+# The flip-flop's layout is being drawn, so its case is checked against the schematic as well.
+FLOP         = "LCRFF_X1"
+FLOP_LIBERTY = CASES / "lcrff_energy.lib"
+FLOP_NETLIST = ROOT / "cells" / FLOP
+
+# Liberty case and netlist folder of each cell checked against its schematic
+SCHEMATIC_CASES = {SHIFTER: (SHIFTER_LIBERTY, SHIFTER_NETLIST), LATCH: (LATCH_LIBERTY, LATCH_NETLIST),
+                   FLOP:    (FLOP_LIBERTY, FLOP_NETLIST)}
+
 
 # ------------------------------------------------------------------------------
 # helpers
@@ -39,6 +48,45 @@ def check(tmp_path, *liberty, cells=(), netlists=NETLISTS):
     for cell in cells:
         arguments += ["--cell", cell]
     return energy.main(arguments)
+
+
+def case(tmp_path, cell, text=None):
+    """a copy of the cell's Liberty case, or the given text in its place"""
+    liberty = SCHEMATIC_CASES[cell][0]
+    path    = tmp_path / liberty.name
+    path.write_text(liberty.read_text() if text is None else text)
+    return path
+
+
+def edited(cell, old, new):
+    text = SCHEMATIC_CASES[cell][0].read_text()
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+def check_case(tmp_path, cell, path=None):
+    liberty, netlists = SCHEMATIC_CASES[cell]
+    return check(tmp_path, path or liberty, cells=[cell], netlists=netlists)
+
+
+def case_failure(tmp_path, capsys, cell, path=None):
+    assert check_case(tmp_path, cell, path) == 1
+    return capsys.readouterr().err
+
+
+def case_edges(cell):
+    """the edges of the cell's Liberty case by related pin and output edge"""
+    liberty, netlists = SCHEMATIC_CASES[cell]
+    edges, quiet = energy.library_edges(liberty, netlists, energy.read_corners(), [cell], False)
+    found = {(edge.pin, "rise" if edge.out_rise else "fall"): edge for edge in edges}
+    assert quiet == [] and len(found) == len(edges)
+    return found
+
+
+def case_simulated(cell, work):
+    """the check's own energy of each edge of the cell's Liberty case in pJ, by related pin and output edge"""
+    results = energy.simulate_all(case_edges(cell).values(), work)
+    return {(result.edge.pin, "rise" if result.edge.out_rise else "fall"): result.simulated for result in results}
 
 
 def values_span(text, cell, kind):
@@ -68,6 +116,16 @@ def verdicts(output):
         words = line.split()
         if len(words) == 8 and words[-1] in ("pass", "MISS"):
             found[(words[1], words[3])] = words[-1]
+    return found
+
+
+def case_verdicts(output, cell):
+    """verdict of each (arc, edge) of one cell in the check's report"""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 8 and words[1] == cell and words[-1] in ("pass", "MISS"):
+            found[(words[2], words[3])] = words[-1]
     return found
 
 
@@ -287,38 +345,14 @@ def test_window_too_short_to_settle_fails(tmp_path, capsys, monkeypatch):
 # ------------------------------------------------------------------------------
 # level shifter
 # ------------------------------------------------------------------------------
-def shifter_case(tmp_path, text=None):
-    path = tmp_path / SHIFTER_LIBERTY.name
-    path.write_text(SHIFTER_LIBERTY.read_text() if text is None else text)
-    return path
-
-
-def check_shifter(tmp_path, path):
-    return check(tmp_path, path, cells=[SHIFTER], netlists=SHIFTER_NETLIST)
-
-
-def shifter_failure(tmp_path, capsys, path):
-    assert check_shifter(tmp_path, path) == 1
-    return capsys.readouterr().err
-
-
-def with_data_rail(rail):
-    text = SHIFTER_LIBERTY.read_text()
-    assert text.count(DATA_RAIL) == 1
-    return text.replace(DATA_RAIL, rail)
-
-
 @pytest.fixture(scope="module")
 def shifter_simulated(tmp_path_factory):
     """the check's own energy of each typ edge of the level shifter, in pJ"""
-    edges, _ = energy.library_edges(SHIFTER_LIBERTY, SHIFTER_NETLIST, energy.read_corners(), [SHIFTER], False)
-    results = energy.simulate_all(edges, tmp_path_factory.mktemp("shifter"))
-    return {"rise" if result.edge.out_rise else "fall": result.simulated for result in results}
+    return case_simulated(SHIFTER, tmp_path_factory.mktemp("shifter"))
 
 
 def test_shifter_input_swings_to_vdd_and_output_to_vddh():
-    edges, quiet = energy.library_edges(SHIFTER_LIBERTY, SHIFTER_NETLIST, energy.read_corners(), [SHIFTER], False)
-    assert quiet == []
+    edges = case_edges(SHIFTER).values()
     assert sorted((edge.out_rise, edge.in_rise) for edge in edges) == [(False, False), (True, True)]
     for edge in edges:
         assert (edge.swing, edge.out_high) == (1.2, 3.3)
@@ -328,24 +362,24 @@ def test_shifter_input_swings_to_vdd_and_output_to_vddh():
 
 
 def test_shifter_case_passes(tmp_path, capsys):
-    assert check_shifter(tmp_path, SHIFTER_LIBERTY) == 0
+    assert check_case(tmp_path, SHIFTER) == 0
     assert verdicts(capsys.readouterr().out) == {(SHIFTER, "rise"): "pass", (SHIFTER, "fall"): "pass"}
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("share, verdict", [(0.09, "pass"), (-0.09, "pass"), (0.11, "MISS"), (-0.11, "MISS")])
 def test_shifter_table_off_by_a_share(tmp_path, capsys, shifter_simulated, edge, share, verdict):
-    own  = shifter_simulated[edge]
-    path = shifter_case(tmp_path, edit_first_value(SHIFTER_LIBERTY.read_text(), SHIFTER, f"{edge}_power",
-                                                   own + share * abs(own)))
-    assert check_shifter(tmp_path, path) == (0 if verdict == "pass" else 1)
+    own  = shifter_simulated[("A", edge)]
+    path = case(tmp_path, SHIFTER, edit_first_value(SHIFTER_LIBERTY.read_text(), SHIFTER, f"{edge}_power",
+                                                    own + share * abs(own)))
+    assert check_case(tmp_path, SHIFTER, path) == (0 if verdict == "pass" else 1)
     assert verdicts(capsys.readouterr().out)[(SHIFTER, edge)] == verdict
 
 
 def test_shifter_driven_at_vddh_misses(tmp_path, capsys):
     # A driven to 3.3 V makes the rising edge cheaper by about a fifth.
-    path = shifter_case(tmp_path, with_data_rail("related_power_pin : VDDH;"))
-    assert check_shifter(tmp_path, path) == 1
+    path = case(tmp_path, SHIFTER, edited(SHIFTER, DATA_RAIL, "related_power_pin : VDDH;"))
+    assert check_case(tmp_path, SHIFTER, path) == 1
     assert verdicts(capsys.readouterr().out)[(SHIFTER, "rise")] == "MISS"
 
 
@@ -355,49 +389,18 @@ def test_shifter_driven_at_vddh_misses(tmp_path, capsys):
     ("",                          "pin A: no related_power_pin"),
 ])
 def test_shifter_data_rail_garbled_fails(tmp_path, capsys, rail, message):
-    path = shifter_case(tmp_path, with_data_rail(rail))
-    assert message in shifter_failure(tmp_path, capsys, path)
+    path = case(tmp_path, SHIFTER, edited(SHIFTER, DATA_RAIL, rail))
+    assert message in case_failure(tmp_path, capsys, SHIFTER, path)
 
 
 def test_shifter_related_pin_unknown_fails(tmp_path, capsys):
-    path = shifter_case(tmp_path, SHIFTER_LIBERTY.read_text().replace('related_pin : "A"', 'related_pin : "B"'))
-    assert "B is no pin of the cell" in shifter_failure(tmp_path, capsys, path)
+    path = case(tmp_path, SHIFTER, SHIFTER_LIBERTY.read_text().replace('related_pin : "A"', 'related_pin : "B"'))
+    assert "B is no pin of the cell" in case_failure(tmp_path, capsys, SHIFTER, path)
 
 
 # ------------------------------------------------------------------------------
 # level-up latch
 # ------------------------------------------------------------------------------
-def latch_case(tmp_path, text=None):
-    path = tmp_path / LATCH_LIBERTY.name
-    path.write_text(LATCH_LIBERTY.read_text() if text is None else text)
-    return path
-
-
-def check_latch(tmp_path, path):
-    return check(tmp_path, path, cells=[LATCH], netlists=LATCH_NETLIST)
-
-
-def latch_failure(tmp_path, capsys, path):
-    assert check_latch(tmp_path, path) == 1
-    return capsys.readouterr().err
-
-
-def latch_verdicts(output):
-    """verdict of each (arc, edge) of the latch in the check's report"""
-    found = {}
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) == 8 and words[1] == LATCH and words[-1] in ("pass", "MISS"):
-            found[(words[2], words[3])] = words[-1]
-    return found
-
-
-def latch_edited(old, new):
-    text = LATCH_LIBERTY.read_text()
-    assert text.count(old) == 1, old
-    return text.replace(old, new)
-
-
 def power_group(text, related):
     """start and end of the latch's internal_power group of one related pin"""
     start = text.index(f'internal_power () {{\n        related_pin : "{related}";')
@@ -412,22 +415,14 @@ def with_arc_value(related, kind, value):
     return text[:table] + block + text[end:]
 
 
-def latch_edges():
-    edges, quiet = energy.library_edges(LATCH_LIBERTY, LATCH_NETLIST, energy.read_corners(), [LATCH], False)
-    assert quiet == []
-    return {(edge.pin, "rise" if edge.out_rise else "fall"): edge for edge in edges}
-
-
 @pytest.fixture(scope="module")
 def latch_simulated(tmp_path_factory):
     """the check's own energy of each typ edge of the latch, in pJ"""
-    results = energy.simulate_all(latch_edges().values(), tmp_path_factory.mktemp("latch"))
-    return {(result.edge.pin, "rise" if result.edge.out_rise else "fall"): result.simulated
-            for result in results}
+    return case_simulated(LATCH, tmp_path_factory.mktemp("latch"))
 
 
 def test_latch_arcs_read_from_the_case():
-    edges = latch_edges()
+    edges = case_edges(LATCH)
     assert sorted(edges) == [("CLK", "fall"), ("CLK", "rise"), ("D", "fall"), ("D", "rise")]
     assert [edges[arc].in_rise for arc in sorted(edges)] == [True, True, False, True]
     assert [edges[arc].table for arc in sorted(edges)] == [1.2109, 0.367, 1.2609, 0.4032]
@@ -437,15 +432,15 @@ def test_latch_arcs_read_from_the_case():
 
 def test_latch_pulse_width_of_the_enable_adds_no_edge(tmp_path):
     group = '      timing () {\n        related_pin : "CLK";\n        timing_type : min_pulse_width;\n      }\n'
-    path  = latch_case(tmp_path, latch_edited(group, ""))
+    path  = case(tmp_path, LATCH, edited(LATCH, group, ""))
     edges, _ = energy.library_edges(path, LATCH_NETLIST, energy.read_corners(), [LATCH], False)
-    assert sorted(latch_edges()) == sorted((edge.pin, "rise" if edge.out_rise else "fall") for edge in edges)
+    assert sorted(case_edges(LATCH)) == sorted((edge.pin, "rise" if edge.out_rise else "fall") for edge in edges)
     assert len(edges) == 4
 
 
 @pytest.mark.parametrize("edge, data", [("rise", (0.0, 1.2)), ("fall", (1.2, 0.0))])
 def test_latch_data_arc_moves_d_while_clk_holds_it_open(edge, data):
-    found = latch_edges()[("D", edge)]
+    found = case_edges(LATCH)[("D", edge)]
     waves = dict(found.stimulus)
     assert waves["CLK"] == ((0.0, 1.2),)
     assert [volts for _, volts in waves["D"]] == [data[0], data[0], data[1]]
@@ -456,7 +451,7 @@ def test_latch_data_arc_moves_d_while_clk_holds_it_open(edge, data):
 @pytest.mark.parametrize("edge, data", [("rise", (0.0, 1.2)), ("fall", (1.2, 0.0))])
 def test_latch_enable_arc_opens_on_the_opposite_state(edge, data):
     # CLK high with D opposite writes the state that the measured rise of CLK overturns.
-    found = latch_edges()[("CLK", edge)]
+    found = case_edges(LATCH)[("CLK", edge)]
     waves = dict(found.stimulus)
     clock = waves["CLK"]
     assert [volts for _, volts in clock] == [1.2, 1.2, 0.0, 0.0, 1.2]
@@ -467,44 +462,23 @@ def test_latch_enable_arc_opens_on_the_opposite_state(edge, data):
     assert f"meas tran initial find v(q) at={found.start:g}n" in energy.deck(found)
 
 
-def test_latch_case_passes(tmp_path, capsys):
-    assert check_latch(tmp_path, LATCH_LIBERTY) == 0
-    assert latch_verdicts(capsys.readouterr().out) == {
-        ("D-Q", "rise"): "pass", ("D-Q", "fall"): "pass", ("CLK-Q", "rise"): "pass", ("CLK-Q", "fall"): "pass"}
-
-
 @pytest.mark.parametrize("related, edge", [("CLK", "rise"), ("D", "fall")])
 @pytest.mark.parametrize("share, verdict", [(0.09, "pass"), (-0.09, "pass"), (0.11, "MISS"), (-0.11, "MISS")])
 def test_latch_table_off_by_a_share(tmp_path, capsys, latch_simulated, related, edge, share, verdict):
     own  = latch_simulated[(related, edge)]
-    path = latch_case(tmp_path, with_arc_value(related, f"{edge}_power", own + share * abs(own)))
-    assert check_latch(tmp_path, path) == (0 if verdict == "pass" else 1)
-    assert latch_verdicts(capsys.readouterr().out)[(f"{related}-Q", edge)] == verdict
+    path = case(tmp_path, LATCH, with_arc_value(related, f"{edge}_power", own + share * abs(own)))
+    assert check_case(tmp_path, LATCH, path) == (0 if verdict == "pass" else 1)
+    assert case_verdicts(capsys.readouterr().out, LATCH)[(f"{related}-Q", edge)] == verdict
 
 
 def test_latch_rise_and_fall_swapped_on_the_enable_arc_fails(tmp_path, capsys):
     text = LATCH_LIBERTY.read_text()
     start, end = power_group(text, "CLK")
     block = text[start:end].replace("rise_power (", "swap (").replace("fall_power (", "rise_power (")
-    path  = latch_case(tmp_path, text[:start] + block.replace("swap (", "fall_power (") + text[end:])
-    assert check_latch(tmp_path, path) == 1
-    assert latch_verdicts(capsys.readouterr().out) == {
+    path  = case(tmp_path, LATCH, text[:start] + block.replace("swap (", "fall_power (") + text[end:])
+    assert check_case(tmp_path, LATCH, path) == 1
+    assert case_verdicts(capsys.readouterr().out, LATCH) == {
         ("D-Q", "rise"): "pass", ("D-Q", "fall"): "pass", ("CLK-Q", "rise"): "MISS", ("CLK-Q", "fall"): "MISS"}
-
-
-@pytest.mark.parametrize("window, message", [
-    (8.0,  "Q ends at"),
-    (30.0, "still deliver energy at the end of the window"),
-])
-def test_latch_window_too_short_to_settle_fails(tmp_path, capsys, monkeypatch, window, message):
-    # Q falls about 12 ns after CLK, and the held node reaches its rail some 25 ns later.
-    monkeypatch.setattr(energy, "LATCH_WINDOW", window)
-    assert message in latch_failure(tmp_path, capsys, LATCH_LIBERTY)
-
-
-def test_latch_opened_before_it_has_settled_fails(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(energy, "CLOSED", 3.0)
-    assert "still deliver energy at the start of the window" in latch_failure(tmp_path, capsys, LATCH_LIBERTY)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -538,7 +512,7 @@ def test_latch_opened_before_it_has_settled_fails(tmp_path, capsys, monkeypatch)
     ('values ("1.2109, 1.1952"', 'values ("1.21o9, 1.1952"', "'1.21o9' is not a number"),
 ])
 def test_latch_case_garbled_fails(tmp_path, capsys, old, new, message):
-    assert message in latch_failure(tmp_path, capsys, latch_case(tmp_path, latch_edited(old, new)))
+    assert message in case_failure(tmp_path, capsys, LATCH, case(tmp_path, LATCH, edited(LATCH, old, new)))
 
 
 def test_latch_without_both_arcs_fails(tmp_path, capsys):
@@ -548,73 +522,28 @@ def test_latch_without_both_arcs_fails(tmp_path, capsys):
     text  = text[:start] + text[end + len("\n      }"):]
     timed = text.index('      timing () {\n        related_pin : "CLK";\n        timing_sense')
     text  = text[:timed] + text[text.index("      }\n", timed) + len("      }\n"):]
-    assert "the arc CLK to Q has no internal_power" in latch_failure(tmp_path, capsys, latch_case(tmp_path, text))
-
-
-def test_latch_netlist_missing_fails(tmp_path, capsys):
-    arguments = [str(LATCH_LIBERTY), "--netlists", str(tmp_path), "--work", str(tmp_path / "work"),
-                 "--cell", LATCH]
-    assert energy.main(arguments) == 1
-    assert "cannot read the netlist" in capsys.readouterr().err
+    path  = case(tmp_path, LATCH, text)
+    assert "the arc CLK to Q has no internal_power" in case_failure(tmp_path, capsys, LATCH, path)
 
 
 # ------------------------------------------------------------------------------
 # retention flip-flop
 # ------------------------------------------------------------------------------
-# Its layout is being drawn, so its case is checked against the schematic as well.
-FLOP         = "LCRFF_X1"
-FLOP_LIBERTY = CASES / "lcrff_energy.lib"
-FLOP_NETLIST = ROOT / "cells" / FLOP
-
-
-def flop_case(tmp_path, text=None):
-    path = tmp_path / FLOP_LIBERTY.name
-    path.write_text(FLOP_LIBERTY.read_text() if text is None else text)
-    return path
-
-
-def check_flop(tmp_path, path):
-    return check(tmp_path, path, cells=[FLOP], netlists=FLOP_NETLIST)
-
-
-def flop_failure(tmp_path, capsys, path):
-    assert check_flop(tmp_path, path) == 1
-    return capsys.readouterr().err
-
-
-def flop_edited(old, new):
-    text = FLOP_LIBERTY.read_text()
-    assert text.count(old) == 1, old
-    return text.replace(old, new)
-
-
-def flop_verdicts(output):
-    """verdict of each edge of the flip-flop in the check's report"""
-    found = {}
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) == 8 and words[1] == FLOP and words[-1] in ("pass", "MISS"):
-            found[words[3]] = words[-1]
-    return found
-
-
-def flop_edges(path=FLOP_LIBERTY):
-    edges, quiet = energy.library_edges(path, FLOP_NETLIST, energy.read_corners(), [FLOP], False)
-    assert quiet == []
-    return {"rise" if edge.out_rise else "fall": edge for edge in edges}
-
-
 @pytest.fixture(scope="module")
 def flop_simulated(tmp_path_factory):
     """the check's own energy of each typ edge of the flip-flop, in pJ"""
-    results = energy.simulate_all(flop_edges().values(), tmp_path_factory.mktemp("flop"))
-    return {"rise" if result.edge.out_rise else "fall": result.simulated for result in results}
+    return case_simulated(FLOP, tmp_path_factory.mktemp("flop"))
+
+
+def replay(simulated):
+    """a stand-in for the check's simulation that gives each edge its energy from an earlier run"""
+    return lambda found, work: energy.Result(found, simulated[(found.pin, "rise" if found.out_rise else "fall")])
 
 
 def test_flop_arcs_read_from_the_case():
-    edges = flop_edges()
-    assert sorted(edges) == ["fall", "rise"]
-    assert [edges[edge].table for edge in ("rise", "fall")] == [0.3942, 0.3903]
+    edges = case_edges(FLOP)
+    assert sorted(edges) == [("CLK", "fall"), ("CLK", "rise")]
+    assert [edges[("CLK", edge)].table for edge in ("rise", "fall")] == [0.3942, 0.3903]
     for edge in edges.values():
         assert (edge.pin, edge.in_rise, edge.swing, edge.out_high) == ("CLK", True, 1.2, 1.2)
         assert (edge.window, edge.step) == (energy.LATCH_WINDOW, energy.LATCH_STEP)
@@ -622,7 +551,7 @@ def test_flop_arcs_read_from_the_case():
 
 @pytest.mark.parametrize("edge, data", [("rise", (0.0, 1.2)), ("fall", (1.2, 0.0))])
 def test_flop_clock_edge_follows_a_write_of_the_opposite_state(edge, data):
-    found = flop_edges()[edge]
+    found = case_edges(FLOP)[("CLK", edge)]
     waves = dict(found.stimulus)
     clock = waves["CLK"]
     assert [volts for _, volts in clock] == [0.0, 0.0, 1.2, 1.2, 0.0, 0.0, 1.2]
@@ -635,45 +564,25 @@ def test_flop_clock_edge_follows_a_write_of_the_opposite_state(edge, data):
     assert f"meas tran initial find v(q) at={found.start:g}n" in deck and "vinput clk 0 pwl(" in deck
 
 
-def test_flop_case_passes(tmp_path, capsys):
-    assert check_flop(tmp_path, FLOP_LIBERTY) == 0
-    assert flop_verdicts(capsys.readouterr().out) == {"rise": "pass", "fall": "pass"}
-
-
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("share, verdict", [(0.09, "pass"), (-0.09, "pass"), (0.11, "MISS"), (-0.11, "MISS")])
 def test_flop_table_off_by_a_share(tmp_path, capsys, monkeypatch, flop_simulated, edge, share, verdict):
     # The edges keep their simulated energy, so only the table and the verdict change.
-    def simulate(found, work):
-        return energy.Result(found, flop_simulated["rise" if found.out_rise else "fall"])
-
-    monkeypatch.setattr(energy, "simulate", simulate)
-    own  = flop_simulated[edge]
-    path = flop_case(tmp_path, edit_first_value(FLOP_LIBERTY.read_text(), FLOP, f"{edge}_power",
-                                                own + share * abs(own)))
-    assert check_flop(tmp_path, path) == (0 if verdict == "pass" else 1)
-    assert flop_verdicts(capsys.readouterr().out)[edge] == verdict
+    monkeypatch.setattr(energy, "simulate", replay(flop_simulated))
+    own  = flop_simulated[("CLK", edge)]
+    path = case(tmp_path, FLOP, edit_first_value(FLOP_LIBERTY.read_text(), FLOP, f"{edge}_power",
+                                                 own + share * abs(own)))
+    assert check_case(tmp_path, FLOP, path) == (0 if verdict == "pass" else 1)
+    assert case_verdicts(capsys.readouterr().out, FLOP)[("CLK-Q", edge)] == verdict
 
 
 def test_flop_rise_and_fall_swapped_fails(tmp_path, capsys, monkeypatch, flop_simulated):
-    monkeypatch.setattr(energy, "simulate",
-                        lambda found, work: energy.Result(found, flop_simulated["rise" if found.out_rise else "fall"]))
-    text  = flop_edited('rise_power (energy_2x2) { values ("0.3942', 'rise_power (energy_2x2) { values ("0.3503')
-    path  = flop_case(tmp_path, text.replace('fall_power (energy_2x2) { values ("0.3903',
-                                             'fall_power (energy_2x2) { values ("0.4342'))
-    assert check_flop(tmp_path, path) == 1
-    assert flop_verdicts(capsys.readouterr().out) == {"rise": "MISS", "fall": "MISS"}
-
-
-def test_flop_clocked_before_it_has_settled_fails(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(energy, "WRITTEN", 3.0)
-    assert "still deliver energy at the start of the window" in flop_failure(tmp_path, capsys, FLOP_LIBERTY)
-
-
-def test_flop_window_too_short_to_settle_fails(tmp_path, capsys, monkeypatch):
-    # Q falls some 8 ns after CLK at typ.
-    monkeypatch.setattr(energy, "LATCH_WINDOW", 5.0)
-    assert "Q ends at" in flop_failure(tmp_path, capsys, FLOP_LIBERTY)
+    monkeypatch.setattr(energy, "simulate", replay(flop_simulated))
+    text  = edited(FLOP, 'rise_power (energy_2x2) { values ("0.3942', 'rise_power (energy_2x2) { values ("0.3503')
+    path  = case(tmp_path, FLOP, text.replace('fall_power (energy_2x2) { values ("0.3903',
+                                              'fall_power (energy_2x2) { values ("0.4342'))
+    assert check_case(tmp_path, FLOP, path) == 1
+    assert case_verdicts(capsys.readouterr().out, FLOP) == {("CLK-Q", "rise"): "MISS", ("CLK-Q", "fall"): "MISS"}
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -706,27 +615,56 @@ def test_flop_window_too_short_to_settle_fails(tmp_path, capsys, monkeypatch):
     ('values ("0.3942, 0.3944"', 'values ("0.39o2, 0.3944"', "'0.39o2' is not a number"),
 ])
 def test_flop_case_garbled_fails(tmp_path, capsys, old, new, message):
-    assert message in flop_failure(tmp_path, capsys, flop_case(tmp_path, flop_edited(old, new)))
+    assert message in case_failure(tmp_path, capsys, FLOP, case(tmp_path, FLOP, edited(FLOP, old, new)))
 
 
 def test_flop_with_a_second_internal_power_from_data_fails(tmp_path, capsys):
-    text = flop_edited('      internal_power () {\n        related_pin : "CLK";',
-                       '      internal_power () {\n        related_pin : "D";\n'
-                       '        rise_power (energy_2x2) { values ("0, 0", "0, 0"); }\n'
-                       '        fall_power (energy_2x2) { values ("0, 0", "0, 0"); }\n      }\n'
-                       '      internal_power () {\n        related_pin : "CLK";')
-    assert "D is not the flip-flop's clock" in flop_failure(tmp_path, capsys, flop_case(tmp_path, text))
+    text = edited(FLOP, '      internal_power () {\n        related_pin : "CLK";',
+                  '      internal_power () {\n        related_pin : "D";\n'
+                  '        rise_power (energy_2x2) { values ("0, 0", "0, 0"); }\n'
+                  '        fall_power (energy_2x2) { values ("0, 0", "0, 0"); }\n      }\n'
+                  '      internal_power () {\n        related_pin : "CLK";')
+    assert "D is not the flip-flop's clock" in case_failure(tmp_path, capsys, FLOP, case(tmp_path, FLOP, text))
 
 
 def test_latch_and_ff_groups_together_fail(tmp_path):
     # A cell outside the cell list is judged by its groups alone.
     latch = '    latch (IQ, IQN) {\n      enable : "CLK";\n      data_in : "D";\n    }\n'
-    text  = flop_edited("    ff (IQ, IQN) {", latch + "    ff (IQ, IQN) {").replace("cell (LCRFF_X1)", "cell (FLOP_X9)")
+    text  = edited(FLOP, "    ff (IQ, IQN) {", latch + "    ff (IQ, IQN) {")
+    text  = text.replace("cell (LCRFF_X1)", "cell (FLOP_X9)")
     with pytest.raises(EnergyError, match="both a latch and an ff group"):
-        energy.library_edges(flop_case(tmp_path, text), FLOP_NETLIST, energy.read_corners(), ["FLOP_X9"], False)
+        energy.library_edges(case(tmp_path, FLOP, text), FLOP_NETLIST, energy.read_corners(), ["FLOP_X9"], False)
 
 
-def test_flop_netlist_missing_fails(tmp_path, capsys):
-    arguments = [str(FLOP_LIBERTY), "--netlists", str(tmp_path), "--work", str(tmp_path / "work"), "--cell", FLOP]
-    assert energy.main(arguments) == 1
+# ------------------------------------------------------------------------------
+# latch and flip-flop
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("cell, arcs", [(LATCH, ["D-Q", "CLK-Q"]), (FLOP, ["CLK-Q"])])
+def test_clocked_case_passes(tmp_path, capsys, cell, arcs):
+    passed = {(arc, edge): "pass" for arc in arcs for edge in ("rise", "fall")}
+    assert check_case(tmp_path, cell) == 0
+    assert case_verdicts(capsys.readouterr().out, cell) == passed
+
+
+@pytest.mark.parametrize("cell, wait", [(LATCH, "CLOSED"), (FLOP, "WRITTEN")])
+def test_clocked_before_it_has_settled_fails(tmp_path, capsys, monkeypatch, cell, wait):
+    monkeypatch.setattr(energy, wait, 3.0)
+    assert "still deliver energy at the start of the window" in case_failure(tmp_path, capsys, cell)
+
+
+# At typ the latch's Q falls about 12 ns after CLK and its held node reaches the
+# rail some 25 ns later. The flip-flop's Q falls some 8 ns after CLK.
+@pytest.mark.parametrize("cell, window, message", [
+    (LATCH, 8.0,  "Q ends at"),
+    (LATCH, 30.0, "still deliver energy at the end of the window"),
+    (FLOP,  5.0,  "Q ends at"),
+])
+def test_clocked_window_too_short_to_settle_fails(tmp_path, capsys, monkeypatch, cell, window, message):
+    monkeypatch.setattr(energy, "LATCH_WINDOW", window)
+    assert message in case_failure(tmp_path, capsys, cell)
+
+
+@pytest.mark.parametrize("cell", [LATCH, FLOP])
+def test_clocked_netlist_missing_fails(tmp_path, capsys, cell):
+    assert check(tmp_path, SCHEMATIC_CASES[cell][0], cells=[cell], netlists=tmp_path) == 1
     assert "cannot read the netlist" in capsys.readouterr().err

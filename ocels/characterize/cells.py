@@ -94,22 +94,31 @@ def arcs(cell):
 # ------------------------------------------------------------------------------
 # latches
 # ------------------------------------------------------------------------------
-def enable_pin(cell):
-    """the enable input of a latch and the level at which it is transparent"""
-    enable = cell.latch.enable
-    names  = sorted(str(symbol) for symbol in parse(enable).free_symbols)
+# Each storage element with its clock and data attributes, the name of its clock
+# in messages, and the word for the clock's active level
+CONTROLS = {"latch":     ("enable",     "data_in",    "enable", "open"),
+            "flip-flop": ("clocked_on", "next_state", "clock",  "true")}
+
+
+def control_pin(cell):
+    """the enable of a latch or clock of a flip-flop, and the level at which it writes the state"""
+    kind   = "latch" if cell.latch else "flip-flop"
+    stored = storage(cell)
+    clock_key, data_key, role, condition = CONTROLS[kind]
+    clock, data = getattr(stored, clock_key), getattr(stored, data_key)
+    names  = sorted(str(symbol) for symbol in parse(clock).free_symbols)
     inputs = [pin.name for pin in cell.inputs]
     if len(names) != 1 or names[0] not in inputs:
-        raise CharacterizeError(f"{cell.name}: latch enable {enable!r} must name one input")
-    if cell.latch.data_in not in inputs or cell.latch.data_in == names[0]:
-        raise CharacterizeError(f"{cell.name}: latch data_in {cell.latch.data_in!r} must be another input")
+        raise CharacterizeError(f"{cell.name}: {kind} {clock_key} {clock!r} must name one input")
+    if data not in inputs or data == names[0]:
+        raise CharacterizeError(f"{cell.name}: {kind} {data_key} {data!r} must be another input")
     if len(inputs) != 2:
-        raise CharacterizeError(f"{cell.name}: a latch with inputs beyond enable and data is not handled")
-    opened = [level for level in (0, 1) if evaluate(enable, {names[0]: level})]
-    if len(opened) != 1:
-        raise CharacterizeError(f"{cell.name}: latch enable {enable!r} is open at {len(opened)} levels "
+        raise CharacterizeError(f"{cell.name}: a {kind} with inputs beyond {role} and data is not handled")
+    levels = [level for level in (0, 1) if evaluate(clock, {names[0]: level})]
+    if len(levels) != 1:
+        raise CharacterizeError(f"{cell.name}: {kind} {clock_key} {clock!r} is {condition} at {len(levels)} levels "
                                 f"of {names[0]}")
-    return names[0], opened[0]
+    return names[0], levels[0]
 
 
 def storage(cell):
@@ -135,7 +144,7 @@ def ordered(cell, levels):
 
 def latch_arcs(cell):
     """the transparent arc from data and the arc from the opening edge of the enable, for each output"""
-    enable, opened = enable_pin(cell)
+    enable, opened = control_pin(cell)
     data  = cell.latch.data_in
     found = []
     for output in cell.outputs:
@@ -160,7 +169,7 @@ def latch_arcs(cell):
 
 def closing_edge(cell):
     """the closing edge of the enable, with data high, which moves no output"""
-    enable, opened = enable_pin(cell)
+    enable, opened = control_pin(cell)
     output = cell.outputs[0]
     return d.Edge(enable, output.name, not opened, follows(cell, output), ((cell.latch.data_in, 1),))
 
@@ -169,7 +178,7 @@ def held_states(cell):
     """(leakage point, prelude, dwell) of each state, the prelude empty where the operating point sets it"""
     if cell.flip_flop:
         return flop_held(cell)
-    enable, opened = enable_pin(cell)
+    enable, opened = control_pin(cell)
     data  = cell.latch.data_in
     found = []
     for state, held in latch_states(cell):
@@ -185,7 +194,7 @@ def held_states(cell):
 
 def latch_states(cell):
     """(input state, held state) of each leakage state, the held state free only while the latch is closed"""
-    enable, opened = enable_pin(cell)
+    enable, opened = control_pin(cell)
     data  = cell.latch.data_in
     found = []
     for state in states([pin.name for pin in cell.inputs]):
@@ -198,35 +207,16 @@ def latch_states(cell):
 # ------------------------------------------------------------------------------
 # flip-flops
 # ------------------------------------------------------------------------------
-def clock_pin(cell):
-    """the clock input of a flip-flop and the level that its active edge reaches"""
-    clocked_on = cell.flip_flop.clocked_on
-    names  = sorted(str(symbol) for symbol in parse(clocked_on).free_symbols)
-    inputs = [pin.name for pin in cell.inputs]
-    if len(names) != 1 or names[0] not in inputs:
-        raise CharacterizeError(f"{cell.name}: flip-flop clocked_on {clocked_on!r} must name one input")
-    if cell.flip_flop.next_state not in inputs or cell.flip_flop.next_state == names[0]:
-        raise CharacterizeError(f"{cell.name}: flip-flop next_state {cell.flip_flop.next_state!r} must be another "
-                                f"input")
-    if len(inputs) != 2:
-        raise CharacterizeError(f"{cell.name}: a flip-flop with inputs beyond clock and data is not handled")
-    active = [level for level in (0, 1) if evaluate(clocked_on, {names[0]: level})]
-    if len(active) != 1:
-        raise CharacterizeError(f"{cell.name}: flip-flop clocked_on {clocked_on!r} is true at {len(active)} "
-                                f"levels of {names[0]}")
-    return names[0], active[0]
-
-
 def writing(cell, value):
     """the input states that write a value through the ports, the clock active for WRITE, and their dwell"""
-    clock, active = clock_pin(cell)
+    clock, active = control_pin(cell)
     data = cell.flip_flop.next_state
     return tuple(ordered(cell, {data: value, clock: level}) for level in (1 - active, active, 1 - active)), (d.WRITE,)
 
 
 def flop_arcs(cell):
     """the arc from the active clock edge to each output, each value written over the other"""
-    clock, active = clock_pin(cell)
+    clock, active = control_pin(cell)
     data  = cell.flip_flop.next_state
     found = []
     for output in cell.outputs:
@@ -246,7 +236,7 @@ def quiet_edges(cell):
     """input edges that move no output, which the charge probes of a clocked cell take"""
     if cell.latch:
         return [closing_edge(cell)]
-    clock, active = clock_pin(cell)
+    clock, active = control_pin(cell)
     data    = cell.flip_flop.next_state
     output  = cell.outputs[0]
     prelude = (ordered(cell, {data: 1, clock: 1 - active}), ordered(cell, {data: 1, clock: active}))
@@ -257,7 +247,7 @@ def quiet_edges(cell):
 
 def flop_held(cell):
     """every input state holds either value, the clock moving to its level after the write"""
-    clock, active = clock_pin(cell)
+    clock, active = control_pin(cell)
     data  = cell.flip_flop.next_state
     found = []
     for state in states([pin.name for pin in cell.inputs]):
@@ -346,7 +336,7 @@ class Characterizer:
 
     def clock(self):
         """the clock or enable input and the level that its writing edge reaches"""
-        return enable_pin(self.cell) if self.cell.latch else clock_pin(self.cell)
+        return control_pin(self.cell)
 
     def settle(self, load):
         return (d.LATCH_SETTLE if self.clocked else d.SETTLE) + d.SETTLE_RC * load
@@ -562,7 +552,7 @@ class Characterizer:
 
     def constraints(self, transparent):
         """setup and hold tables of a latch's data against the closing edge of its enable"""
-        enable, opened = enable_pin(self.cell)
+        enable, opened = control_pin(self.cell)
         data   = self.cell.latch.data_in
         output = self.cell.outputs[0]
         vout   = self.corner.supply(output.supply)
@@ -583,7 +573,7 @@ class Characterizer:
 
     def flop_constraints(self, clocked):
         """setup and hold tables of a flip-flop's data against the active edge of its clock"""
-        clock, active = clock_pin(self.cell)
+        clock, active = control_pin(self.cell)
         data    = self.cell.flip_flop.next_state
         output  = self.cell.outputs[0]
         vout    = self.corner.supply(output.supply)

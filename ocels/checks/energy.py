@@ -315,9 +315,15 @@ def pin_level(pin, supply, where):
 
 
 # ------------------------------------------------------------------------------
-# latch
+# latch and flip-flop
 # ------------------------------------------------------------------------------
-def enable_level(enable, inputs, where, role="latch enable"):
+# Each storage group with its article, clock and data attributes, the name of
+# its clock in messages, and a group that a cell may not carry beside it
+STORAGE = {"latch": ("a",  "enable",     "data_in",    "enable", None),
+           "ff":    ("an", "clocked_on", "next_state", "clock",  "latch")}
+
+
+def enable_level(enable, inputs, where, role):
     """the pin of a latch enable or flip-flop clock, and whether its high level opens or clocks the cell"""
     try:
         names = sorted(str(symbol) for symbol in parse_boolean_function(enable).free_symbols)
@@ -331,67 +337,56 @@ def enable_level(enable, inputs, where, role="latch enable"):
     return names[0], high
 
 
-def cell_latch(group, cell, inputs, where):
-    """the cell's latch group, or None for a cell without one"""
-    groups = group.get_groups("latch")
-    listed = CELLS[cell].latch if cell in CELLS else None
+def storage_group(group, cell, inputs, where, kind, listed):
+    """(state names, clock, data, clock pin, whether its high level acts) of the cell's latch or ff group, or None"""
+    article, clock_key, data_key, role, excluded = STORAGE[kind]
+    groups = group.get_groups(kind)
     if not groups:
         if listed:
-            raise EnergyError(f"{where}: no latch group, though ocels/library.py gives {cell} one")
+            raise EnergyError(f"{where}: no {kind} group, though ocels/library.py gives {cell} one")
         return None
     if len(groups) > 1:
-        raise EnergyError(f"{where}: {len(groups)} latch groups")
+        raise EnergyError(f"{where}: {len(groups)} {kind} groups")
     if cell in CELLS and not listed:
-        raise EnergyError(f"{where}: a latch group, though ocels/library.py gives {cell} none")
+        raise EnergyError(f"{where}: {article} {kind} group, though ocels/library.py gives {cell} none")
+    if excluded and group.get_groups(excluded):
+        raise EnergyError(f"{where}: both a {excluded} and {article} {kind} group")
 
-    latch = groups[0]
-    names = [plain(name) for name in latch.args]
+    stored = groups[0]
+    names  = [plain(name) for name in stored.args]
     if len(names) != 2 or not all(names):
-        raise EnergyError(f"{where}: the latch group needs two state names, not {len(names)}")
-    enable = attribute(latch, "enable", f"{where} latch")
-    data   = attribute(latch, "data_in", f"{where} latch")
-    pin, opens = enable_level(enable, inputs, where)
+        raise EnergyError(f"{where}: the {kind} group needs two state names, not {len(names)}")
+    clock = attribute(stored, clock_key, f"{where} {kind}")
+    data  = attribute(stored, data_key, f"{where} {kind}")
+    pin, high = enable_level(clock, inputs, where, f"{kind} {clock_key}")
     if data not in inputs or data == pin:
-        raise EnergyError(f"{where}: latch data_in {data!r} names no input pin of the cell beside the enable")
+        raise EnergyError(f"{where}: {kind} {data_key} {data!r} names no input pin of the cell beside the {role}")
     others = [name for name in inputs if name not in (pin, data)]
     if others:
         raise EnergyError(f"{where}: input {others[0]} is a side state, which this check does not simulate")
+    return names, clock, data, pin, high
+
+
+def cell_latch(group, cell, inputs, where):
+    """the cell's latch group, or None for a cell without one"""
+    listed = CELLS[cell].latch if cell in CELLS else None
+    found  = storage_group(group, cell, inputs, where, "latch", listed)
+    if found is None:
+        return None
+    names, enable, data, pin, opens = found
     if listed and (listed.state, listed.inverse, listed.enable, listed.data_in) != (*names, enable, data):
         raise EnergyError(f"{where}: latch ({', '.join(names)}) with enable {enable} and data_in {data} "
                           f"is not the latch of ocels/library.py")
     return Latch(state=names[0], inverse=names[1], data=data, enable=pin, opens=opens)
 
 
-# ------------------------------------------------------------------------------
-# flip-flop
-# ------------------------------------------------------------------------------
 def cell_flop(group, cell, inputs, where):
     """the cell's ff group, or None for a cell without one"""
-    groups = group.get_groups("ff")
     listed = CELLS[cell].flip_flop if cell in CELLS else None
-    if not groups:
-        if listed:
-            raise EnergyError(f"{where}: no ff group, though ocels/library.py gives {cell} one")
+    found  = storage_group(group, cell, inputs, where, "ff", listed)
+    if found is None:
         return None
-    if len(groups) > 1:
-        raise EnergyError(f"{where}: {len(groups)} ff groups")
-    if cell in CELLS and not listed:
-        raise EnergyError(f"{where}: an ff group, though ocels/library.py gives {cell} none")
-    if group.get_groups("latch"):
-        raise EnergyError(f"{where}: both a latch and an ff group")
-
-    flop  = groups[0]
-    names = [plain(name) for name in flop.args]
-    if len(names) != 2 or not all(names):
-        raise EnergyError(f"{where}: the ff group needs two state names, not {len(names)}")
-    clocked_on = attribute(flop, "clocked_on", f"{where} ff")
-    data       = attribute(flop, "next_state", f"{where} ff")
-    pin, rises = enable_level(clocked_on, inputs, where, "ff clocked_on")
-    if data not in inputs or data == pin:
-        raise EnergyError(f"{where}: ff next_state {data!r} names no input pin of the cell beside the clock")
-    others = [name for name in inputs if name not in (pin, data)]
-    if others:
-        raise EnergyError(f"{where}: input {others[0]} is a side state, which this check does not simulate")
+    names, clocked_on, data, pin, rises = found
     if listed and (listed.state, listed.inverse, listed.clocked_on, listed.next_state) != (*names, clocked_on, data):
         raise EnergyError(f"{where}: ff ({', '.join(names)}) clocked on {clocked_on} with next_state {data} "
                           f"is not the flip-flop of ocels/library.py")
