@@ -585,10 +585,10 @@ rows that stand for them.
      - The characterisation of LCRFF_X1 alone took 951 s held to two cores by
        taskset after the search was narrowed (section 10.3 of the Ocels
        Characterisation), against 1064 s with the search of the latch. The
-       whole CI on two cores comes to an estimated 63 minutes, section 2 of
-       the Ocels Sign-off Record, so the budget stands as pending row
-       ``plan:budget:two_cores``. The retention benches are not in that
-       estimate.
+       whole ``bash .ci/run`` held to two cores took 3612 s on commit
+       47207e4, 12 s over the 60 minutes (Ocels Sign-off Record, section 2),
+       so the budget stands as pending row ``plan:budget:two_cores``. The
+       retention benches are not in that run.
    * - 27
      - low
      - A thick nMOS with its gate at 0.6 V still carries 1.4 to 2.1 uA/um at

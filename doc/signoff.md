@@ -81,23 +81,20 @@ characterisation of LCRFF_X1 alone took 436.5 s at typ and 514.6 s at slow,
 951 s in all, with the narrowed constraint search of section 10.3 of the Ocels
 Characterisation. With the search of the latch it took 1064 s.
 
-The whole CI on two cores is estimated from the measured run of 1534 s on
-commit f0bce6f. The table below gives the parts that LSUP_LO_X1's pulse width
-and LCRFF_X1 add, each with its source. The sum is about 3800 s, or 63
-minutes, against the budget of 60 minutes, so the budget stands as the
-pending row plan:budget:two_cores with this figure. The retention benches of
-LCRFF_X1, which are not written yet, will add to it.
-
-| Part added                             | Time on two cores | Source                                            |
-|----------------------------------------|-------------------|---------------------------------------------------|
-| pulse width of LSUP_LO_X1              | about 150 s       | section 9.6 of the Ocels Characterisation         |
-| characterisation of LCRFF_X1           | 951 s             | measured as above                                 |
-| bench write_lcrff, 81 points           | about 365 s       | one point measured at 9 s                         |
-| logic and arcs checks of LCRFF_X1      | about 200 s       | scaled from LSUP_LO_X1's increment                |
-| drc, abutment, lvs and pex of LCRFF_X1 | about 55 s        | scaled from an 8-core signoff run                 |
-| energy check of LCRFF_X1               | about 70 s        | measured 34 s on four cores                       |
-| tests of LCRFF_X1                      | about 175 s       | measured about 100 s on four cores                |
-| faults check, five entries             | about 300 s       | the half-width entry runs 27 points one at a time |
+The whole `bash .ci/run` on commit 47207e4, in a clean clone with an empty
+HOME and held to two cores by `taskset -c 6,7`, passed in 3612 s, 12 s over
+the budget of 60 minutes. Other CI and characterisation runs held to the
+other six cores ran beside it throughout. Its typ and slow corners took 851.8 s and 1115.7 s, of
+which LSUP_LO_X1 took 370.1 s and 467.5 s and LCRFF_X1 430.4 s and 554.3 s.
+The tests took 668 s, and signoff's check spec 530 s, arcs 303 s, faults 199 s
+and logic 181 s. The budget therefore stands as the pending row
+plan:budget:two_cores with this figure. The retention benches of LCRFF_X1,
+which are not written yet, will add to it. Two cuts of the characterisation
+are not made yet. Most widened brackets of the constraint search lie at the
+start of a table row, which a better seed would spare, and the pulse width
+search could take 5 steps in place of 8. The run of the same commit held to
+six cores, beside it and beside other characterisation runs, passed in
+2684 s.
 
 The write bench runs its ratio copies and its written copy in two ngspice
 runs, since in one deck the held copies tripled the time of each transient
