@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# clocked_model.py    Icarus runs of the clocked cells' Verilog models
+# clocked_model.py    Icarus benches and runs of the cells' Verilog models
 # ------------------------------------------------------------------------------
 import subprocess
 

@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
 # test_lsup_model.py    LSUP_XC_X1 Verilog model under Icarus
 # ------------------------------------------------------------------------------
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from clocked_model import simulate
 from ocels.views import verilog
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -67,16 +67,6 @@ def bench(steps):
                   f'    #5 $display("{label} %b", y);']
     lines += ["    $finish;", "  end", "endmodule", ""]
     return "\n".join(lines)
-
-
-def simulate(tmp_path, model, text, *options):
-    (tmp_path / "bench.v").write_text(text)
-    compiled = subprocess.run(["iverilog", *options, "-o", str(tmp_path / "bench.vvp"), str(model),
-                               str(tmp_path / "bench.v")], capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    return dict(line.split() for line in run.stdout.splitlines() if len(line.split()) == 2)
 
 
 # ------------------------------------------------------------------------------
