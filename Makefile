@@ -14,7 +14,7 @@ BLOCK   := $(BUILD)/block
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all requirements cells views lef extracted liberty verilog block test ties exposure levels energy check \
-        signoff compare commit-views clean $(CELLS)
+        signoff compare figures commit-views clean $(CELLS)
 
 # ------------------------------------------------------------------------------
 # top targets
@@ -27,7 +27,7 @@ requirements:
 
 check: test ties exposure levels energy signoff
 
-# The comparison bench's tests simulate the extracted LSUP_XC_X1.
+# The comparison benches' tests simulate the extracted LSUP_XC_X1 and LCRFF_X1.
 test: extracted
 	$(PYTHON) -m pytest -q tests
 
@@ -56,6 +56,11 @@ signoff:
 
 compare:
 	$(PYTHON) -m ocels.study.kit
+
+# The datasheet's layout picture and retention plot, which are committed
+figures: extracted
+	$(PYTHON) doc/figures/layout_picture.py LCRFF_X1
+	$(PYTHON) doc/figures/retention_plot.py LCRFF_X1
 
 # ------------------------------------------------------------------------------
 # cells

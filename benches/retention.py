@@ -62,11 +62,20 @@ class Phase:
 
 
 # Every clock and data edge and every supply ramp carries at least 20 source
-# intervals, which bounds ngspice's step there by breakpoints. The write gets
+# intervals, which bounds ngspice's step there by breakpoints. The writes get
 # one every half nanosecond, and the rest and the hold none, so ngspice takes
 # its own step there.
+# The slave powers up at its balance point, where a nodeset does not hold it,
+# so a first write of the other value sets the state that the write of the
+# stored value then overturns.
 PHASES = (
-    Phase("start",       10e-9,   1, 1, 0, "value"),
+    Phase("start",       10e-9,   1, 1, 0, "other"),
+    Phase("first_rises", 0.1e-9, 20, 1, 1, "other"),
+    Phase("first_write", 50e-9, 100, 1, 1, "other"),
+    Phase("first_falls", 0.1e-9, 20, 1, 0, "other"),
+    Phase("first_rest",  10e-9,  20, 1, 0, "other"),
+    Phase("data_sets",   0.1e-9, 20, 1, 0, "value"),
+    Phase("setup",       10e-9,  20, 1, 0, "value"),
     Phase("clock_rises", 0.1e-9, 20, 1, 1, "value"),
     Phase("write",       50e-9, 100, 1, 1, "value"),
     Phase("clock_falls", 0.1e-9, 20, 1, 0, "value"),
@@ -77,6 +86,7 @@ PHASES = (
     Phase("hold",        1e-3,    1, 0, 0, "other"),
     Phase("power_up",    10e-6,  20, 1, 0, "other", ramp=True),
     Phase("restored",    10e-6,   1, 1, 0, "other"),
+    Phase("read",        1e-6,    1, 1, 0, "other"),
 )
 
 
@@ -147,11 +157,11 @@ def instance(cell):
 
 def transient_deck(cell, sequence, header, netlist, raw):
     ends, starts = sequence.ends(), sequence.starts()
-    high, low    = cell.low[1 - sequence.value], cell.low[sequence.value]
+    high         = cell.low[1 - sequence.value]
     stop         = ends[sequence.phases[-1].name]
+    read         = ends.get("restored", stop)
     lines = [f"* retention {cell.name} value {sequence.value}", header.rstrip(),
              f".include {Path(netlist).resolve()}", instance(cell).rstrip(), sequence.sources().rstrip(),
-             f".nodeset v(xw.{high})=0 v(xw.{low})={sequence.vddh}",
              f".option {OPTIONS}",
              ".control",
              "set filetype=binary",
@@ -161,13 +171,13 @@ def transient_deck(cell, sequence, header, netlist, raw):
         down, hold_end = starts["power_down"], ends["hold"]
         quiet = starts["hold"] + QUIET * (ends["hold"] - starts["hold"])
         lines += [f"meas tran q_before find v(q) at={ends['rest']:.12g}",
-                  f"meas tran q_after find v(q) at={stop:.12g}",
-                  f"meas tran high_min min v(xw.{high}) from={down:.12g} to={stop:.12g}",
+                  f"meas tran q_after find v(q) at={read:.12g}",
+                  f"meas tran high_min min v(xw.{high}) from={down:.12g} to={read:.12g}",
                   f"meas tran vdd_hold_max max i(vvdd) from={quiet:.12g} to={hold_end:.12g}",
                   f"meas tran vdd_hold_min min i(vvdd) from={quiet:.12g} to={hold_end:.12g}",
                   f"meas tran vddh_hold_max max i(vvddh) from={quiet:.12g} to={hold_end:.12g}",
                   f"meas tran vddh_hold_min min i(vvddh) from={quiet:.12g} to={hold_end:.12g}",
-                  f"meas tran v_end find v(vdd) at={stop:.12g}"]
+                  f"meas tran v_end find v(vdd) at={read:.12g}"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -260,7 +270,10 @@ def model_bench(cell, value):
         "  wire q;",
         f"  {cell.name} dut (.D(d), .CLK(clk), .Q(q), .VDD(vdd), .VDDH(vddh), .VSS(vss));",
         "  initial begin",
-        f"    vdd_level = 1'b1; vddh_level = 1'b1; vss_level = 1'b0; clk = 1'b0; d = 1'b{value};",
+        f"    vdd_level = 1'b1; vddh_level = 1'b1; vss_level = 1'b0; clk = 1'b0; d = 1'b{other};",
+        "    #10 clk = 1'b1;",
+        "    #50 clk = 1'b0;",
+        f"    #10 d = 1'b{value};",
         "    #10 clk = 1'b1;",
         "    #50 clk = 1'b0;",
         f"    #10 d = 1'b{other};",

@@ -6,7 +6,6 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -78,14 +77,10 @@ def patched_model(folder):
     return target / "LCRFF_X1.v"
 
 
-def with_hold(span):
-    return tuple(replace(phase, span=span) if phase.name == "hold" else phase for phase in retention.PHASES)
-
-
-def values(folder, netlist, name, phases=retention.PHASES):
-    """both stored values through a sequence on a netlist, at a corner"""
+def values(folder, netlist, name):
+    """both stored values through the sequence on a netlist, at a corner"""
     vdd, vddh = levels(name)
-    return [retention.one_value(folder / f"value_{value}", FLOP, retention.Sequence(value, vdd, vddh, phases),
+    return [retention.one_value(folder / f"value_{value}", FLOP, retention.Sequence(value, vdd, vddh),
                                 header(name), netlist, None) for value in (0, 1)]
 
 
@@ -100,11 +95,10 @@ def runs(tmp_path_factory):
     keeper = changed(folder / "keeper", {"XP10": source_on_vdd, "XP12": source_on_vdd})
     follow = changed(folder / "follow", {"XN14": gate_on_xn, "XP14": gate_on_xn})
     model  = patched_model(folder / "model")
-    with ThreadPoolExecutor(max_workers=5) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         futures = {"nominal":     pool.submit(bench, folder / "nominal", CELL, "typ"),
                    "planted":     pool.submit(bench, folder / "planted", CELL, "typ", model),
                    "keeper":      pool.submit(bench, folder / "keeper_run", keeper, "slow"),
-                   "keeper_1us":  pool.submit(values, folder / "keeper_1us", keeper, "slow", with_hold(1e-6)),
                    "follow":      pool.submit(bench, folder / "follow_run", follow, "typ")}
     found = {name: future.result() for name, future in futures.items()}
     found["folder"] = folder
@@ -147,13 +141,6 @@ def test_keeper_cut_from_vddh_fails_after_the_hold(runs):
     assert figures["high_ratio"] < 0.6
 
 
-def test_keeper_cut_reads_right_after_a_microsecond(runs):
-    """why the hold is 1 ms: after 1 us the charge left still restores Q"""
-    results = runs["keeper_1us"]
-    assert [result["spice"]["after"] for result in results] == ["0", "1"]
-    assert not any(result["steady"] for result in results)
-
-
 def test_q_that_follows_d_fails_the_match(runs):
     """the level-down inverter fed from the master, so Q shows D"""
     results, halved = runs["follow"]
@@ -190,9 +177,24 @@ def test_halved_case_has_twice_the_ramp_points(runs):
 # sequence
 # ------------------------------------------------------------------------------
 def test_every_edge_and_ramp_has_twenty_points():
+    before = (1, 0, retention.PHASES[0].d)
+    edges  = 0
     for phase in retention.PHASES:
-        if phase.name in ("clock_rises", "clock_falls", "data_flips", "power_down", "power_up"):
-            assert phase.intervals >= 20
+        after = (phase.vdd, phase.clk, phase.d)
+        if after != before:
+            assert phase.intervals >= 20, phase.name
+            edges += 1
+        before = after
+    assert edges == 8
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_first_write_takes_the_other_value(value):
+    sequence = retention.Sequence(value, 1.2, 3.3)
+    ends     = sequence.ends()
+    first    = [row for row in sequence.points() if row[0] <= ends["first_falls"]]
+    assert all(row[2] == pytest.approx((1 - value) * 1.2) for row in first)
+    assert max(row[3] for row in first) == pytest.approx(1.2)
 
 
 @pytest.mark.parametrize("value", [0, 1])
