@@ -22,8 +22,8 @@ template, the level-up shifter LSUP_XC_X1, the level-up latch LSUP_LO_X1 and
 the retention flip-flop LCRFF_X1. The template cells run on VDDH with
 thick-oxide devices, and TAP_X1, FILL1 and FILL2 hold no devices. The other
 three cells add thin-oxide devices on VDD. The exposure check runs on all of
-them. LCRFF_SP_X1, RSBRFF_X1, ISOLO_X1 and the retention benches are not
-built, so every row that depends on them names a pending row. Section 5
+them. LCRFF_SP_X1, RSBRFF_X1 and ISOLO_X1 are not built, so every row that
+depends on them names a pending row. Section 5
 records the random fault draw on the template cells and what it changed,
 section 6 the findings of the second review round that LSUP_XC_X1 answers, and
 section 7 the findings of the third round on the flip-flops.
@@ -147,9 +147,14 @@ The fix of each is already part of the Ocels Library Architecture.
        charge droops 9 mV in 1 us at ss and 125 °C, so a latch with a broken
        keeper passes.
      - The retention bench holds for 1 ms with VDD at 0 V.
-     - The retention rows of both flip-flops, and a test case with a broken
-       keeper that the bench must fail. Pending rows
-       ``ocels:spec:lcrff_retention*``, ``ocels:spec:lcrff_sp_*`` and
+     - The bench retention_lcrff (benches/retention.py) holds LCRFF_X1 for
+       1 ms at VDD = 0 V and also asks that the DC operating point at
+       VDD = 0 V, started from the held state, keep the stored value. In
+       tests/test_retention.py a copy of the cell has its slave pull-ups cut
+       from VDDH and fed from VDD, so the retained high rests on charge in
+       the hold. At the slow corner the bench gives match = 0 for it, with
+       no held steady state and the retained high below 0.6 of VDDH. The
+       other flip-flops stand as pending rows ``ocels:spec:lcrff_sp_*`` and
        ``ocels:spec:rsbrff_*``.
    * - 9
      - medium
@@ -205,10 +210,11 @@ The fix of each is already part of the Ocels Library Architecture.
 
 The second review raised six cases against the plan. Each row below gives the
 case, its status and the rule that the part must follow when it is built. The
-status is one of fixed, already handled, not built yet, still open or wrong.
-Cases 1 to 5 hold for the plan as written. Case 2 is fixed in the exposure
-check. The parts that cases 1, 4 and 5 concern do not exist yet, so each of them
-stands as a project row in the pending list. Case 3 is benched with A low and
+status is one of fixed, built for a cell, already handled, not built yet,
+still open or wrong. Cases 1 to 5 hold for the plan as written. Case 2 is
+fixed in the exposure check. Cases 1 and 5 are built for LCRFF_X1 and wait
+for RSBRFF_X1, and case 4 concerns that cell alone, so each of them stands as
+a project row in the pending list. Case 3 is benched with A low and
 not met, and its row in the pending list gives the figures. Case 6 does
 not hold for the long slave pull-up it was argued from, but it holds for a
 short pull-up, as section 4 shows, and the specification now has a skew
@@ -228,12 +234,14 @@ corner for it.
        gives 1.0 and passes. The absolute 10 nA rows cover only LSUP_XC_X1,
        LSUP_LO_X1 and ISOLO_X1, and the current during the hold is a stretch
        row only.
-     - not built yet
-     - The retention bench of each flip-flop prints the VDD and the VDDH
-       current separately, for both stored values, before power-down, during
-       the hold and after restore. The project's configuration binds each of
-       them to the static rows' limit of 10 nA at 25 °C. The dc_ratio rows
-       stay as they are.
+     - built for LCRFF_X1
+     - The retention bench of each flip-flop bounds the VDD and the VDDH
+       current alone, for both stored values, before power-down, during the
+       hold and after restore. The specification now holds these as the rows
+       of the current at rest, 100 nA, and in the hold, 10 nA, at every
+       corner, beside the dc_ratio rows. retention_lcrff meets them for
+       LCRFF_X1 with 1.728 nA at rest and 0.0117 nA in the hold, both at
+       slow. RSBRFF_X1 is not drawn yet.
      - ``plan:review:case1``
    * - 2
      - The exposure check starts only the supply nets at a level, so input
@@ -287,11 +295,13 @@ corner for it.
    * - 5
      - The retention bench can pass a cell that lost its state, because D
        still carries the stored value when VDD returns.
-     - not built yet
+     - built for LCRFF_X1
      - After the write and with CLK low, D takes the opposite value before VDD
        falls and keeps it through restore, for both stored values. The bench's
        tests include a cell that takes D on restore, which the bench must
-       fail.
+       fail. In tests/test_retention.py the level-down inverter of a copy of
+       LCRFF_X1 takes its input from the master, so Q shows D, and the bench
+       gives match = 0. RSBRFF_X1 is not drawn yet.
      - ``plan:review:case5``
    * - 6
      - The write and switch sweeps leave out slow nMOS with fast pMOS. The case
@@ -453,9 +463,11 @@ TAP_X1's substrate tie in band P2, which the VSS strip would otherwise hide.
 
 The findings below keep the numbering and severity of the second review round
 (Ocels Design Review, section 4). Each names the run or test that covers it
-for LSUP_XC_X1. The signoff run cited is `signoff run signoff/ocels.toml` on
-commit 4efd2de, which ended in SIGNOFF OPEN with every row of the
-specification for LSUP_XC_X1 met.
+for LSUP_XC_X1, and findings 8, 15, 16 and 18 also for LCRFF_X1. The signoff
+run cited for LSUP_XC_X1 is `signoff run signoff/ocels.toml` on commit
+4efd2de, which ended in SIGNOFF OPEN with every row of the specification for
+LSUP_XC_X1 met. The run cited for LCRFF_X1 is the one on commit 6684c55,
+which ended in SIGNOFF OPEN with every row of LCRFF_X1 met.
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +515,25 @@ specification for LSUP_XC_X1 met.
        The case tests/cases/lsup_vddh_into_vdd.spice adds a thick pMOS from
        VDDH into VDD, and the bench reports both supplies above 10 nA, equal
        within 1%. In the signoff run lsup_xc_static gives 0.072 nA at most, at
-       the skew corner, from the VDD source.
+       the skew corner, from the VDD source. The retention bench of LCRFF_X1
+       bounds the two supplies of each operating point and of the hold alone
+       in the same way, and tests/test_retention.py gives it a path of
+       9.44 uA from VDDH into VDD in either sense, which it reports as
+       9440 nA.
+   * - 16
+     - medium
+     - Thirty pass or fail mismatch samples pass a restore that fails 1% of
+       the time in 74% of draws.
+     - A continuous restore margin, the lowest retained high over VDDH, at
+       least 0.6 nominal at every corner and three sigma below the mean of
+       30 samples at typ.
+     - Rows lcrff_restore_margin and lcrff_restore_margin_mismatch in the
+       signoff run on commit 6684c55, with 0.99994 at slow, the least corner,
+       and 0.99996 three sigma below the mean at typ. The bench reads the
+       lowest voltage of the retained high from the start of the power-down
+       to the read, and tests/test_retention.py reads it again from the raw
+       file of the same run. The other flip-flops stand as pending rows
+       ``ocels:spec:lcrff_sp_*`` and ``ocels:spec:rsbrff_*``.
    * - 17
      - medium
      - The exposure check reads one cell at a time, so a block netlist that
@@ -521,6 +551,19 @@ specification for LSUP_XC_X1 met.
        Liberty and a garbled netlist. The fault that swaps RESTORE and CLK
        on an RSBRFF_X1 instance waits for that cell, in pending row
        ``plan:fault:restore_clk_swapped``.
+   * - 18
+     - medium
+     - The budget had no row for the specification benches, whose retention
+       runs with a hold of 1 ms would cost hours at the characteriser's fixed
+       step.
+     - A budget row and a step policy for the hold, with the step bounded on
+       ramps and edges and free in the hold.
+     - The count and time of the specification benches in the Ocels Sign-off
+       Record, section 2. In the signoff run on commit 6684c55 they ran 174
+       times and the check spec took 277 s on 8 cores. The 33 runs of
+       retention_lcrff took 795.7 s together, each holding three transients
+       of 1.03 ms. The whole CI on two cores is open as pending row
+       ``plan:budget:two_cores``.
    * - 22
      - medium
      - The full latch adds contention, since its nMOS keeps the other node low
@@ -537,9 +580,9 @@ specification for LSUP_XC_X1 met.
 The findings below keep the numbering and severity of the third review round
 (Ocels Design Review, section 5), which read the two flip-flop circuits, the
 Liberty attributes of a retention flip-flop and the budget rows. LCRFF_X1 is
-drawn and signed off as a cell. Its retention sequence and the current rows
-of the hold are not benched yet, so findings 24, 25 and 27 name the pending
-rows that stand for them.
+drawn and signed off as a cell, with its retention sequence, currents and
+restore margin benched by retention_lcrff. The runs cited are from the signoff
+run on commit 6684c55.
 
 .. list-table::
    :header-rows: 1
@@ -559,11 +602,18 @@ rows that stand for them.
      - The step is bounded on every supply ramp and clock edge, free in the
        hold, and one case per cell runs again with the ramp step halved as
        the second simulation.
-     - Not built yet. The retention bench of LCRFF_X1 stands as pending rows
-       ``ocels:spec:lcrff_retention`` and ``ocels:spec:lcrff_restore_margin``
-       with their mismatch rows. The write bench write_lcrff met the same
-       stall at clock edges of the extracted cell and now takes the
-       characteriser's solver options and fails any run that ends early.
+     - retention_lcrff puts at least 20 source points on every clock, data
+       and supply edge and one every 0.5 ns through each write, and leaves
+       the rest and the hold to ngspice's own step. A stored 1 runs again
+       with 40 points on each ramp, and match needs that case to read the
+       same Q, keep the same steady state and hold its retained high within
+       0.02 of VDDH of the first run. All three corners and 30 samples give
+       match = 1, and the halved-step case gives 0.99997 against 0.99997 at
+       typ. tests/test_retention.py checks the point counts, a case 0.0199
+       and one 0.0201 apart, and a halved case with another Q. The write
+       bench write_lcrff met the same stall at clock edges of the extracted
+       cell and takes the characteriser's solver options and fails any run
+       that ends early.
    * - 25
      - medium
      - D held at logic 1 through the hold forward-biases the master
@@ -572,9 +622,12 @@ rows that stand for them.
      - D and CLK are driven at the level of VDD, so both are at 0 V while VDD
        is off, and D takes the other value before VDD falls and after it
        returns.
-     - Not built yet, pending row ``ocels:spec:lcrff_hold_current``. The
-       master of LCRFF_X1 has the transmission gate that the finding
-       describes (XN2 and XP2 from D onto node a).
+     - In retention_lcrff D and CLK are sources that follow the VDD
+       waveform, so both are at 0 V in the hold, and tests/test_retention.py
+       checks that for both stored values. The master of LCRFF_X1 has the
+       transmission gate that the finding describes (XN2 and XP2 from D onto
+       node a). Row lcrff_hold_current gives at most 0.0117 nA, at slow, with
+       the VDD source and VDDH each bounded alone.
    * - 26
      - medium
      - A flip-flop deck takes 1.2 to 4.1 s, so four clocked cells would take
@@ -588,7 +641,7 @@ rows that stand for them.
        whole ``bash .ci/run`` held to two cores took 3612 s on commit
        47207e4, 12 s over the 60 minutes (Ocels Sign-off Record, section 2),
        so the budget stands as pending row ``plan:budget:two_cores``. The
-       retention benches are not in that run.
+       retention and comparison benches came after that run.
    * - 27
      - low
      - A thick nMOS with its gate at 0.6 V still carries 1.4 to 2.1 uA/um at
@@ -598,5 +651,6 @@ rows that stand for them.
        clock stays within tens of millivolts of 0 V.
      - In LCRFF_X1 the clk-gated pass devices XN6 and XN8 take their gate from
        ckp, two thin inverters after CLK, so ckp stays at 0 V while CLK does.
-       The ramp itself is not benched yet, pending row
-       ``ocels:spec:lcrff_retention``.
+       retention_lcrff ramps VDD down and up in 10 us with CLK at 0 V, and
+       the retained high stays at 0.99994 of VDDH or more through both ramps
+       at every corner.

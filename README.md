@@ -34,7 +34,10 @@ of the library. LCRFF_X1 is the level-converting retention flip-flop built
 around the same pass network and slave latch. Its master runs on VDD, its
 slave on VDDH keeps the state while VDD is off and CLK is held low, and
 thick-oxide inverters on VDD give Q. The benches of these cells under benches/
-run in the sign-off.
+run in the sign-off. Among them, benches/retention.py takes LCRFF_X1 through
+its standby sequence with a hold of 1 ms at VDD = 0 V, compares Q after the
+restore with the Verilog model in Icarus Verilog and bounds the supply
+currents before, during and after the hold.
 The row template and the rules behind it are described in doc/template.md, the
 characterisation and the shifter's sizing in doc/characterization.md, the
 write-ability sizing of the pass network in doc/sizing.md, and the state of
@@ -81,7 +84,9 @@ files (section 7 of the Ocels Characterisation), and then
 `signoff run signoff/ocels.toml`.
 A single cell is rebuilt with `make CELL`, for example `make INV_X1`.
 `make compare` prints the area, delay, energy and leakage of the Ocels cells
-beside the kit's nearest cells.
+beside the kit's nearest cells. `make figures` draws the layout picture and
+the retention plot of doc/LCRFF_X1.md into doc/figures/ from the built GDS
+and the extracted netlist.
 
 The committed LEF, Liberty and Verilog files are compared with the rebuilt
 ones by the sign-off. After a change to a layout, a schematic or the

@@ -28,7 +28,10 @@ The cell is 40 sites wide on the Ocels18T row, 19.20 x 7.56 um, which is
 145.15 um². Band P1 sets the width. It holds the four pass devices of four
 fingers each, the two slave nMOS stacks and the two level-down nMOS. The
 level-down pMOS sit in band N12 under their own ThickGateOx region, as the
-Ocels Row Template, section 7, describes.
+Ocels Row Template, section 7, describes. The picture below is drawn by
+doc/figures/layout_picture.py from the built GDS (`make figures`).
+
+![LCRFF_X1 layout](figures/LCRFF_X1_layout.png)
 
 ## 2 Pins
 
@@ -105,29 +108,107 @@ domain and so fall to 0 V with it. The slave then holds the state on VDDH
 with VDD at 0 V. When VDD returns the level-down inverters give Q from the
 slave, and the master, which powers up in an arbitrary state, reaches the
 slave only at the next rising edge of CLK. The Verilog model follows the same
-rules, with Q and the master unknown while VDD is not at 1.
+rules, with Q and the master unknown while VDD is not at 1. The thin-oxide
+devices of the cell have no terminal that can reach VDDH, which the exposure
+row lcrff_x1_exposure confirms on the extracted netlist and `make exposure`
+on the schematic.
 
-The retention sequence, the currents in the hold and after restore and the
-restore margin are not benched yet, and their rows stand in signoff/pending.
-The thin-oxide devices of the cell have no terminal that can reach VDDH, which
-the exposure row lcrff_x1_exposure confirms on the extracted netlist and
-`make exposure` on the schematic.
+The retention bench retention_lcrff (benches/retention.py) runs this
+sequence on the extracted cell for each stored value. It first writes the
+other value and then the stored one, each with a CLK pulse of 50 ns, takes D
+to the other value 10 ns after CLK falls, ramps VDD to 0 V in 10 us, holds it
+there for 1 ms, ramps it back in 10 us and reads Q 10 us later. D and CLK ride
+on VDD, so both are at 0 V in the hold. The same sequence runs on the Verilog
+model in Icarus Verilog, and Q before power-down and after the restore must
+agree with it. DC operating points started from the state of the run give the
+static currents before power-down, at the end of the hold and after the
+restore, and the one in the hold must still hold the stored value. Every
+clock, data and supply edge carries at least 20 source points, which bounds
+the time step there, and a stored 1 runs again with twice the points on each
+ramp as the bench's second simulation. The plot below shows a stored 1 at
+typ, drawn by doc/figures/retention_plot.py from the extracted netlist.
 
-## 6 Comparison with the Kit's Flip-Flop
+![LCRFF_X1 retention sequence](figures/LCRFF_X1_retention.svg)
 
-The table compares the cell with the kit's sg13g2_dfrbpq_1 at typ, read from
-each library's typ Liberty file at a CLK transition of 0.08 ns and a load of
-15 fF. The kit's cell has a reset, which LCRFF_X1 lacks, and it keeps its
-state only while VDD stays up.
+The table gives the retention figures of the signoff run on commit 6684c55.
+Currents are the largest magnitude of either supply's current alone over
+both stored values. The mismatch line covers 30 samples at typ.
 
-| Figure                  | LCRFF_X1 | sg13g2_dfrbpq_1 |
-|-------------------------|----------|-----------------|
-| area (um²)              | 145.15   | 48.99           |
-| CLK to Q rise (ns)      | 1.416    | 0.227           |
-| CLK to Q fall (ns)      | 11.35    | 0.218           |
-| leakage, VDD up (pW)    | 301.8    | 510.5           |
+| Figure                          | Limit      | typ        | slow      | skew       | 30 samples at typ       |
+|---------------------------------|------------|------------|-----------|------------|-------------------------|
+| Q after restore equals model    | = 1        | 1          | 1         | 1          | 1 in every sample       |
+| current after over before       | ≤ 1.5      | 1.000      | 1.000     | 1.000      |                         |
+| current at rest, VDD up         | ≤ 100 nA   | 0.278 nA   | 1.728 nA  | 0.046 nA   |                         |
+| current in the hold             | ≤ 10 nA    | 0.0016 nA  | 0.0117 nA | 0.0014 nA  |                         |
+| lowest retained high over VDDH  | ≥ 0.6      | 0.99997    | 0.99994   | 0.99998    | 0.99996 at three sigma  |
 
-LCRFF_X1 is three times the area of the kit's flip-flop. It is slower on both
-edges, by 6 times on the rising Q, which is driven by a thick-oxide pMOS at
-core level, and by 50 times on the falling Q. In return it keeps its state
-with the core supply off, which the kit's cell cannot do.
+The current at rest is the thin-oxide leakage of the master and the clock on
+VDD. In the hold VDDH carries the off current of the pass stack, the slave
+pMOS pair and the slave nMOS pair on the side of the high node. A hand
+calculation from single thick-oxide devices at slow, 11.82 pA for either
+value, lies within 1.7% of the bench's operating point on the schematic
+(tests/test_hold_current.py).
+
+## 6 Comparison Figures
+
+These figures are printed for the comparison of the retention flip-flops and
+gate nothing. They come from the same signoff run. Standby power is VDDH times
+its current at the steady state with VDD at 0 V, the larger of the two stored
+values. Energy is drawn from VDD and VDDH with D toggling every cycle at
+20 MHz and 15 fF on Q. The highest clock rate is a bisection of 8 steps
+between 10 MHz and 1 GHz, with D held for four cycles at each value and Q
+required at its level over the last quarter of every cycle. The retention
+margin is 3.0 V less the lowest VDDH at which the whole retention sequence
+gives back both values, found in 6 bisection steps between 0 V and 3.0 V.
+
+| Figure                | typ        | slow       | skew       |
+|-----------------------|------------|------------|------------|
+| standby VDDH power    | 0.330 pW   | 34.96 pW   | 0.161 pW   |
+| energy per D toggle   | 554 fJ     | 429 fJ     | 609 fJ     |
+| highest clock rate    | 60.4 MHz   | 35.9 MHz   | 86.6 MHz   |
+| retention margin      | 2.344 V    | 2.391 V    | 2.250 V    |
+
+VDDH supplies 454 fJ of the 554 fJ at typ. Each write pulls a slave node low
+against the stacked pMOS pair that holds it high, and that pair stays on until
+the other slave node has risen, so each write draws the node's charge about
+twice. The clock rate is set by the falling Q, which needs the long slave
+pMOS to raise sl. Each figure is checked at one point against a second
+method. The standby power lies within 1.2% of the device off currents times
+their widths at slow, the energy within 1% of C·V² of the switched nodes with
+that double charge at typ, and the clock period at 108% of Liberty's setup
+and CLK to Q fall over three quarters of the cycle at typ.
+
+## 7 Comparison with the Kit's Flip-Flop
+
+The bench compare_dfrbpq runs the extracted cell beside the kit's
+sg13g2_dfrbpq_1 in one ngspice run at each corner. The kit's cell comes from
+the kit's SPICE netlist without layout parasitics, with RESET_B tied to its
+own VDD. Both take a CLK transition of 0.08 ns and a D transition of 0.25 ns
+and drive 15 fF. Setup and hold follow the criterion of the Ocels
+Characterisation, section 10.2, in a bisection of 8 steps. Leakage is the mean
+supply power of the two stored values after 1 ms with CLK low and VDD up.
+Energy is taken over four cycles of D toggling at 20 MHz. What each cell keeps
+is read 1 us after VDD returns from 10 ms at 0 V. The table gives the figures
+of the signoff run on commit 6684c55.
+
+| Figure                   | LCRFF_X1, typ | sg13g2_dfrbpq_1, typ | LCRFF_X1, slow | sg13g2_dfrbpq_1, slow |
+|--------------------------|---------------|----------------------|----------------|-----------------------|
+| area                     | 145.15 um²    | 48.99 um²            | 145.15 um²     | 48.99 um²             |
+| CLK to Q, Q rising       | 1.421 ns      | 0.213 ns             | 2.774 ns       | 0.320 ns              |
+| CLK to Q, Q falling      | 11.34 ns      | 0.204 ns             | 18.87 ns       | 0.311 ns              |
+| setup, D rising / falling | 0.059 / 0.156 ns | 0.164 / 0.129 ns | 0.055 / 0.191 ns | 0.230 / 0.164 ns   |
+| hold, D rising / falling | −0.055 / −0.152 ns | −0.160 / −0.125 ns | −0.051 / −0.188 ns | −0.227 / −0.160 ns |
+| leakage, VDD up          | 292.0 pW      | 468.2 pW             | 1701 pW        | 2328 pW               |
+| energy per D toggle      | 537 fJ        | 51.3 fJ              | 414 fJ         | 41.2 fJ               |
+| keeps its state at VDD = 0 V | yes, both values | no           | yes, both values | no                  |
+
+LCRFF_X1 is three times the area of the kit's flip-flop and ten times its
+energy per toggle. It is slower on both edges, by 7 times on the rising Q,
+which is driven by a thick-oxide pMOS at core level, and by 56 times on the
+falling Q at typ. Its leakage with VDD up is 62% of the kit cell's at typ and
+73% at slow. In return it keeps its state with the core supply off, which the
+kit's cell cannot do. After shorter holds the kit's cell sometimes powered up
+into its old value from the charge left on its nodes, after 10 us at typ and
+up to 1 ms at skew, so the bench holds VDD off for 10 ms. The energy figures
+of this table and of section 6 come from two benches with different steps and
+D transitions, and they differ by 3%.

@@ -14,15 +14,19 @@ files. The exposure row of each cell passes with no thin-oxide
 device on a VDDH level. The rows lsup_xc_switch, lsup_xc_static and
 lsup_xc_vdd_off pass at all three corners, and so do lsup_lo_write_ratio,
 lsup_lo_write and lsup_lo_static, and lcrff_write_ratio and lcrff_write. The
-rows of the retention sequence of LCRFF_X1 have no bench yet and stand in
-signoff/pending. The project's own rows on a VDD that returns
+seven retention rows of LCRFF_X1 pass at all three corners, and the two with
+mismatch in 30 samples at typ. Its four stretch rows of standby power,
+energy, clock rate and retention margin print figures (doc/LCRFF_X1.md,
+sections 5 and 6). The project's own rows on a VDD that returns
 with A low come from the review's case 3. Of those, lsup_xc_vdd_ramp_level
 passes and lsup_xc_vdd_ramp is not met, with its figures in signoff/pending.
 The bench compare_levelup runs LSUP_XC_X1 beside the kit's sg13g2_LevelUp at
 all three corners, and its three ratios are printed as stretch rows that gate
 nothing (doc/LSUP_XC_X1.md, section 6). The bench compare_lsup runs
 LSUP_LO_X1 beside LSUP_XC_X1 in the same way, with one stretch row
-(doc/LSUP_LO_X1.md, section 6). The check routed passes on the block of
+(doc/LSUP_LO_X1.md, section 6), and the bench compare_dfrbpq runs LCRFF_X1
+beside the kit's sg13g2_dfrbpq_1, with two stretch rows (doc/LCRFF_X1.md,
+section 7). The check routed passes on the block of
 section 5, which uses all ten cells. The faults check plants the five faults
 of LCRFF_X1 listed in section 6, and each is caught. Only the specification
 rows of the parts not built yet are open, and signoff/pending gives the reason
@@ -88,13 +92,36 @@ other six cores ran beside it throughout. Its typ and slow corners took 851.8 s 
 which LSUP_LO_X1 took 370.1 s and 467.5 s and LCRFF_X1 430.4 s and 554.3 s.
 The tests took 668 s, and signoff's check spec 530 s, arcs 303 s, faults 199 s
 and logic 181 s. The budget therefore stands as the pending row
-plan:budget:two_cores with this figure. The retention benches of LCRFF_X1,
-which are not written yet, will add to it. Two cuts of the characterisation
+plan:budget:two_cores with this figure. The retention and comparison benches
+of LCRFF_X1, which that run did not have, add to it, as the next paragraph
+shows. Two cuts of the characterisation
 are not made yet. Most widened brackets of the constraint search lie at the
 start of a table row, which a better seed would spare, and the pulse width
 search could take 5 steps in place of 8. The run of the same commit held to
 six cores, beside it and beside other characterisation runs, passed in
 2684 s.
+
+The specification benches ran 174 times in the signoff run on commit 6684c55,
+on 8 cores with no other simulation on the machine, and the check spec took
+277 s of it. The table lists the benches of LCRFF_X1 with the time of each
+run, read from its run folder, and each run holds one ngspice thread at a
+time.
+
+| Bench           | Runs                              | Sum of run times | Longest run |
+|-----------------|-----------------------------------|------------------|-------------|
+| retention_lcrff | 33, three corners and 30 samples  | 795.7 s          | 59.6 s      |
+| fmax_lcrff      | 3                                 | 280.3 s          | 104.9 s     |
+| write_lcrff     | 27                                | 153.6 s          | 7.5 s       |
+| margin_lcrff    | 3                                 | 111.0 s          | 41.0 s      |
+| compare_dfrbpq  | 3                                 | 93.4 s           | 34.4 s      |
+| energy_lcrff    | 3                                 | 20.1 s           | 7.3 s       |
+| standby_lcrff   | 3                                 | 19.2 s           | 6.6 s       |
+
+A retention run holds three transient runs of 1.03 ms, one for each stored
+value and the halved-step case, nine DC operating points and three Icarus
+runs of the model. The other command benches took 27.2 s for
+compare_levelup, 12.1 s for the ten exposure benches and 12.8 s for the two
+static benches, each summed over its runs.
 
 The write bench runs its ratio copies and its written copy in two ngspice
 runs, since in one deck the held copies tripled the time of each transient
