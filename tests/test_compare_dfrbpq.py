@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_compare_dfrbpq.py    LCRFF_X1 and the kit's flip-flop side by side
 # ------------------------------------------------------------------------------
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,15 +9,13 @@ import pytest
 from liberty.parser import parse_liberty
 
 from liberty_point import bilinear
-from signoff_environment import environment
+from signoff_environment import check_built, check_printed, environment, refused, typical_run
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted" / "LCRFF_X1.spice"
 BENCH     = ROOT / "benches" / "compare_dfrbpq.py"
 LIBERTY   = ROOT / "lib" / "ocels_typ_1p20V_3p30V_25C.lib"
-FIGURE    = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
-MISSING   = f"make all builds {EXTRACTED.relative_to(ROOT)}, which is missing"
 
 sys.path.insert(0, str(BENCH.parent))
 import compare_dfrbpq as bench  # noqa: E402
@@ -53,41 +50,21 @@ STATES = {"q0": "!D&!CLK&!IQ", "q1": "D&!CLK&IQ"}
 
 
 # ------------------------------------------------------------------------------
-# helpers
-# ------------------------------------------------------------------------------
-def run_bench(environ):
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environ, capture_output=True, text=True)
-
-
-def refused(environ, message):
-    run = run_bench(environ)
-    assert run.returncode != 0
-    assert not run.stdout.strip()
-    assert run.stderr.startswith("error: ")
-    assert re.search(message, run.stderr), run.stderr
-
-
-@pytest.fixture(scope="module")
-def typical(tmp_path_factory):
-    if not EXTRACTED.is_file():
-        pytest.fail(MISSING)
-    environ = environment(tmp_path_factory.mktemp("typical"), EXTRACTED, "typ")
-    run = run_bench(environ)
-    assert run.returncode == 0, run.stderr
-    return run.stdout, {name: float(value) for name, value in FIGURE.findall(run.stdout)}
-
-
-# ------------------------------------------------------------------------------
 # typical run
 # ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    _, stdout, figures = typical_run(BENCH, EXTRACTED, tmp_path_factory.mktemp("typical"))
+    return stdout, figures
+
+
 def test_extracted_netlist_is_built():
-    assert EXTRACTED.is_file(), MISSING
+    check_built(EXTRACTED)
 
 
 def test_prints_every_figure_and_nothing_else(typical):
-    stdout, figures = typical
-    assert list(figures) == FIGURES
-    assert len(stdout.splitlines()) == len(FIGURES)
+    stdout, _ = typical
+    check_printed(stdout, FIGURES)
 
 
 def test_areas_of_both_cells(typical):
@@ -186,19 +163,21 @@ def test_kit_delay_matches_its_liberty(typical, edge):
 # failures
 # ------------------------------------------------------------------------------
 def test_missing_netlist_exits_non_zero(tmp_path):
-    refused(environment(tmp_path, tmp_path / "absent.spice", "typ"), "absent.spice: no such file")
+    refused(BENCH, environment(tmp_path, tmp_path / "absent.spice", "typ"), pattern="absent.spice: no such file")
 
 
 def test_ngspice_error_exits_non_zero(tmp_path):
-    refused(environment(tmp_path, CASES / "compare_dfrbpq_garbled.spice", "typ"), "ngspice exited with 1")
+    environ = environment(tmp_path, CASES / "compare_dfrbpq_garbled.spice", "typ")
+    refused(BENCH, environ, pattern="ngspice exited with 1")
 
 
 def test_failed_measure_exits_non_zero(tmp_path):
-    refused(environment(tmp_path, CASES / "compare_dfrbpq_stuck.spice", "typ"), "measure +lcrff_rise")
+    refused(BENCH, environment(tmp_path, CASES / "compare_dfrbpq_stuck.spice", "typ"), pattern="measure +lcrff_rise")
 
 
 def test_netlist_without_the_cell_exits_non_zero(tmp_path):
-    refused(environment(tmp_path, CASES / "compare_inverter_only.spice", "typ"), "no subcircuit LCRFF_X1")
+    environ = environment(tmp_path, CASES / "compare_inverter_only.spice", "typ")
+    refused(BENCH, environ, pattern="no subcircuit LCRFF_X1")
 
 
 @pytest.mark.parametrize("present", ["spice", "lef"])
@@ -209,7 +188,7 @@ def test_missing_kit_file_exits_non_zero(tmp_path, present):
     (views / present / name[present]).symlink_to(kit_root() / "libs.ref" / "sg13g2_stdcell" / present / name[present])
     environ = environment(tmp_path, ROOT / "cells" / "LCRFF_X1" / "LCRFF_X1.spice", "typ")
     environ["PDK_ROOT"] = str(tmp_path / "pdk")
-    refused(environ, "no such kit file")
+    refused(BENCH, environ, pattern="no such kit file")
 
 
 # ------------------------------------------------------------------------------

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_compare_levelup.py    LSUP_XC_X1 and kit level shifter side by side
 # ------------------------------------------------------------------------------
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,15 +9,13 @@ import pytest
 from liberty.parser import parse_liberty
 
 from liberty_point import bilinear
-from signoff_environment import environment
+from signoff_environment import FIGURE, check_built, check_printed, environment, refused, typical_run
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted" / "LSUP_XC_X1.spice"
 BENCH     = ROOT / "benches" / "compare_levelup.py"
 LIBERTY   = ROOT / "lib" / "ocels_typ_1p20V_3p30V_25C.lib"
-FIGURE    = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
-MISSING   = f"make all builds {EXTRACTED.relative_to(ROOT)}, which is missing"
 
 sys.path.insert(0, str(BENCH.parent))
 import compare_levelup as bench  # noqa: E402
@@ -41,40 +38,20 @@ FIGURES = ["xc_rise_ns", "xc_fall_ns", "kit_rise_ns", "kit_fall_ns",
 
 
 # ------------------------------------------------------------------------------
-# helpers
-# ------------------------------------------------------------------------------
-def run_bench(environ):
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environ, capture_output=True, text=True)
-
-
-def refused(environ):
-    run = run_bench(environ)
-    assert run.returncode != 0
-    assert not run.stdout.strip()
-    assert run.stderr.startswith("error: ")
-
-
-@pytest.fixture(scope="module")
-def typical(tmp_path_factory):
-    if not EXTRACTED.is_file():
-        pytest.fail(MISSING)
-    environ = environment(tmp_path_factory.mktemp("typical"), EXTRACTED, "typ")
-    run = run_bench(environ)
-    assert run.returncode == 0, run.stderr
-    return environ, run.stdout, {name: float(value) for name, value in FIGURE.findall(run.stdout)}
-
-
-# ------------------------------------------------------------------------------
 # typical run
 # ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    return typical_run(BENCH, EXTRACTED, tmp_path_factory.mktemp("typical"))
+
+
 def test_extracted_netlist_is_built():
-    assert EXTRACTED.is_file(), MISSING
+    check_built(EXTRACTED)
 
 
 def test_prints_every_figure_and_nothing_else(typical):
-    _, stdout, figures = typical
-    assert list(figures) == FIGURES
-    assert len(stdout.splitlines()) == len(FIGURES)
+    _, stdout, _ = typical
+    check_printed(stdout, FIGURES)
 
 
 def test_areas_of_both_cells(typical):
@@ -177,15 +154,15 @@ def test_static_currents_match_plain_operating_points(typical, tmp_path):
 # failures
 # ------------------------------------------------------------------------------
 def test_missing_netlist_exits_non_zero(tmp_path):
-    refused(environment(tmp_path, tmp_path / "absent.spice", "typ"))
+    refused(BENCH, environment(tmp_path, tmp_path / "absent.spice", "typ"))
 
 
 def test_garbled_netlist_exits_non_zero(tmp_path):
-    refused(environment(tmp_path, CASES / "compare_garbled.spice", "typ"))
+    refused(BENCH, environment(tmp_path, CASES / "compare_garbled.spice", "typ"))
 
 
 def test_netlist_without_the_cell_exits_non_zero(tmp_path):
-    refused(environment(tmp_path, CASES / "compare_inverter_only.spice", "typ"))
+    refused(BENCH, environment(tmp_path, CASES / "compare_inverter_only.spice", "typ"))
 
 
 # ------------------------------------------------------------------------------

@@ -2,21 +2,18 @@
 # test_energy_lcrff.py    LCRFF_X1 energy bench against switched capacitance
 # ------------------------------------------------------------------------------
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from signoff_environment import environment
+from signoff_environment import check_built, check_printed, environment, ngspice_printing, refused, typical_run
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted" / "LCRFF_X1.spice"
 BENCH     = ROOT / "benches" / "energy_lcrff.py"
-FIGURE    = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
-MISSING   = f"make all builds {EXTRACTED.relative_to(ROOT)}, which is missing"
 FIGURES   = ["vdd_fj", "vddh_fj", "fj"]
 
 sys.path.insert(0, str(BENCH.parent))
@@ -62,41 +59,20 @@ PORTS = {"d", "clk", "q"}
 
 
 # ------------------------------------------------------------------------------
-# helpers
-# ------------------------------------------------------------------------------
-def run_bench(environ):
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environ, capture_output=True, text=True)
-
-
-def refused(environ, message):
-    run = run_bench(environ)
-    assert run.returncode != 0
-    assert not run.stdout.strip()
-    assert run.stderr.startswith("error: ")
-    assert message in run.stderr
-
-
-@pytest.fixture(scope="module")
-def typical(tmp_path_factory):
-    if not EXTRACTED.is_file():
-        pytest.fail(MISSING)
-    environ = environment(tmp_path_factory.mktemp("typical"), EXTRACTED, "typ")
-    run = run_bench(environ)
-    assert run.returncode == 0, run.stderr
-    return environ, run.stdout, {name: float(value) for name, value in FIGURE.findall(run.stdout)}
-
-
-# ------------------------------------------------------------------------------
 # typical run
 # ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    return typical_run(BENCH, EXTRACTED, tmp_path_factory.mktemp("typical"))
+
+
 def test_extracted_netlist_is_built():
-    assert EXTRACTED.is_file(), MISSING
+    check_built(EXTRACTED)
 
 
 def test_prints_every_figure_and_nothing_else(typical):
-    _, stdout, figures = typical
-    assert list(figures) == FIGURES
-    assert len(stdout.splitlines()) == len(FIGURES)
+    _, stdout, _ = typical
+    check_printed(stdout, FIGURES)
 
 
 def test_total_is_the_sum_of_both_supplies(typical):
@@ -211,27 +187,23 @@ def test_estimate_would_see_swapped_supplies(switched):
 # refused inputs
 # ------------------------------------------------------------------------------
 def test_missing_netlist_exits_non_zero(tmp_path):
-    refused(environment(tmp_path, tmp_path / "absent.spice", "typ"), "absent.spice: no such file")
+    refused(BENCH, environment(tmp_path, tmp_path / "absent.spice", "typ"), "absent.spice: no such file")
 
 
 def test_netlist_without_the_cell_exits_non_zero(tmp_path):
     netlist = ROOT / "cells" / "LSUP_LO_X1" / "LSUP_LO_X1.spice"
-    refused(environment(tmp_path, netlist, "typ"), "no subcircuit LCRFF_X1")
+    refused(BENCH, environment(tmp_path, netlist, "typ"), "no subcircuit LCRFF_X1")
 
 
 def test_ngspice_error_exits_non_zero(tmp_path):
-    refused(environment(tmp_path, CASES / "energy_lcrff_unknown_model.spice", "typ"), "ngspice exited with")
+    refused(BENCH, environment(tmp_path, CASES / "energy_lcrff_unknown_model.spice", "typ"), "ngspice exited with")
 
 
 def test_garbled_ngspice_output_exits_non_zero(tmp_path):
     # An ngspice on PATH that prints a cut and garbled list of measures.
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "ngspice").write_text(f"#!/bin/sh\ncat {CASES / 'energy_lcrff_garbled_output.txt'}\n")
-    (folder / "ngspice").chmod(0o755)
     environ = environment(tmp_path, CASES / "fmax_lcrff_inverter.spice", "typ")
-    environ["PATH"] = f"{folder}:{environ['PATH']}"
-    refused(environ, "ngspice gave no vdd_second, vddh_second")
+    environ = ngspice_printing(tmp_path, environ, CASES / "energy_lcrff_garbled_output.txt")
+    refused(BENCH, environ, "ngspice gave no vdd_second, vddh_second")
 
 
 def test_measure_that_ngspice_does_not_print_exits_non_zero(tmp_path, monkeypatch, capsys):

@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------------------
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,15 +10,13 @@ import pytest
 from liberty.parser import parse_liberty
 
 from liberty_point import bilinear
-from signoff_environment import environment
+from signoff_environment import check_built, check_printed, environment, ngspice_printing, refused, typical_run
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted" / "LCRFF_X1.spice"
 BENCH     = ROOT / "benches" / "fmax_lcrff.py"
 LIBERTY   = ROOT / "lib" / "ocels_typ_1p20V_3p30V_25C.lib"
-FIGURE    = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
-MISSING   = f"make all builds {EXTRACTED.relative_to(ROOT)}, which is missing"
 FIGURES   = ["mhz", "failed_mhz"]
 
 sys.path.insert(0, str(BENCH.parent))
@@ -43,41 +39,21 @@ LONGEST  = 1.40
 
 
 # ------------------------------------------------------------------------------
-# helpers
-# ------------------------------------------------------------------------------
-def run_bench(environ):
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environ, capture_output=True, text=True)
-
-
-def refused(environ, message):
-    run = run_bench(environ)
-    assert run.returncode != 0
-    assert not run.stdout.strip()
-    assert run.stderr.startswith("error: ")
-    assert message in run.stderr
-
-
-@pytest.fixture(scope="module")
-def typical(tmp_path_factory):
-    if not EXTRACTED.is_file():
-        pytest.fail(MISSING)
-    environ = environment(tmp_path_factory.mktemp("typical"), EXTRACTED, "typ")
-    run = run_bench(environ)
-    assert run.returncode == 0, run.stderr
-    return run.stdout, {name: float(value) for name, value in FIGURE.findall(run.stdout)}
-
-
-# ------------------------------------------------------------------------------
 # typical run
 # ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    _, stdout, figures = typical_run(BENCH, EXTRACTED, tmp_path_factory.mktemp("typical"))
+    return stdout, figures
+
+
 def test_extracted_netlist_is_built():
-    assert EXTRACTED.is_file(), MISSING
+    check_built(EXTRACTED)
 
 
 def test_prints_every_figure_and_nothing_else(typical):
-    stdout, figures = typical
-    assert list(figures) == FIGURES
-    assert len(stdout.splitlines()) == len(FIGURES)
+    stdout, _ = typical
+    check_printed(stdout, FIGURES)
 
 
 def test_bisection_resolves_two_percent(typical):
@@ -149,13 +125,13 @@ def kit_flop(folder):
 
 
 def test_kit_flop_follows_above_the_bracket(tmp_path):
-    refused(environment(tmp_path, kit_flop(tmp_path), "typ"), "lies above the bracket")
+    refused(BENCH, environment(tmp_path, kit_flop(tmp_path), "typ"), "lies above the bracket")
     assert reach_of_first_trial(tmp_path) > 0.99
 
 
 @pytest.mark.parametrize("name", ["fmax_lcrff_stuck_low.spice", "fmax_lcrff_stuck_high.spice"])
 def test_q_stuck_at_either_rail_follows_nowhere(tmp_path, name):
-    refused(environment(tmp_path, CASES / name, "typ"), "did not follow D at any frequency")
+    refused(BENCH, environment(tmp_path, CASES / name, "typ"), "did not follow D at any frequency")
     assert reach_of_first_trial(tmp_path) < 0.01
 
 
@@ -163,27 +139,23 @@ def test_q_stuck_at_either_rail_follows_nowhere(tmp_path, name):
 # refused inputs
 # ------------------------------------------------------------------------------
 def test_missing_netlist_exits_non_zero(tmp_path):
-    refused(environment(tmp_path, tmp_path / "absent.spice", "typ"), "absent.spice: no such file")
+    refused(BENCH, environment(tmp_path, tmp_path / "absent.spice", "typ"), "absent.spice: no such file")
 
 
 def test_netlist_without_the_cell_exits_non_zero(tmp_path):
     netlist = ROOT / "cells" / "LSUP_LO_X1" / "LSUP_LO_X1.spice"
-    refused(environment(tmp_path, netlist, "typ"), "no subcircuit LCRFF_X1")
+    refused(BENCH, environment(tmp_path, netlist, "typ"), "no subcircuit LCRFF_X1")
 
 
 def test_ngspice_error_exits_non_zero(tmp_path):
-    refused(environment(tmp_path, CASES / "energy_lcrff_unknown_model.spice", "typ"), "ngspice exited with")
+    refused(BENCH, environment(tmp_path, CASES / "energy_lcrff_unknown_model.spice", "typ"), "ngspice exited with")
 
 
 def test_garbled_ngspice_output_exits_non_zero(tmp_path):
     # An ngspice on PATH that prints a cut and garbled list of trials.
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "ngspice").write_text(f"#!/bin/sh\ncat {CASES / 'fmax_lcrff_garbled_output.txt'}\n")
-    (folder / "ngspice").chmod(0o755)
     environ = environment(tmp_path, CASES / "fmax_lcrff_inverter.spice", "typ")
-    environ["PATH"] = f"{folder}:{environ['PATH']}"
-    refused(environ, "ngspice gave no reach_2, period_ns_3")
+    environ = ngspice_printing(tmp_path, environ, CASES / "fmax_lcrff_garbled_output.txt")
+    refused(BENCH, environ, "ngspice gave no reach_2, period_ns_3")
 
 
 def test_value_that_ngspice_does_not_print_exits_non_zero(tmp_path, monkeypatch, capsys):

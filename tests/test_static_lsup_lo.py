@@ -1,20 +1,17 @@
 # ------------------------------------------------------------------------------
 # test_static_lsup_lo.py    LSUP_LO_X1 static bench against known netlists
 # ------------------------------------------------------------------------------
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from signoff_environment import environment
+from signoff_environment import environment, figures_of, ngspice_printing, run_bench
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
 CELL    = ROOT / "cells" / "LSUP_LO_X1" / "LSUP_LO_X1.spice"
 BENCH   = ROOT / "benches" / "static_lsup_lo.py"
-FIGURE  = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
 NAMES   = ("idd_na", "vdd_na", "vddh_na", "hold_vdd_na", "hold_vddh_na", "held")
 
 sys.path.insert(0, str(BENCH.parent))
@@ -30,23 +27,19 @@ VDDH = 3.3
 # ------------------------------------------------------------------------------
 # helpers
 # ------------------------------------------------------------------------------
-def run_bench(environ):
-    run = subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environ, capture_output=True, text=True)
-    return run.returncode, {name: float(value) for name, value in FIGURE.findall(run.stdout)}, run.stderr
-
-
 def ran(environ):
-    code, figures, _ = run_bench(environ)
-    assert code == 0
+    run = run_bench(BENCH, environ)
+    figures = figures_of(run.stdout)
+    assert run.returncode == 0
     assert set(figures) == set(NAMES)
     return figures
 
 
 def refused(environ, message):
-    code, figures, error = run_bench(environ)
-    assert code != 0
-    assert not figures
-    assert message in error
+    run = run_bench(BENCH, environ)
+    assert run.returncode != 0
+    assert not figures_of(run.stdout)
+    assert message in run.stderr
 
 
 def case(tmp_path, name):
@@ -124,12 +117,8 @@ def test_garbled_netlist_exits_non_zero(tmp_path):
 
 def test_garbled_ngspice_output_exits_non_zero(tmp_path):
     # An ngspice on PATH that prints a cut and garbled list of values.
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "ngspice").write_text(f"#!/bin/sh\ncat {CASES / 'lsup_lo_garbled_output.txt'}\n")
-    (folder / "ngspice").chmod(0o755)
     environ = environment(tmp_path, CELL, "typ")
-    environ["PATH"] = f"{folder}:{environ['PATH']}"
+    environ = ngspice_printing(tmp_path, environ, CASES / "lsup_lo_garbled_output.txt")
     refused(environ, "ngspice gave no vdd_open, vddh_open")
 
 

@@ -8,13 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from signoff_environment import environment
+from signoff_environment import FIGURE, environment, figures_of, run_bench
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
 CELL    = ROOT / "cells" / "LSUP_XC_X1" / "LSUP_XC_X1.spice"
 BENCH   = ROOT / "benches" / "static_lsup_xc.py"
-FIGURE  = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
 
 sys.path.insert(0, str(BENCH.parent))
 import static_lsup_xc as bench  # noqa: E402
@@ -31,15 +30,10 @@ RAMP    = 200e-6
 # ------------------------------------------------------------------------------
 # helpers
 # ------------------------------------------------------------------------------
-def run_bench(environ):
-    run = subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environ, capture_output=True, text=True)
-    return run.returncode, {name: float(value) for name, value in FIGURE.findall(run.stdout)}
-
-
 def ran(environ):
-    code, figures = run_bench(environ)
-    assert code == 0
-    return figures
+    run = run_bench(BENCH, environ)
+    assert run.returncode == 0
+    return figures_of(run.stdout)
 
 
 def point(vdd, vddh):
@@ -85,15 +79,15 @@ def test_path_into_vdd_counts_on_each_supply(tmp_path):
 
 
 def test_missing_netlist_exits_non_zero(tmp_path):
-    code, figures = run_bench(environment(tmp_path, tmp_path / "absent.spice", "typ"))
-    assert code != 0
-    assert not figures
+    run = run_bench(BENCH, environment(tmp_path, tmp_path / "absent.spice", "typ"))
+    assert run.returncode != 0
+    assert not figures_of(run.stdout)
 
 
 def test_garbled_netlist_exits_non_zero(tmp_path):
-    code, figures = run_bench(environment(tmp_path, CASES / "lsup_garbled.spice", "typ"))
-    assert code != 0
-    assert not figures
+    run = run_bench(BENCH, environment(tmp_path, CASES / "lsup_garbled.spice", "typ"))
+    assert run.returncode != 0
+    assert not figures_of(run.stdout)
 
 
 # ------------------------------------------------------------------------------

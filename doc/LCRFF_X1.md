@@ -185,8 +185,9 @@ sg13g2_dfrbpq_1 in one ngspice run at each corner. The kit's cell comes from
 the kit's SPICE netlist without layout parasitics, with RESET_B tied to its
 own VDD. Both take a CLK transition of 0.08 ns and a D transition of 0.25 ns
 and drive 15 fF. Setup and hold follow the criterion of the Ocels
-Characterisation, section 10.2, in a bisection of 8 steps. Leakage is the mean
-supply power of the two stored values after 1 ms with CLK low and VDD up.
+Characterisation, section 10.2, in a bisection of 8 steps. Leakage is the
+supply power over the last 0.1 ms of a rest of 1 ms with CLK low and VDD up,
+the mean of the two stored values.
 Energy is taken over four cycles of D toggling at 20 MHz. What each cell keeps
 is read 1 us after VDD returns from 10 ms at 0 V. The table gives the figures
 of the signoff run on commit 6684c55.
