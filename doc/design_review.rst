@@ -640,8 +640,9 @@ run on commit 6684c55.
        Characterisation), against 1064 s with the search of the latch. The
        whole ``bash .ci/run`` held to two cores took 3612 s on commit
        47207e4, 12 s over the 60 minutes (Ocels Sign-off Record, section 2),
-       so the budget stands as pending row ``plan:budget:two_cores``. The
-       retention and comparison benches came after that run.
+       so the budget stands as pending row ``plan:budget:two_cores``. With
+       the retention and comparison benches, the same run on commit cc1f1e6
+       took 4188 s.
    * - 27
      - low
      - A thick nMOS with its gate at 0.6 V still carries 1.4 to 2.1 uA/um at

@@ -123,6 +123,17 @@ runs of the model. The other command benches took 27.2 s for
 compare_levelup, 12.1 s for the ten exposure benches and 12.8 s for the two
 static benches, each summed over its runs.
 
+With these benches, the whole `bash .ci/run` on commit 459d814, in a clean
+clone with an empty HOME and held to six cores by `taskset -c 0-5`, passed in
+2376 s. Its characterisation took 557.8 s at typ and 496.1 s at slow, the
+tests 540 s and signoff's check spec 392 s. Beside it, the same run on commit
+cc1f1e6, held to two cores by `taskset -c 6,7`, passed in 4188 s, 588 s over
+the budget of 60 minutes. The two commits differ only in shared test helpers
+and one sentence of the datasheet. On two cores the characterisation took
+1037.3 s at typ and 949.5 s at slow, the tests 796 s, and signoff's check spec
+987 s, arcs 321 s and faults 180 s. The pending row plan:budget:two_cores
+carries this figure.
+
 The write bench runs its ratio copies and its written copy in two ngspice
 runs, since in one deck the held copies tripled the time of each transient
 step. The faults check of the `make check` on commit e54d620, with the bench
