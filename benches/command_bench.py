@@ -13,6 +13,8 @@ from pathlib import Path
 OSDI    = ("psp103.osdi", "psp103_nqs.osdi")
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|[-+]?inf"
 PRINTED = re.compile(rf"^(\S+)\s*=\s*({NUMBER})(?:\s|$)", re.I)
+SIZE    = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
+MACRO   = re.compile(r"^\s*MACRO\s+(\S+)\s*$", re.M)
 
 # A failed measure prints its error after a blank line, so the pattern stays
 # on one line to report the error itself.
@@ -102,6 +104,27 @@ def cell_ports(netlist, cell, names):
                 raise BenchError(f"{netlist}: {cell} has ports {' '.join(ports)}, not {' '.join(names)}")
             return ports
     raise BenchError(f"{netlist}: no subcircuit {cell}")
+
+
+def lef_area(path, macro):
+    """width times height of the macro's SIZE line"""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: cannot read the abstract ({error})") from None
+    starts = [(found.start(), found[1]) for found in MACRO.finditer(text)]
+    for index, (begin, name) in enumerate(starts):
+        if name != macro:
+            continue
+        end = starts[index + 1][0] if index + 1 < len(starts) else len(text)
+        found = SIZE.search(text, begin, end)
+        if not found:
+            raise BenchError(f"{path}: {macro} has no SIZE line")
+        try:
+            return float(found[1]) * float(found[2])
+        except ValueError:
+            raise BenchError(f"{path}: SIZE {found[1]} BY {found[2]} is not a pair of numbers") from None
+    raise BenchError(f"{path}: no macro {macro}")
 
 
 # ------------------------------------------------------------------------------

@@ -1,12 +1,11 @@
 # ------------------------------------------------------------------------------
 # compare_dfrbpq.py    LCRFF_X1 beside the kit's sg13g2_dfrbpq_1
 # ------------------------------------------------------------------------------
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from command_bench import BenchError, cell_ports, finite, kit_root, ngspice, report, settings
+from command_bench import BenchError, cell_ports, finite, kit_root, lef_area, ngspice, report, settings
 
 CELL     = "LCRFF_X1"
 KIT_CELL = "sg13g2_dfrbpq_1"
@@ -85,10 +84,6 @@ RAMP_POINTS = 20
 SETTLE      = 0.1
 READ        = 1.0
 
-SIZE  = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
-MACRO = re.compile(r"^\s*MACRO\s+(\S+)\s*$", re.M)
-
-
 @dataclass(frozen=True)
 class Kit:
     netlist: Path
@@ -105,27 +100,6 @@ def kit_files(environ):
         if not path.is_file():
             raise BenchError(f"{path}: no such kit file")
     return found
-
-
-def lef_area(path, macro):
-    """width times height of the macro's SIZE line"""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path}: cannot read the abstract ({error})") from None
-    starts = [(found.start(), found[1]) for found in MACRO.finditer(text)]
-    for index, (begin, name) in enumerate(starts):
-        if name != macro:
-            continue
-        end = starts[index + 1][0] if index + 1 < len(starts) else len(text)
-        found = SIZE.search(text, begin, end)
-        if not found:
-            raise BenchError(f"{path}: {macro} has no SIZE line")
-        try:
-            return float(found[1]) * float(found[2])
-        except ValueError:
-            raise BenchError(f"{path}: SIZE {found[1]} BY {found[2]} is not a pair of numbers") from None
-    raise BenchError(f"{path}: no macro {macro}")
 
 
 # ------------------------------------------------------------------------------

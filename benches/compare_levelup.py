@@ -1,13 +1,12 @@
 # ------------------------------------------------------------------------------
 # compare_levelup.py    LSUP_XC_X1 beside the kit's sg13g2_LevelUp
 # ------------------------------------------------------------------------------
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
-from command_bench import BenchError, cell_ports, finite, kit_root, ngspice, report, settings
+from command_bench import BenchError, cell_ports, finite, kit_root, lef_area, ngspice, report, settings
 
 CELL     = "LSUP_XC_X1"
 KIT_CELL = "sg13g2_LevelUp"
@@ -40,7 +39,6 @@ SLEW_LOWER      = 0.2
 SLEW_UPPER      = 0.8
 SETTLED         = 0.02
 
-SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
 
 
 @dataclass(frozen=True)
@@ -60,20 +58,6 @@ def kit_files(environ):
         if not path.is_file():
             raise BenchError(f"{path}: no such kit file")
     return found
-
-
-def lef_area(path=LEF):
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path}: cannot read the abstract ({error})") from None
-    found = SIZE.search(text)
-    if not found:
-        raise BenchError(f"{path}: no SIZE line")
-    try:
-        return float(found[1]) * float(found[2])
-    except ValueError:
-        raise BenchError(f"{path}: SIZE {found[1]} BY {found[2]} is not a pair of numbers") from None
 
 
 def gds_area(path, cell=KIT_CELL):
@@ -211,7 +195,7 @@ def figures(values, vdd, vddh, xc_area, kit_area, where="ngspice"):
 
 def compare(run, kit):
     ports = {"xc": cell_ports(run.netlist, *NETS["xc"]), "kit": cell_ports(kit.netlist, *NETS["kit"])}
-    areas = lef_area(), gds_area(kit.gds)
+    areas = lef_area(LEF, CELL), gds_area(kit.gds)
     values = ngspice(run.folder, "compare", deck(run, kit, ports))
     return figures(values, run.vdd, run.vddh, *areas, where=run.folder / "compare.log")
 

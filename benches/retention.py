@@ -358,8 +358,8 @@ def keeps(values, vddh):
     return values["v_high"] > HELD * vddh and values["v_low"] < HELD * vddh
 
 
-def one_value(folder, cell, sequence, header, netlist, model):
-    """the figures of one stored value through the whole sequence"""
+def one_value(folder, cell, sequence, header, netlist, model, second=False):
+    """the figures of one stored value through the whole sequence, the second simulation's alone if asked"""
     value  = sequence.value
     name   = f"value_{value}"
     found, (names, rows) = transient(folder, cell, sequence, header, netlist, name)
@@ -368,10 +368,15 @@ def one_value(folder, cell, sequence, header, netlist, model):
     states = {"before": (ends["rest"], sequence.vdd, other * sequence.vdd),
               "hold":   (ends["hold"], 0.0, 0.0),
               "after":  (ends["restored"], sequence.vdd, other * sequence.vdd)}
+
+    # The second simulation is judged against the first on Q and the held
+    # state only, so it needs neither the model nor the points with VDD up.
+    if second:
+        states = {"hold": states["hold"]}
     points = {key: held(folder, cell, sequence, header, netlist, f"{name}_{key}",
                         state_at(names, rows, time, SKIP), supply, data)
               for key, (time, supply, data) in states.items()}
-    expected = model_run(folder, cell, value, model)
+    expected = None if second else model_run(folder, cell, value, model)
     spice    = {"before": level(found["q_before"], sequence.vdd), "after": level(found["q_after"], sequence.vdd)}
     return {"value": value, "spice": spice, "model": expected, "points": points, "transient": found,
             "high_ratio": found["high_min"] / sequence.vddh,
@@ -401,7 +406,8 @@ def runs(folder, cell, vdd, vddh, header, netlist, model=None):
     folder  = Path(folder)
     results = [one_value(folder / f"value_{value}", cell, Sequence(value, vdd, vddh), header, netlist, model)
                for value in (0, 1)]
-    halved  = one_value(folder / "halved", cell, Sequence(1, vdd, vddh).halved(), header, netlist, model)
+    halved  = one_value(folder / "halved", cell, Sequence(1, vdd, vddh).halved(), header, netlist, model,
+                        second=True)
     return results, halved
 
 

@@ -61,13 +61,14 @@ def figures_of(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
-def run_bench(bench, environ):
-    return subprocess.run([sys.executable, str(bench)], cwd=ROOT, env=environ, capture_output=True, text=True)
+def run_bench(bench, environ, *arguments):
+    return subprocess.run([sys.executable, str(bench), *arguments], cwd=ROOT, env=environ, capture_output=True,
+                          text=True)
 
 
-def refused(bench, environ, message=None, pattern=None):
+def refused(bench, environ, message=None, pattern=None, arguments=()):
     """a run that stops with an error line and prints nothing, the message as text or as a pattern"""
-    run = run_bench(bench, environ)
+    run = run_bench(bench, environ, *arguments)
     assert run.returncode != 0
     assert not run.stdout.strip()
     assert run.stderr.startswith("error: ")

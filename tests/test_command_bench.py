@@ -110,3 +110,39 @@ def test_report_of_an_error_prints_no_figure(capsys):
     assert bench.report(fails, {}) == 1
     found = capsys.readouterr()
     assert (found.out, found.err) == ("", "error: SIGNOFF_VDD is not set\n")
+
+
+# ------------------------------------------------------------------------------
+# areas
+# ------------------------------------------------------------------------------
+def abstract(folder, text):
+    path = folder / "cells.lef"
+    path.write_text(text)
+    return path
+
+
+def macro(name, width, height):
+    return f"MACRO {name}\n  CLASS CORE ;\n  SIZE {width} BY {height} ;\nEND {name}\n"
+
+
+@pytest.mark.parametrize("first, second", [(("small", 1.0, 2.0), ("large", 4.0, 5.0)),
+                                           (("large", 4.0, 5.0), ("small", 1.0, 2.0))])
+def test_area_is_that_of_the_named_macro(tmp_path, first, second):
+    path = abstract(tmp_path, macro(*first) + macro(*second))
+    assert bench.lef_area(path, "small") == pytest.approx(2.0)
+    assert bench.lef_area(path, "large") == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (macro("other", 1.0, 2.0),                          "no macro cell"),
+    ("MACRO cell\n  CLASS CORE ;\nEND cell\n" + macro("next", 1.0, 2.0), "cell has no SIZE line"),
+    (macro("cell", "1.0", "two"),                       "SIZE 1.0 BY two is not a pair of numbers"),
+])
+def test_abstract_without_a_usable_size_fails(tmp_path, text, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.lef_area(abstract(tmp_path, text), "cell")
+
+
+def test_missing_abstract_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot read the abstract"):
+        bench.lef_area(tmp_path / "absent.lef", "cell")

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import os
 import shutil
+import struct
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,12 +11,15 @@ from pathlib import Path
 
 import pytest
 
-from signoff_environment import corner, environment
+from signoff_environment import corner, environment, refused
 
 ROOT  = Path(__file__).resolve().parents[1]
 CELL  = ROOT / "cells" / "LCRFF_X1" / "LCRFF_X1.spice"
 MODEL = ROOT / "cells" / "LCRFF_X1" / "LCRFF_X1.v"
 PATCH = ROOT / "tests" / "cases" / "retention_model_follows_d.patch"
+BENCH = ROOT / "benches" / "retention.py"
+
+ARGUMENTS = ("LCRFF_X1",)
 
 sys.path.insert(0, str(ROOT / "benches"))
 import retention  # noqa: E402
@@ -328,7 +332,6 @@ def raw_file(path, names, rows, points=None):
     head = ["Title: t", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
             f"No. Points: {len(rows) if points is None else points}", "Variables:"]
     head += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    import struct
     data = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows)
     path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data)
     return path
@@ -369,24 +372,16 @@ def test_missing_raw_file_fails(tmp_path):
 # ------------------------------------------------------------------------------
 # refusals of the command
 # ------------------------------------------------------------------------------
-def command(env, *options):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "retention.py"), "LCRFF_X1", *options],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
-
-
 def test_missing_netlist_exits_non_zero(tmp_path):
-    run = command(environment(tmp_path, tmp_path / "none.spice", "typ"))
-    assert run.returncode != 0
-    assert "none.spice: no such file" in run.stderr
+    refused(BENCH, environment(tmp_path, tmp_path / "none.spice", "typ"), "none.spice: no such file",
+            arguments=ARGUMENTS)
 
 
 def test_ngspice_error_exits_non_zero(tmp_path):
     netlist = tmp_path / "LCRFF_X1.spice"
     netlist.write_text(CELL.read_text().replace("XN0  ckn CLK VSS  VSS  sg13_lv_nmos",
                                                 "XN0  ckn CLK VSS  VSS  sg13_no_such_device"))
-    run = command(environment(tmp_path, netlist, "typ"))
-    assert run.returncode != 0
-    assert "error:" in run.stderr
+    refused(BENCH, environment(tmp_path, netlist, "typ"), "ngspice", arguments=ARGUMENTS)
 
 
 def test_unparsed_measure_fails(tmp_path, monkeypatch):
@@ -406,15 +401,12 @@ def test_missing_icarus_exits_non_zero(tmp_path):
         (tools / name).symlink_to(shutil.which(name))
     env = environment(tmp_path, CELL, "typ")
     env["PATH"] = str(tools)
-    run = command(env)
-    assert run.returncode != 0
-    assert "iverilog is not on PATH" in run.stderr
+    refused(BENCH, env, "iverilog is not on PATH", arguments=ARGUMENTS)
 
 
 def test_missing_model_exits_non_zero(tmp_path):
-    run = command(environment(tmp_path, CELL, "typ"), "--model", str(tmp_path / "none.v"))
-    assert run.returncode != 0
-    assert "none.v: no such model" in run.stderr
+    refused(BENCH, environment(tmp_path, CELL, "typ"), "none.v: no such model",
+            arguments=(*ARGUMENTS, "--model", str(tmp_path / "none.v")))
 
 
 def test_ports_in_another_order_fail(tmp_path):

@@ -117,9 +117,11 @@ time.
 | energy_lcrff    | 3                                 | 20.1 s           | 7.3 s       |
 | standby_lcrff   | 3                                 | 19.2 s           | 6.6 s       |
 
-A retention run holds three transient runs of 1.03 ms, one for each stored
-value and the halved-step case, nine DC operating points and three Icarus
-runs of the model. The other command benches took 27.2 s for
+In that run a retention run held three transient runs of 1.03 ms, one for
+each stored value and the halved-step case, nine DC operating points and three
+Icarus runs of the model. The halved-step case now takes only the operating
+point of the hold and no model run, so a retention run holds seven operating
+points and two Icarus runs. The other command benches took 27.2 s for
 compare_levelup, 12.1 s for the ten exposure benches and 12.8 s for the two
 static benches, each summed over its runs.
 
